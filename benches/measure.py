@@ -1,0 +1,178 @@
+"""Lane measurements: PRBS, eye at the pad, bit alignment and compare, energy."""
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# PRBS
+
+def prbs7(count, seed=0x7F):
+    """x^7 + x^6 + 1 from a non-zero 7-bit seed, one bit a shift."""
+    state = seed & 0x7F
+    if state == 0:
+        raise MeasureError("PRBS7 seed must be non-zero")
+    bits = np.empty(count, dtype=np.int8)
+    for n in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        bits[n] = state >> 6 & 1
+        state = ((state << 1) | new) & 0x7F
+    return bits
+
+
+# Waveform reading
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file: pairs of (time, value) columns, one pair a vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
+        raise MeasureError(f"{path}: expected {2 * len(columns)} columns, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(columns)}
+
+
+def resample(time, values, step):
+    grid = np.arange(time[0], time[-1], step)
+    return grid, np.interp(grid, time, values)
+
+
+# Eye at the pad
+
+def nrz_delay(time, volts, bits, unit, start, threshold, max_delay):
+    """Delay of the received waveform against the sent NRZ, by cross-correlation."""
+    step = unit / 50
+    grid, wave = resample(time, volts - threshold, step)
+    best, best_score = None, -np.inf
+    for delay in np.arange(0.0, max_delay, step):
+        index = np.floor((grid - start - delay) / unit).astype(int)
+        inside = (index >= 0) & (index < len(bits))
+        if inside.sum() < len(bits) * 25:
+            continue
+        symbols = 2.0 * bits[index[inside]] - 1.0
+        score = np.dot(symbols, wave[inside]) / inside.sum()
+        if score > best_score:
+            best, best_score = delay, score
+    if best is None or best_score <= 0:
+        raise MeasureError("received waveform does not correlate with the sent bits")
+    return best
+
+
+def eye(time, volts, bits, unit, start, threshold, delay, first, last, bins=100):
+    """Inner eye of bits first..last-1 at the pad.
+
+    The eye is folded on the bit period after the delay found by nrz_delay.
+    Height is the largest vertical opening over the phases. Width is the
+    horizontal opening at the threshold, around the phase of that height,
+    with linear interpolation at both ends.
+    """
+    if not 0 <= first < last <= len(bits):
+        raise MeasureError(f"bit range {first}..{last} outside 0..{len(bits)}")
+    phases = (np.arange(bins) + 0.5) / bins * unit
+    top = np.full(bins, np.inf)
+    bottom = np.full(bins, -np.inf)
+    for n in range(first, last):
+        sample_times = start + delay + n * unit + phases
+        if sample_times[-1] > time[-1]:
+            raise MeasureError(f"bit {n} lies beyond the end of the run")
+        values = np.interp(sample_times, time, volts)
+        if bits[n]:
+            top = np.minimum(top, values)
+        else:
+            bottom = np.maximum(bottom, values)
+    if not (np.isfinite(top).all() and np.isfinite(bottom).all()):
+        raise MeasureError("eye needs both ones and zeros")
+    height = top - bottom
+    centre = int(np.argmax(height))
+    margin = np.minimum(top - threshold, threshold - bottom)
+    if margin[centre] <= 0:
+        return {"height": max(height[centre], 0.0), "width": 0.0,
+                "centre": phases[centre] / unit}
+    left = centre
+    while left > 0 and margin[left - 1] > 0:
+        left -= 1
+    right = centre
+    while right < bins - 1 and margin[right + 1] > 0:
+        right += 1
+
+    def edge(inner, outer):
+        if outer < 0 or outer >= bins:
+            return phases[inner] + (0.5 if outer > inner else -0.5) * unit / bins
+        fraction = margin[inner] / (margin[inner] - margin[outer])
+        return phases[inner] + fraction * (phases[outer] - phases[inner])
+
+    width = edge(right, right + 1) - edge(left, left - 1)
+    return {"height": height[centre], "width": width / unit, "centre": phases[centre] / unit}
+
+
+# Bit alignment and compare
+
+def align(received, sent_period):
+    """Best cyclic offset of a received bit stream in one period of the sent sequence.
+
+    Returns (offset, matches). One offset serves the whole stream, so a slip
+    inside the run shows as errors, not as a second alignment.
+    """
+    received = np.asarray(received, dtype=np.int8)
+    period = np.asarray(sent_period, dtype=np.int8)
+    if received.size == 0:
+        raise MeasureError("no received bits")
+    if np.any((received != 0) & (received != 1)):
+        raise MeasureError("received bits must be 0 or 1")
+    length = period.size
+    index = np.arange(received.size)
+    best_offset, best_matches = 0, -1
+    for offset in range(length):
+        matches = int(np.sum(received == period[(index + offset) % length]))
+        if matches > best_matches:
+            best_offset, best_matches = offset, matches
+    return best_offset, best_matches
+
+
+def logic_levels(values, vdd, name="node"):
+    """Digital levels from sampled node voltages; a value in the middle third is an error."""
+    values = np.asarray(values, dtype=float)
+    bits = np.full(values.shape, -1, dtype=np.int8)
+    bits[values > 2 * vdd / 3] = 1
+    bits[values < vdd / 3] = 0
+    if np.any(bits < 0):
+        bad = int(np.argmax(bits < 0))
+        raise MeasureError(f"{name}: sample {bad} at {values.flat[bad]:.3f} V is no logic level")
+    return bits
+
+
+def rising_edges(time, volts, level, after=0.0):
+    """Times at which volts rises through level, linearly interpolated."""
+    above = volts > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    times = time[index] + (level - volts[index]) * (time[index + 1] - time[index]) / (
+        volts[index + 1] - volts[index])
+    return times[times > after]
+
+
+# Energy
+
+def energy(time, currents, volts, start, stop):
+    """Energy in J drawn from each supply between start and stop.
+
+    currents are the supply sources' branch currents as ngspice reports them
+    (negative while the source delivers power), volts the source voltages.
+    """
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"energy window {start}..{stop} outside the run")
+    window = (time >= start) & (time <= stop)
+    t = np.concatenate(([start], time[window], [stop]))
+    result = {}
+    for name, current in currents.items():
+        i = np.concatenate(([np.interp(start, time, current)], current[window],
+                            [np.interp(stop, time, current)]))
+        result[name] = -volts[name] * np.trapezoid(i, t)
+    return result

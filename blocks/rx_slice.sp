@@ -1,0 +1,53 @@
+* rx_slice: receive side of one data wire and the forwarded-clock path
+* Included by the lane decks after the block netlists. The frame enable hops
+* clk_d -> clk_eb -> clk_db -> clk_e, 750 ps a hop, so every demux retimes it
+* with most of a cycle to spare.
+
+.subckt rx_slice dpad ipad qpad ibias
++ up0 up1 up2 up3 up4 up5 dn0 dn1 dn2 dn3 dn4 dn5
++ dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dsi dsq
++ et0 et1 et2 et3 et4 et5 et6 et7 et8 et9 et10 et11 et12 et13 et14 et15 esi esq
++ rstb
++ d0q0 d0q1 d0q2 d0q3 d1q0 d1q1 d1q2 d1q3 e0q0 e0q1 e0q2 e0q3 e1q0 e1q1 e1q2 e1q3 clk250
++ vref clk_d clk_db clk_e clk_eb
++ vrx vpi vck vss
+
+* data pad and termination
+xdpad dpad vrx vss pad_esd
+xdterm dpad up0 up1 up2 up3 up4 up5 dn0 dn1 dn2 dn3 dn4 dn5 vrx vss rx_term
+xvref vref vrx vss vref_div
+
+* slicers
+xsd0 dpad vref clk_d  d0 d0b vrx vss slicer
+xsd1 dpad vref clk_db d1 d1b vrx vss slicer
+xse0 dpad vref clk_e  e0 e0b vrx vss slicer
+xse1 dpad vref clk_eb e1 e1b vrx vss slicer
+
+* divider and demuxes, frame enable chained d0 -> e1 -> d1 -> e0
+xdiv clk_d rstb frame clk250 vrx vss rxdiv
+xmd0 d0 clk_d  frame d0q0 d0q1 d0q2 d0q3 fen1 vrx vss demux4
+xme1 e1 clk_eb fen1  e1q0 e1q1 e1q2 e1q3 fen2 vrx vss demux4
+xmd1 d1 clk_db fen2  d1q0 d1q1 d1q2 d1q3 fen3 vrx vss demux4
+xme0 e0 clk_e  fen3  e0q0 e0q1 e0q2 e0q3 fen4 vrx vss demux4
+
+* forwarded clock: pads, terminations at the broadcast code, receivers
+xipad ipad vck vss pad_esd
+xqpad qpad vck vss pad_esd
+xiterm ipad up0 up1 up2 up3 up4 up5 dn0 dn1 dn2 dn3 dn4 dn5 vck vss rx_term
+xqterm qpad up0 up1 up2 up3 up4 up5 dn0 dn1 dn2 dn3 dn4 dn5 vck vss rx_term
+xirx ipad ck_i ck_ib vck vss clk_rx
+xqrx qpad ck_q ck_qb vck vss clk_rx
+
+* phase interpolator
+xpi ck_i ck_ib ck_q ck_qb ibias
++ dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dsi dsq
++ et0 et1 et2 et3 et4 et5 et6 et7 et8 et9 et10 et11 et12 et13 et14 et15 esi esq
++ clk_d clk_db clk_e clk_eb vpi vss pi
+
+* the other fifteen wires' PI inputs on the shared clock, and the distribution wire
+xpidummy ck_i ck_ib ck_q ck_qb vck vss pi_input m=15
+cw_ck_i  ck_i  vss 150f
+cw_ck_ib ck_ib vss 150f
+cw_ck_q  ck_q  vss 150f
+cw_ck_qb ck_qb vss 150f
+.ends rx_slice

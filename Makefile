@@ -1,0 +1,51 @@
+# MOIRL receive-timing slice
+
+PYTHON_BASE ?= /usr/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CORNER ?= tt_025C_1v80
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all venv test pytest signoff lane bench rtl plots pending clean
+
+all: test
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# everything CI runs
+test: venv rtl pytest signoff
+
+pytest: venv
+	$(PYTHON) -m pytest -q
+
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/cdr_wire.vvp rtl/*.sv
+
+signoff: venv
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; $(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
+
+# the lane at one corner, with all its figures
+lane: venv
+	signoff sim signoff/moirl.toml lane --corner $(CORNER)
+
+# any bench at one corner: make bench BENCH=pi CORNER=ss_125C_1v71
+bench: venv
+	signoff sim signoff/moirl.toml $(BENCH) --corner $(CORNER)
+
+plots: venv
+	$(PYTHON) -m benches.channel --plot doc/plots/channel_loss.png
+
+clean:
+	rm -rf build

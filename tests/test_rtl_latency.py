@@ -1,0 +1,47 @@
+import pytest
+
+from model import latency
+
+
+def test_loop_latency_of_the_design(tmp_path):
+    assert latency.run_bench(tmp_path) == 5
+
+
+def test_demux_latency_is_added(tmp_path):
+    assert latency.loop_latency(tmp_path / "one", demux_word_clocks=1) == 6
+    assert latency.loop_latency(tmp_path / "two", demux_word_clocks=2) == 7
+
+
+def test_one_more_register_adds_one_word_clock(tmp_path):
+    sources = ("rtl/wire_rx.sv", "rtl/cdr_filter.sv", "tests/cases/rtl_cdr_wire_extra_stage.sv")
+    assert latency.run_bench(tmp_path, sources=sources) == 6
+
+
+@pytest.mark.parametrize("bench", ["tests/cases/rtl_latency_garbled.sv",
+                                   "tests/cases/rtl_latency_silent.sv",
+                                   "tests/cases/rtl_latency_failing.sv"])
+def test_bad_bench_output_raises(tmp_path, bench):
+    with pytest.raises(latency.LatencyError):
+        latency.run_bench(tmp_path, sources=(), bench=bench)
+
+
+def test_missing_source_raises(tmp_path):
+    with pytest.raises(latency.LatencyError):
+        latency.run_bench(tmp_path, sources=("rtl/no_such_module.sv",))
+
+
+@pytest.mark.parametrize("text", ["", "latency_word_clocks = \n", "latency_word_clocks = -3\n",
+                                  "latency_word_clocks = 0\n", "latency_word_clocks = 4.5\n",
+                                  "latency_word_clocks = 5\nlatency_word_clocks = 6\n"])
+def test_parse_rejects_garbled_lines(text):
+    with pytest.raises(latency.LatencyError):
+        latency.parse_latency(text)
+
+
+def test_parse_reads_the_figure():
+    assert latency.parse_latency("fill 2: 5 word clocks\nlatency_word_clocks = 5\n") == 5
+
+
+def test_demux_latency_must_be_whole(tmp_path):
+    with pytest.raises(ValueError):
+        latency.loop_latency(tmp_path, demux_word_clocks=0.5)

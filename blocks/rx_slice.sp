@@ -45,7 +45,7 @@ xpi ck_i ck_ib ck_q ck_qb ibias
 + clk_d clk_db clk_e clk_eb vpi vss pi
 
 * the other fifteen wires' PI inputs on the shared clock, and the distribution wire
-xpidummy ck_i ck_ib ck_q ck_qb vck vss pi_input m=15
+xpidummy ck_i ck_ib ck_q ck_qb dum_ia dum_iab dum_qa dum_qab vck vss pi_input m=15
 cw_ck_i  ck_i  vss 150f
 cw_ck_ib ck_ib vss 150f
 cw_ck_q  ck_q  vss 150f

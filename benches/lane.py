@@ -22,10 +22,10 @@ class LaneSetup:
     term_up: int = 32
     term_dn: int = 32
     pi_code: int = 0
-    bits: int = 176
+    bits: int = 156
     start: float = 2e-9
     reset_release: float = 4e-9
-    settle: float = 12e-9
+    settle: float = 10e-9
     edge: float = 30e-12
     neighbour_edge: float = 50e-12
     neighbour_seeds: tuple = (0x2B, 0x56)

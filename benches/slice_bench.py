@@ -16,6 +16,7 @@ from benches import lane, measure, pi_table, term
 from model import latency, loop
 
 UNIT_PS = 500.0
+STEP_PS = 1000.0 / 64
 DEMUX_WORD_CLOCKS = 1
 
 
@@ -39,18 +40,14 @@ def say(name, value):
 
 def blocks(header, cells, folder):
     """Driver, termination, PI table and the loop at this corner."""
-    results = {}
-
     # driver legs for this corner
     legs, drive = term.legs_for_corner(header, cells, folder / "driver")
-    results["legs"] = legs
     say("drive_legs", legs)
     say("drive_ohm", drive)
 
     # termination codes nearest 100 ohm a half, then the pad at those codes
     sweep = term.term_sweep(header, cells, folder / "term_sweep")
     up, dn = sweep["up_code"], sweep["dn_code"]
-    results["term_up"], results["term_dn"] = up, dn
     say("term_up_code", up)
     say("term_dn_code", dn)
     pad = term.term_at(header, cells, folder / "term_at", up, dn)
@@ -60,7 +57,6 @@ def blocks(header, cells, folder):
 
     # PI phase table at this corner
     table = pi_table.phase_table(header, cells, folder / "pi_table")
-    results["pi_table"] = table
     monotonic, smallest, largest = pi_table.step_stats(table["data"])
     say("pi_table_step_min_ps", smallest)
     say("pi_table_step_max_ps", largest)
@@ -76,45 +72,47 @@ def blocks(header, cells, folder):
     say("tracking_error_ui", figures["tracking_error_ui"])
     say("loop_kp", figures["kp"])
     say("loop_ki", figures["ki"])
-    return results
 
 
-def lane_code(setup, header, cells, folder, table):
+def lane_code(setup, header, cells, folder):
     """PI code that puts clk_d in the middle of the data eye, from a short run.
 
-    This is the model's first cut of the code: the data eye's centre at the
-    pad against clk_d at code 0, moved by the PI's own phase table.
+    This is the model's first cut of the code, until the logic finds it: the
+    data eye's centre at the pad against clk_d at code 0, moved by the
+    nominal PI step.
     """
     probe = lane.LaneSetup(vdd=setup.vdd, legs=setup.legs, term_up=setup.term_up,
-                           term_dn=setup.term_dn, pi_code=0, bits=48, settle=10e-9)
-    figures_folder = folder / "lane_timing"
-    figures_folder.mkdir(parents=True, exist_ok=True)
-    deck, sent, _, _ = lane.build_deck(probe, header, cells, figures_folder)
+                           term_dn=setup.term_dn, pi_code=0, bits=24, settle=6e-9)
+    probe_folder = folder / "lane_timing"
+    probe_folder.mkdir(parents=True, exist_ok=True)
+    deck, sent, _, _ = lane.build_deck(probe, header, cells, probe_folder)
     lane.run_ngspice(deck)
-    data = lane.read_table_single(figures_folder / "lane.txt")
+    data = lane.read_table_single(probe_folder / "lane.txt")
     time = data["time"]
     threshold = float(np.mean(data["v(vref)"][time > probe.settle]))
     delay = measure.nrz_delay(time, data["v(drx)"], sent, lane.UNIT, probe.start, threshold, 2e-9)
     first = int(np.ceil((probe.settle - probe.start - delay) / lane.UNIT))
     shape = measure.eye(time, data["v(drx)"], sent, lane.UNIT, probe.start, threshold, delay,
-                        first, len(sent) - 4)
+                        first, len(sent) - 3)
     centre = probe.start + delay + shape["centre"] * lane.UNIT
     clock = measure.rising_edges(time, data["v(clk_d)"], setup.vdd / 2, probe.settle)
     if clock.size == 0:
         raise measure.MeasureError("clk_d never rises in the timing run")
     # clk_d and clk_db are one UI apart, so the eye centre is needed modulo one UI
     needed_ps = ((centre - clock[0]) * 1e12) % UNIT_PS
-    phases = np.asarray(table["data"])
-    moved = phases - phases[0]
-    error = (moved - needed_ps + UNIT_PS / 2) % UNIT_PS - UNIT_PS / 2
-    code = int(np.argmin(np.abs(error)))
+    code = int(round(needed_ps / STEP_PS)) % 64
     return code, needed_ps
 
 
-def run_lane(header, cells, folder, vdd, results):
-    setup = lane.LaneSetup(vdd=vdd, legs=results["legs"], term_up=results["term_up"],
-                           term_dn=results["term_dn"])
-    code, needed = lane_code(setup, header, cells, folder, results["pi_table"])
+def run_lane(header, cells, folder, vdd):
+    legs, drive = term.legs_for_corner(header, cells, folder / "driver")
+    sweep = term.term_sweep(header, cells, folder / "term_sweep")
+    setup = lane.LaneSetup(vdd=vdd, legs=legs, term_up=sweep["up_code"],
+                           term_dn=sweep["dn_code"])
+    say("drive_legs", legs)
+    say("term_up_code", setup.term_up)
+    say("term_dn_code", setup.term_dn)
+    code, needed = lane_code(setup, header, cells, folder)
     setup.pi_code = code
     say("lane_pi_code", code)
     say("lane_clock_to_eye_ps", needed)
@@ -129,9 +127,10 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in ("blocks", "lane"):
         raise SystemExit("usage: python -m benches.slice_bench blocks|lane")
     header, cells, folder, vdd = environment()
-    results = blocks(header, cells, folder)
-    if argv[1] == "lane":
-        run_lane(header, cells, folder, vdd, results)
+    if argv[1] == "blocks":
+        blocks(header, cells, folder)
+    else:
+        run_lane(header, cells, folder, vdd)
 
 
 if __name__ == "__main__":

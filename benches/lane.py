@@ -24,7 +24,7 @@ class LaneSetup:
     pi_code: int = 0
     bits: int = 156
     start: float = 2e-9
-    reset_release: float = 4e-9
+    reset_release: float = 5e-9
     settle: float = 10e-9
     edge: float = 30e-12
     neighbour_edge: float = 50e-12
@@ -220,9 +220,9 @@ def read_table_single(path):
 
 # Word order: each demux word holds four samples of its slicer, q0 the oldest.
 # The enable reaches the demuxes clk_d, clk_eb, clk_db, clk_e in turn, so a
-# word loaded later holds samples a little later than clk_d's. WORD_LAG is,
-# for each slicer, the index in its own sample stream of the sample that
-# follows clk_d's sample k (which is at index k), minus k.
+# word loaded later holds samples a little later than clk_d's (the bit map in
+# demux4.sp). WORD_LAG is, for each slicer, the index in its own sample stream
+# of the sample that follows clk_d's sample k (which is at index k), minus k.
 WORD_LAG = {"d0": 0, "e0": -2, "d1": -1, "e1": 0}
 
 

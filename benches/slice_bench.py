@@ -56,15 +56,17 @@ def blocks(header, cells, folder):
     say("vref_error_mv", pad["vref_error_mv"])
 
     # PI phase table at this corner
-    table = pi_table.phase_table(header, cells, folder / "pi_table")
-    monotonic, smallest, largest = pi_table.step_stats(table["data"])
+    data_phases, edge_phases = pi_table.phase_table(header, cells, folder / "pi_table")
+    monotonic, smallest, largest = pi_table.step_stats(data_phases)
     say("pi_table_step_min_ps", smallest)
     say("pi_table_step_max_ps", largest)
 
     # loop at the latency measured in the logic
     word_clocks = latency.loop_latency(folder / "latency", demux_word_clocks=DEMUX_WORD_CLOCKS)
     say("latency_word_clocks", word_clocks)
-    figures = loop.loop_figures(word_clocks, table["data"])
+    # the model wants the table as one turn, each code after the last
+    unwrapped = data_phases[0] + np.concatenate(([0.0], np.cumsum(pi_table.steps(data_phases)[:-1])))
+    figures = loop.loop_figures(word_clocks, unwrapped)
     say("loop_step_ratio", figures["step_ratio"])
     say("phase_margin_deg", figures["phase_margin_deg"])
     say("phase_margin_ct_deg", figures["phase_margin_ct_deg"])

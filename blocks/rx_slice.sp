@@ -23,12 +23,41 @@ xsd1 dpad vref clk_db d1 d1b vrx vss slicer
 xse0 dpad vref clk_e  e0 e0b vrx vss slicer
 xse1 dpad vref clk_eb e1 e1b vrx vss slicer
 
+* slicer outputs to their demuxes, wire estimates
+cw_d0 d0 vss 5f
+cw_d1 d1 vss 5f
+cw_e0 e0 vss 5f
+cw_e1 e1 vss 5f
+
 * divider and demuxes, frame enable chained d0 -> e1 -> d1 -> e0
 xdiv clk_d rstb frame clk250 vrx vss rxdiv
 xmd0 d0 clk_d  frame d0q0 d0q1 d0q2 d0q3 fen1 vrx vss demux4
 xme1 e1 clk_eb fen1  e1q0 e1q1 e1q2 e1q3 fen2 vrx vss demux4
 xmd1 d1 clk_db fen2  d1q0 d1q1 d1q2 d1q3 fen3 vrx vss demux4
 xme0 e0 clk_e  fen3  e0q0 e0q1 e0q2 e0q3 fen4 vrx vss demux4
+
+* enable chain and the words into the logic: wire plus a flop input, estimated
+cw_frame frame vss 10f
+cw_fen1 fen1 vss 10f
+cw_fen2 fen2 vss 10f
+cw_fen3 fen3 vss 10f
+cw_clk250 clk250 vss 10f
+cw_d0q0 d0q0 vss 10f
+cw_d0q1 d0q1 vss 10f
+cw_d0q2 d0q2 vss 10f
+cw_d0q3 d0q3 vss 10f
+cw_d1q0 d1q0 vss 10f
+cw_d1q1 d1q1 vss 10f
+cw_d1q2 d1q2 vss 10f
+cw_d1q3 d1q3 vss 10f
+cw_e0q0 e0q0 vss 10f
+cw_e0q1 e0q1 vss 10f
+cw_e0q2 e0q2 vss 10f
+cw_e0q3 e0q3 vss 10f
+cw_e1q0 e1q0 vss 10f
+cw_e1q1 e1q1 vss 10f
+cw_e1q2 e1q2 vss 10f
+cw_e1q3 e1q3 vss 10f
 
 * forwarded clock: pads, terminations at the broadcast code, receivers
 xipad ipad vck vss pad_esd
@@ -44,7 +73,8 @@ xpi ck_i ck_ib ck_q ck_qb ibias
 + et0 et1 et2 et3 et4 et5 et6 et7 et8 et9 et10 et11 et12 et13 et14 et15 esi esq
 + clk_d clk_db clk_e clk_eb vpi vss pi
 
-* the other fifteen wires' PI inputs on the shared clock, and the distribution wire
+* the other fifteen wires' PI inputs on the shared clock, and the distribution
+* wire to sixteen PIs (about 1 mm), as estimates
 xpidummy ck_i ck_ib ck_q ck_qb dum_ia dum_iab dum_qa dum_qab vck vss pi_input m=15
 cw_ck_i  ck_i  vss 150f
 cw_ck_ib ck_ib vss 150f

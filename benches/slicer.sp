@@ -47,7 +47,8 @@ cw_d d 0 5f ; wire estimate
 .ends bench_flop_input
 
 .control
-* resolution: clk 50 % to 90 % of the swing on both outputs
+* resolution: clk 50 % to 90 % of the swing on both outputs, worst of three
+* edges (+20 mV, -20 mV, +20 mV)
 tran 2p 5.5n
 let supply = v(vdd)[0]
 let half = supply/2
@@ -69,18 +70,21 @@ foreach edge 2 3 4
       meas tran tout when v(out)=hi rise=1 from=$&tfrom
       meas tran toutb when v(outb)=lo fall=1 from=$&tfrom
     end
+    * An edge whose outputs do not both reach the right side within the
+    * cycle counts as a whole clock period, so a wrong decision fails the row.
+    let slowest = tclk + 1e-9
     if (tout > tclk)
       if (toutb > tclk)
         let slowest = tout
         if (toutb > slowest)
           let slowest = toutb
         end
-        if (slowest - tclk > worst)
-          let worst = slowest - tclk
-        end
-        let count = count + 1
       end
     end
+    if (slowest - tclk > worst)
+      let worst = slowest - tclk
+    end
+    let count = count + 1
   end
 end
 if (count = 3)

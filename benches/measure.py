@@ -72,7 +72,8 @@ def eye(time, volts, bits, unit, start, threshold, delay, first, last, bins=100)
     The eye is folded on the bit period after the delay found by nrz_delay.
     Height is the largest vertical opening over the phases. Width is the
     horizontal opening at the threshold, around the phase of that height,
-    with linear interpolation at both ends.
+    with linear interpolation at both ends, and centre is the middle of that
+    opening in UI from the start of the bit.
     """
     if not 0 <= first < last <= len(bits):
         raise MeasureError(f"bit range {first}..{last} outside 0..{len(bits)}")
@@ -109,8 +110,9 @@ def eye(time, volts, bits, unit, start, threshold, delay, first, last, bins=100)
         fraction = margin[inner] / (margin[inner] - margin[outer])
         return phases[inner] + fraction * (phases[outer] - phases[inner])
 
-    width = edge(right, right + 1) - edge(left, left - 1)
-    return {"height": height[centre], "width": width / unit, "centre": phases[centre] / unit}
+    start_edge, stop_edge = edge(left, left - 1), edge(right, right + 1)
+    return {"height": height[centre], "width": (stop_edge - start_edge) / unit,
+            "centre": 0.5 * (start_edge + stop_edge) / unit}
 
 
 # Bit alignment and compare

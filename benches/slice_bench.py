@@ -84,7 +84,7 @@ def lane_code(setup, header, cells, folder):
     nominal PI step.
     """
     probe = lane.LaneSetup(vdd=setup.vdd, legs=setup.legs, term_up=setup.term_up,
-                           term_dn=setup.term_dn, pi_code=0, bits=24, settle=6e-9)
+                           term_dn=setup.term_dn, pi_code=0, bits=32, settle=6e-9)
     probe_folder = folder / "lane_timing"
     probe_folder.mkdir(parents=True, exist_ok=True)
     deck, sent, _, _ = lane.build_deck(probe, header, cells, probe_folder)
@@ -100,8 +100,9 @@ def lane_code(setup, header, cells, folder):
     clock = measure.rising_edges(time, data["v(clk_d)"], setup.vdd / 2, probe.settle)
     if clock.size == 0:
         raise measure.MeasureError("clk_d never rises in the timing run")
-    # clk_d and clk_db are one UI apart, so the eye centre is needed modulo one UI
-    needed_ps = ((centre - clock[0]) * 1e12) % UNIT_PS
+    # the clock path is still settling, so its last edge serves best; clk_d and
+    # clk_db are one UI apart, so the eye centre is needed modulo one UI
+    needed_ps = ((centre - clock[-1]) * 1e12) % UNIT_PS
     code = int(round(needed_ps / STEP_PS)) % 64
     return code, needed_ps
 

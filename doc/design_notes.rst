@@ -59,3 +59,150 @@ The loss is mostly resistance
    about 50 ohm of series resistance. This was kept, because it is what such a
    line is. The eye closes mostly by crosstalk and the resistive divide, and
    the driver and termination see 50 ohm of DC resistance in the path.
+
+Driver, termination and reference
+---------------------------------
+
+Poly resistor multipliers do not scale resistance
+   The m and mult parameters of the kit's poly resistor subcircuits leave the
+   resistance alone in ngspice (mult only enters the mismatch term), so a leg
+   of 24 units measured as one unit. Legs are built from explicit unit
+   resistors in series and in parallel.
+
+Netlist expansion grows with instances
+   Each instance of a subcircuit holding kit devices makes ngspice's netlist
+   expansion slower than linearly: 64 rx_term instances took 84 s and 20
+   tx_sst instances 172 s to read in. The sweeps use one instance and step
+   the code or enable sources with alter inside .control (1 s and 4 s).
+
+Termination loaded the pad
+   The first rx_term added 143 fF at the pad at code 32 and 244 fF at code 0,
+   because the drains of the off switches hang on the pad through their poly.
+   Smaller code-leg switches, a larger always-on base with wide switches, and
+   narrower poly bring it to 79 to 87 fF at the calibrated codes.
+
+Small-signal resistance above the DC value
+   With the smaller switches the small-signal pad resistance rose to 53.4 ohm
+   while the DC resistance stayed at 100 ohm a half, because the switches sit
+   in triode. Moving conductance into the wide-switch base brought it to
+   51.4 ohm.
+
+Driver pull-down low at ff
+   With one poly resistor shared by both output devices the ff pull-down was
+   43.4 ohm, because the nfet moves more over corners than the pfet. Each
+   device now has its own poly, with a smaller share on the nfet side
+   (46.1 ohm at ff).
+
+Crowbar current in the driver
+   With a 1 um NOR pull-down both output devices conducted together during a
+   transition and the driver drew 12.1 mW at tt. Stronger NOR pull-down and
+   NAND pull-up devices turn the old device off first.
+
+Reference divider mismatch
+   vref_div built from the narrow 1.41 um poly had 4.9 mV of sigma over 20
+   samples. The 5.73 um form has 1.2 mV.
+
+Ideal switches in AC fixtures
+   ngspice's ideal switches lose their on state in an AC analysis, so a test
+   fixture read its legs as off. The termination fixtures use conductances set
+   by the code pins instead.
+
+Clock receiver
+--------------
+
+Duty cycle drift through the inverter chain
+   Without a loop the inverter chain missed the duty-cycle target at ss (outb
+   at 52.5 %, 17 ps of skew), because each stage's rise and fall imbalance
+   adds up. A loop compares the averages of out and outb and trims the second
+   stage's trip point.
+
+Slow start of the duty loop
+   The loop's reference and input bias took 10 to 15 ns to settle and the trim
+   started at 0 V, so start-up passed 35 ns. Lower-value resistors and loop
+   capacitors split between the rails start the loop near mid-supply.
+
+Amplifier overdriven by ripple
+   The loop's plain differential pair was overdriven by the 0.1 V of 1 GHz
+   ripple left on the averages and balanced the wrong quantity. Poly
+   degeneration of the pair fixed it.
+
+Averaging one output misreads duty
+   Comparing the average of one output against VDD/2 misreads duty by about
+   1 %, because the edge shape and overshoot move the average. The loop
+   compares out against outb, where that error cancels.
+
+Slicer, demultiplexers and divider
+----------------------------------
+
+Slicer too slow with a NAND output latch
+   The first slicer had a NAND SR latch and an 8/0.3 um input pair, and took
+   406 ps at tt and 423 ps at ss to resolve 20 mV. The NAND latch adds two slow
+   gate delays after the regeneration, and the long pair and 2 um latch pfets
+   loaded the latch. An 8/0.15 um pair, a 12 um tail, 1 um latch pfets, 0.6 um
+   reset devices and an output stage that pulls each output up straight from
+   its StrongARM node give 288 ps at ss.
+
+Demux bench sampled on the data transitions
+   The first demux bench centred its input symbols 50 ps after the source
+   clock edge. At ss the clock reaches the slicers 138 ps later and the
+   StrongARM integrates after its edge, so the samples fell on transitions and
+   73 of 160 bits were wrong. The symbols are now centred 150 ps after the
+   edge. The blocks were not at fault.
+
+Offset search lost its state at each reset
+   Every reset in an ngspice control block opens a new plot and drops its
+   vectors, so the bisection state is kept in shell variables.
+
+A wrong decision gave no figure
+   The resolution measure looked for each output's crossing after its clock
+   edge, and a slicer that decided the wrong way printed nothing, which reads
+   as a broken run rather than a failed row. An edge whose outputs do not both
+   reach the right side within the cycle now counts as a whole clock period.
+
+Phase interpolator
+------------------
+
+Starved unit tails
+   With the pair gates centred at VDD/2 the tail node sat near 50 mV and the
+   units gave about a third of their current. A poly divider to VDD in the
+   input shaper lifts the gates to about 0.7 VDD.
+
+Uneven steps from fast input edges
+   Full-swing clocks switched the pairs too quickly, and the first cut had
+   steps of 9.9 to 20.4 ps. A slower input RC (about 14 kohm on the gate load)
+   and long narrow pairs (0.42/0.7 um) give 13.5 to 21.9 ps at tt.
+
+Large steps at the quadrant boundaries
+   The idle axis's floating tail let its pair leak a little of that axis,
+   and the leak changes sign at every quadrant boundary, so steps reached 24
+   to 31 ps. A small pfet in each unit pulls the idle tail to VDD.
+
+Slow start of the CML-to-CMOS stage
+   The AC-coupled converter took about 4 ns to settle from an unbalanced
+   operating point. The bench clocks start at mid-rail, and the feedback
+   resistor and coupling capacitor went from 74 kohm and 72 fF to about 30 kohm
+   and 50 fF.
+
+Multiplier refused on a hierarchical input stage
+   ngspice refused m=15 on a pi_input built from sub-instances, so pi_input is
+   written flat.
+
+Code-dependent offset after a code change
+   A small duty-cycle asymmetry of the clock inputs gives the mixer output a
+   code-dependent DC offset that the AC coupling removes slowly, so half a
+   nanosecond of settling left alternating step errors of about 4 ps. The
+   bench settles for 1 ns at each code.
+
+PWL alter with a shell variable
+   In ngspice 45, `alter @v$pin[pwl] = vec` is ignored without a message when
+   it holds a shell variable. `alter v$pin pwl = vec` works.
+
+Lane
+----
+
+The lane ran at 13 s a bit
+   The first transistor lane stepped at the 2 ps print step and factored its
+   11,000-equation matrix with the default sparse solver. KLU cut the factor
+   and solve time from 93 s to 4 s on a 6 ns probe, and a 25 ps maximum step
+   (the solver's error control still cuts it at the edges) halved the time
+   points. The run is now about 4 s a bit.

@@ -56,8 +56,11 @@ def test_eye_of_known_jitter_and_level():
     assert abs(delay - 123e-12) <= 20e-12
     shape = measure.eye(time, volts, bits, UNIT, 1e-9, 0.5, delay, 10, 130)
     assert shape["height"] == pytest.approx(0.65, abs=0.01)
-    # crossings at the threshold spread over 2 x 40 ps
+    # crossings at the threshold spread over 2 x 40 ps, half an edge after each
+    # bit starts, so the opening is centred half a UI plus half an edge in
     assert shape["width"] == pytest.approx(1 - 80e-12 / UNIT, abs=0.02)
+    expected = (0.5 * UNIT + 20e-12 + 123e-12 - delay) / UNIT
+    assert shape["centre"] == pytest.approx(expected, abs=0.01)
 
 
 def test_eye_worst_found_early_or_late():

@@ -44,8 +44,12 @@ lane: venv
 bench: venv
 	signoff sim signoff/moirl.toml $(BENCH) --corner $(CORNER)
 
+# committed plots, each remade by its own run
 plots: venv
 	$(PYTHON) -m benches.channel --plot doc/plots/channel_loss.png
+	signoff sim signoff/moirl.toml lane --corner tt_025C_1v80
+	$(PYTHON) -m benches.eye_plot build/signoff/moirl.sim.lane/spec/lane/tt_025C_1v80/lane \
+	  doc/plots/eye_tt.png "tt_025C_1v80, 127 bits, neighbours switching"
 
 clean:
 	rm -rf build

@@ -185,6 +185,29 @@ def edge_code(code):
     return (code + 16) % CODES
 
 
+# Phase detector, vote for vote with rtl/wire_rx.sv
+
+def alexander_votes(data_bits, edge_bits):
+    """Signed vote count of a run of data bits in time order and the edge samples between them.
+
+    edge_bits[k] is the sample taken between data_bits[k] and data_bits[k + 1], so there is one
+    edge sample fewer than data bits. A transition whose edge sample equals the bit before it
+    counts +1 (clock early) and one whose edge sample equals the bit after it counts -1, so a
+    negative count means the clock is late. Runs without transitions count 0.
+    """
+    data = list(data_bits)
+    edges = list(edge_bits)
+    if any(bit not in (0, 1) for bit in data + edges):
+        raise ValueError("data and edge samples must be 0 or 1")
+    if len(edges) != len(data) - 1:
+        raise ValueError(f"{len(data)} data bits need {len(data) - 1} edge samples, got {len(edges)}")
+    count = 0
+    for before, edge, after in zip(data, edges, data[1:]):
+        if before != after:
+            count += 1 if edge == before else -1
+    return count
+
+
 # Signed-vote loop run
 
 def _uniform_table():

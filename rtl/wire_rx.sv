@@ -1,20 +1,21 @@
 // Word assembly, Alexander votes and the crossing into the word clock for one data wire.
 //
-// The 250 MHz side registers the four demux outputs each rxclk_250 cycle, counts the votes of those
-// 8 bits and, every second cycle, writes the 16-bit data and edge words with the signed vote count
-// into a 4-word FIFO. The word-clock side reads one entry a cycle behind a Gray pointer
-// synchroniser. It keeps the visible fill at 1 or 2 and slips one whole word when the fill reaches
-// 0 (a word with no votes is inserted) or 3 (one word is dropped); recentre sets the fill back to 1.
-// The read port is not registered here, so the filter's register is the first one after the FIFO.
+// Each rxclk_250 cycle the four demux words are put in time order as 8 data bits and the 8 edge
+// samples after them, and their votes are counted. Every second cycle the 16-bit data and edge words
+// and the signed vote count go into a 4-word FIFO. The word-clock side reads one entry a cycle behind
+// a Gray pointer synchroniser, keeps the visible fill at 1 or 2, and slips one whole word when the
+// fill reaches 0 (a word with no votes is inserted) or 3 (one word is dropped); recentre sets the
+// fill back to 1. The read port is not registered here, so the filter's register is the first one
+// after the FIFO.
 
 module wire_rx (
     // 250 MHz side
     input  logic              clk250,
     input  logic              rst250_n,
-    input  logic        [3:0] data0,
-    input  logic        [3:0] data1,
-    input  logic        [3:0] edge0,
-    input  logic        [3:0] edge1,
+    input  logic        [3:0] data0,    // d0 demux, clk_d
+    input  logic        [3:0] data1,    // d1 demux, clk_db
+    input  logic        [3:0] edge0,    // e0 demux, clk_e
+    input  logic        [3:0] edge1,    // e1 demux, clk_eb
 
     // Word-clock side
     input  logic              clk,
@@ -28,6 +29,24 @@ module wire_rx (
     output logic        [7:0] slips
 );
 
+    // Realignment
+    // The frame enable reaches the d1 and e0 demuxes later than d0, so in one capture the d1 word
+    // holds samples one place newer and the e0 word two places newer than d0's window. We hold
+    // d1 q3 and e0 q2, q3 for one capture, which delays no sample that this half's votes can use.
+    // Half n then holds data bits 8n .. 8n+7 and edge samples 8n .. 8n+7, edge sample k lying
+    // between data bits k and k + 1:
+    //   even data bits   d0 q0 q1 q2 q3
+    //   odd data bits    d1 q3 (previous capture), q0 q1 q2
+    //   even edge bits   e0 q2 q3 (previous capture), q0 q1
+    //   odd edge bits    e1 q0 q1 q2 q3
+    logic       carry_data;
+    logic [1:0] carry_edge;
+    logic [3:0] data1_aligned;
+    logic [3:0] edge0_aligned;
+
+    assign data1_aligned = {data1[2:0], carry_data};
+    assign edge0_aligned = {edge0[1:0], carry_edge};
+
     // Input registers, bits in time order
     logic [7:0] in_data;
     logic [7:0] in_edge;
@@ -36,15 +55,19 @@ module wire_rx (
 
     always_ff @(posedge clk250 or negedge rst250_n) begin
         if (!rst250_n) begin
-            in_data   <= '0;
-            in_edge   <= '0;
-            in_second <= 1'b0;
-            half      <= 1'b0;
+            carry_data <= 1'b0;
+            carry_edge <= '0;
+            in_data    <= '0;
+            in_edge    <= '0;
+            in_second  <= 1'b0;
+            half       <= 1'b0;
         end else begin
+            carry_data <= data1[3];
+            carry_edge <= edge0[3:2];
             for (int i = 0; i < 4; i++) begin
                 in_data[2*i]   <= data0[i];
-                in_data[2*i+1] <= data1[i];
-                in_edge[2*i]   <= edge0[i];
+                in_data[2*i+1] <= data1_aligned[i];
+                in_edge[2*i]   <= edge0_aligned[i];
                 in_edge[2*i+1] <= edge1[i];
             end
             in_second <= half;

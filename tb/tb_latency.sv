@@ -43,40 +43,62 @@ module tb_latency;
 
     // Stimulus words. A probe alternates its data bits and puts each edge sample on the earlier
     // bit, so it casts +16 votes. Quiet words hold every bit low and cast none.
-    logic [15:0] next_data;
-    logic [15:0] next_edge;
+    logic [15:0] sent_data [65536];
+    logic [15:0] sent_edge [65536];
+    logic [15:0] word_number = '0;
+    logic [15:0] made = '0;
+    logic [15:0] following;
     logic        probing = 1'b0;
-    integer      word_number = 0;
     real         probe_times[$];
     integer      probe_slips[$];
 
+    task automatic make_words(input logic [15:0] upto);
+        while (made < upto) begin
+            made = made + 16'd1;
+            sent_data[made] = probing && made % ProbeSpacing == 0 ? 16'h5555 : 16'h0000;
+            sent_edge[made] = sent_data[made];
+        end
+    endtask
+
+    // Demux outputs at one capture, from the 16 data bits and 16 edge samples that start with the
+    // half it belongs to. d1 and e0 already hold samples of the next half.
+    task automatic drive_capture(input logic [15:0] bits, input logic [15:0] edges);
+        for (int q = 0; q < 4; q++) begin
+            data0[q] = bits[2*q];
+            data1[q] = bits[2*q+3];
+            edge0[q] = edges[2*q+4];
+            edge1[q] = edges[2*q+1];
+        end
+    endtask
+
+    // A probe is timed from the capture that brings its newest samples
     always @(negedge clk250) begin
-        if (rst_n && dut.rx.half == 1'b0) begin
-            word_number = word_number + 1;
-            if (probing && word_number % ProbeSpacing == 0) begin
-                next_data = 16'h5555;
-                next_edge = 16'h5555;
-            end else begin
-                next_data = '0;
-                next_edge = '0;
-            end
-        end
-        for (int i = 0; i < 4; i++) begin
-            data0[i] = next_data[8 * dut.rx.half + 2 * i];
-            data1[i] = next_data[8 * dut.rx.half + 2 * i + 1];
-            edge0[i] = next_edge[8 * dut.rx.half + 2 * i];
-            edge1[i] = next_edge[8 * dut.rx.half + 2 * i + 1];
-        end
-        if (rst_n && dut.rx.half == 1'b1 && next_data != 16'h0) begin
+        if (rst_n && dut.rx.half == 1'b0) word_number = word_number + 16'd1;
+        following = word_number + 16'd1;
+        make_words(following);
+        if (dut.rx.half == 1'b0)
+            drive_capture(sent_data[word_number], sent_edge[word_number]);
+        else
+            drive_capture({sent_data[following][7:0], sent_data[word_number][15:8]},
+                          {sent_edge[following][7:0], sent_edge[word_number][15:8]});
+        if (rst_n && dut.rx.half == 1'b1 && sent_data[word_number] != 16'h0) begin
             probe_times.push_back($realtime);
             probe_slips.push_back(slips);
         end
     end
 
-    // Fill at which each probe is read
+    integer errors = 0;
+
+    // Fill at which each probe is read. A probe whose samples land in two words reads wrong here.
     integer read_fills[$];
     always @(posedge clk) begin
-        if (rst_n && count != 0) read_fills.push_back(fill);
+        if (rst_n && count != 0) begin
+            read_fills.push_back(fill);
+            if (count != 6'sd16) begin
+                $display("error: probe read with %0d votes at %0t ps", count, $realtime);
+                errors = errors + 1;
+            end
+        end
     end
 
     // Match each code change to the oldest probe
@@ -85,7 +107,6 @@ module tb_latency;
     integer worst_by_fill[8];
     integer measured = 0;
     integer dropped = 0;
-    integer errors = 0;
     real    latency;
     integer whole;
 
@@ -125,6 +146,8 @@ module tb_latency;
 
     initial begin
         for (int i = 0; i < 8; i++) worst_by_fill[i] = 0;
+        sent_data[0] = '0;
+        sent_edge[0] = '0;
 
         // Reset, then check that no output is unknown
         repeat (4) @(posedge clk);

@@ -34,8 +34,7 @@ module tb_wire_rx;
     logic [15:0]       sent_edge  [65536];
     logic signed [5:0] sent_count [65536];
     logic [15:0] number = '0;
-    logic [15:0] next_data = '0;
-    logic [15:0] next_edge = '0;
+    logic [15:0] made = '0;
     logic [31:0] lfsr = 32'h1;
     logic        previous_data = 1'b0;
     logic        previous_edge = 1'b0;
@@ -51,23 +50,39 @@ module tb_wire_rx;
             if (data_run[n] != data_run[n+1]) votes = votes + (edge_run[n] == data_run[n] ? 6'sd1 : -6'sd1);
     endfunction
 
-    always @(negedge clk250) begin
-        if (rst250_n && dut.half == 1'b0) begin
-            number = number + 16'd1;
+    task automatic make_words(input logic [15:0] upto);
+        while (made < upto) begin
+            made = made + 16'd1;
             for (int i = 0; i < 16; i++) lfsr = {lfsr[30:0], lfsr[31] ^ lfsr[21] ^ lfsr[1] ^ lfsr[0]};
-            next_data = number;
-            next_edge = lfsr[15:0];
-            sent_edge[number]  = next_edge;
-            sent_count[number] = votes(next_data, next_edge, previous_data, previous_edge);
-            previous_data = next_data[15];
-            previous_edge = next_edge[15];
+            sent_edge[made]  = lfsr[15:0];
+            sent_count[made] = votes(made, lfsr[15:0], previous_data, previous_edge);
+            previous_data = made[15];
+            previous_edge = lfsr[15];
         end
-        for (int i = 0; i < 4; i++) begin
-            data0[i] = next_data[8 * dut.half + 2 * i];
-            data1[i] = next_data[8 * dut.half + 2 * i + 1];
-            edge0[i] = next_edge[8 * dut.half + 2 * i];
-            edge1[i] = next_edge[8 * dut.half + 2 * i + 1];
+    endtask
+
+    // Demux outputs at one capture, from the 16 data bits and 16 edge samples that start with the
+    // half it belongs to. d1 and e0 already hold samples of the next half.
+    task automatic drive_capture(input logic [15:0] bits, input logic [15:0] edges);
+        for (int q = 0; q < 4; q++) begin
+            data0[q] = bits[2*q];
+            data1[q] = bits[2*q+3];
+            edge0[q] = edges[2*q+4];
+            edge1[q] = edges[2*q+1];
         end
+    endtask
+
+    logic [15:0] following;
+
+    always @(negedge clk250) begin
+        if (rst250_n && dut.half == 1'b0) number = number + 16'd1;
+        following = number + 16'd1;
+        make_words(following);
+        if (dut.half == 1'b0)
+            drive_capture(number, sent_edge[number]);
+        else
+            drive_capture({following[7:0], number[15:8]},
+                          {sent_edge[following][7:0], sent_edge[number][15:8]});
     end
 
     // Read side check

@@ -1,6 +1,6 @@
 import pytest
 
-from model import latency
+from model import icarus, latency
 
 
 def test_loop_latency_of_the_design(tmp_path):
@@ -15,6 +15,20 @@ def test_demux_latency_is_added(tmp_path):
 def test_one_more_register_adds_one_word_clock(tmp_path):
     sources = ("rtl/wire_rx.sv", "rtl/cdr_filter.sv", "tests/cases/rtl_cdr_wire_extra_stage.sv")
     assert latency.run_bench(tmp_path, sources=sources) == 6
+
+
+def test_one_window_wire_rx_fails_the_bench(tmp_path):
+    # Deliberate test bug: wire_rx with the realignment taken out. The probe is split over two
+    # words and no latency may be given.
+    text = (icarus.ROOT / "rtl/wire_rx.sv").read_text()
+    for part in ("{data1[2:0], carry_data}", "{edge0[1:0], carry_edge}"):
+        assert text.count(part) == 1
+    text = text.replace("{data1[2:0], carry_data}", "data1").replace("{edge0[1:0], carry_edge}", "edge0")
+    buggy = tmp_path / "wire_rx_one_window.sv"
+    buggy.write_text(text)
+    sources = (str(buggy), "rtl/cdr_filter.sv", "rtl/cdr_wire.sv")
+    with pytest.raises(latency.LatencyError, match="probe read with"):
+        latency.run_bench(tmp_path / "build", sources=sources)
 
 
 @pytest.mark.parametrize("bench", ["tests/cases/rtl_latency_garbled.sv",

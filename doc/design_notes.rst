@@ -22,6 +22,20 @@ Latency over budget with a registered FIFO read port
    register is the first one after the FIFO, and the PI decode shares the
    filter's output register.
 
+Words of one capture taken as one window
+   wire_rx first took the four demux words of one rxclk_250 capture as one
+   8-UI window. The frame enable reaches the clk_db and clk_e demuxes later,
+   so their words hold newer samples and the votes were formed from bits out
+   of order. wire_rx now holds the clk_db word's last bit and the clk_e word's
+   last two bits for one capture, and the newest sample gets no extra clock.
+
+Benches that shared the logic's mistake
+   The RTL benches drove the demux words with the same one-window map as the
+   logic, so they passed with the wrong alignment. They now drive the map of
+   the transistor demuxes. The alternating probe word of the latency bench
+   also looks the same shifted by one or two samples, so the bench checks the
+   exact vote count of each probe and the vote tests use random words.
+
 Icarus and $isunknown on a concatenation
    Icarus Verilog 13 returns 1 from $isunknown on a concatenation even when
    every bit is known. The benches test for unknowns with an XOR reduction

@@ -13,8 +13,23 @@ def test_demux_latency_is_added(tmp_path):
 
 
 def test_one_more_register_adds_one_word_clock(tmp_path):
-    sources = ("rtl/wire_rx.sv", "rtl/cdr_filter.sv", "tests/cases/rtl_cdr_wire_extra_stage.sv")
-    assert latency.run_bench(tmp_path, sources=sources) == 6
+    # a copy of cdr_wire with one more register between the FIFO and the filter
+    text = (icarus.ROOT / "rtl/cdr_wire.sv").read_text()
+    head, tail = text.split("    cdr_filter filter (")
+    assert tail.count("        .count      (count),") == 1
+    tail = tail.replace("        .count      (count),", "        .count      (count_late),")
+    text = head + """    logic signed [5:0] count_late;
+
+    always_ff @(posedge clk or negedge rst_sync[1]) begin
+        if (!rst_sync[1]) count_late <= '0;
+        else              count_late <= count;
+    end
+
+    cdr_filter filter (""" + tail
+    slower = tmp_path / "cdr_wire_extra_stage.sv"
+    slower.write_text(text)
+    sources = ("rtl/wire_rx.sv", "rtl/cdr_filter.sv", str(slower))
+    assert latency.run_bench(tmp_path / "build", sources=sources) == 6
 
 
 def test_one_window_wire_rx_fails_the_bench(tmp_path):

@@ -207,6 +207,22 @@ Code-dependent offset after a code change
    nanosecond of settling left alternating step errors of about 4 ps. The
    bench settles for 1 ns at each code.
 
+Steps too uneven for the loop
+   The loop's gains must keep 50 degrees of margin at the largest local step,
+   and with steps of 13.5 to 21.9 ps at tt and up to 29.3 ps at ss the gains
+   fall far enough that the 200 ppm ramp is tracked to 0.19 and 0.32 UI. Two
+   causes were found. Each unit steered its tail to one pair and left the
+   other pair off, so the gate load on each shaped clock followed the code and
+   moved each axis' crossing by about 30 ps a quadrant. Keeping both pairs of
+   a unit on and steering their drain currents holds the shaped swings within
+   1 mV. The CML-to-CMOS converter's delay also follows the mixer's amplitude,
+   which dips to 0.7 of the axis value in mid-quadrant, by 18 to 35 ps, and no
+   unit weighting can cancel it because it is the same in every quadrant. With
+   the pairs always on, weighted units and no latch in the converter, the
+   steps were 11.7 to 20.4 ps at tt and 9.8 to 24.9 ps at ss, but 22.5 ps with
+   7.4 % duty error at ff, so that variant was not taken. The converter needs
+   a higher-gain differential first stage. The tracking row stays open.
+
 PWL alter with a shell variable
    In ngspice 45, `alter @v$pin[pwl] = vec` is ignored without a message when
    it holds a shell variable. `alter v$pin pwl = vec` works.

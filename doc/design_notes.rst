@@ -145,6 +145,42 @@ Averaging one output misreads duty
    1 %, because the edge shape and overshoot move the average. The loop
    compares out against outb, where that error cancels.
 
+One loop could not hold both duty cycle and skew
+   With the real load of sixteen PI inputs, the output drivers' rise and fall
+   delays differ by -21 to +12 ps over the corners. A single loop balancing
+   out against outb then left 48.7 % duty, 15.6 ps of skew and 41 ns of
+   start-up at tt. Each output now has its own loop against mid-supply, and
+   keepers on out and outb line up the two paths' mean delay.
+
+No loop-free receiver was good enough
+   A replica-biased inverter chain moved duty from 45 to 55 % between ff at
+   -40 C and ss at 125 C, because one stage's rise and fall imbalance swings
+   from -17 to +20 ps. A pseudo-differential input stage, the pad against its
+   own DC level, switched only partly at ss (40 to 60 %). Both were dropped.
+
+Slow input bias at cold
+   At ss and -40 C the input bias (a slow replica node on 200 fF and 29 kohm)
+   left the chain static for about 12 ns, the loops wound up to the rails and
+   start-up passed 44 ns. The bias resistor is now about 6 kohm, with a 4 by
+   4 um decoupling capacitor and a replica of twice the size.
+
+Loop amplifier tail in triode
+   The amplifier's tail of W/L = 1 sat at 0.05 to 0.25 V, so the loop was
+   slew-limited and went into a limit cycle at ss and 125 C. The tail is now
+   4/0.5 um and the pair is a degenerated lvt pair.
+
+Averages too slow
+   Averaging over 1 to 2 ns made the loops ring, and start-up reached 24 to
+   29 ns at ss. Two poles of about 0.4 ns bring it to 15 ns.
+
+Skew at ss and -40 C
+   At ss and -40 C, 1.71 V (a crossing of the specification's ranges, outside
+   the sign-off corners) the transmission-gate path of the phase splitter
+   loses about 43 ps of high time, the two trims settle far apart and the
+   outputs are 13.2 ps apart, against 5 ps. Stronger keepers and a larger
+   splitter did not help. A splitter without a transmission gate is the next
+   step.
+
 Slicer, demultiplexers and divider
 ----------------------------------
 

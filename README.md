@@ -62,5 +62,5 @@ Both commands set up what they need (a Python virtual environment in .venv).
 | doc/ | datasheet, design review, design notes and plots |
 | tests/ | pytest, with tests/cases/ for inputs the project writes |
 
-The tools used are ngspice 45, Icarus Verilog, Python 3 with numpy, scipy, matplotlib, pytest and cocotb,
+The tools used are ngspice 45, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest,
 and `signoff`.

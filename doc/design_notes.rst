@@ -145,6 +145,10 @@ Averaging one output misreads duty
    1 %, because the edge shape and overshoot move the average. The loop
    compares out against outb, where that error cancels.
 
+A reworked receiver
+   The next notes are from a rework of the receiver, which is not the one in
+   the lane now (see the last note of this section).
+
 One loop could not hold both duty cycle and skew
    With the real load of sixteen PI inputs, the output drivers' rise and fall
    delays differ by -21 to +12 ps over the corners. A single loop balancing
@@ -180,6 +184,18 @@ Skew at ss and -40 C
    outputs are 13.2 ps apart, against 5 ps. Stronger keepers and a larger
    splitter did not help. A splitter without a transmission gate is the next
    step.
+
+The reworked receiver stalled the PI at ss
+   The receiver described above met its duty, skew and start-up budgets at
+   all three corners on its own bench, but in the lane at ss the PI's data
+   mixer at code 0 never toggled clk_d. clk_d sat at the rail for the whole
+   18 ns timing run, while the edge mixer at code 16 ran and both receivers'
+   outputs switched rail to rail. tt and ff were clean. The cause is not
+   found yet. The suspect is the PI's AC-coupled CML-to-CMOS converter, whose
+   weak latch can hold a static input state when the clocks start from rest.
+   The lane went back to the first receiver, which had carried 127 of 127 bits
+   at every corner, and the reworked one waits for that fix. The stall is on
+   the pending list.
 
 Slicer, demultiplexers and divider
 ----------------------------------

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the
-requirements and the plan. Each case below was worked through with the plan's
-own numbers, and the plan was changed to the fix given. No requirement was
-eased. A second reading of the plan later added cases C1 to C5. "Not built
+The plan was reviewed before design work, from the requirements and the plan
+alone. Each case below was worked through with the plan's own numbers, and the
+plan was changed to the fix given. No requirement was eased. A second reading
+of the plan later added cases C1 to C5. "Not built
 yet" means the part that carries the fix, or the run that covers it, does not
 exist yet. It then stands in signoff/pending.
 
@@ -147,7 +147,10 @@ Second review
      - serious
      - The blocks bench measures the PI's phase table at each corner, the
        gains are chosen for its largest local step, and the margin and the
-       tracking error are reported with that table.
+       tracking error are reported with that table. The loop model shows that
+       the largest step must stay under about 19 ps for 0.15 UI of tracking,
+       well inside the 30 ps that the PI rows allow, and the present PI misses
+       it (tracking_error is pending).
      - blocks bench at every corner (phase_margin_deg, tracking_error_ui,
        loop_step_ratio).
    * - C5

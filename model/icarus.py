@@ -20,7 +20,7 @@ def run(build_dir, files, plusargs=(), timeout=300):
     build.mkdir(parents=True, exist_ok=True)
     image = build / "bench.vvp"
     sources = [str(ROOT / name) for name in files]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources,
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(image)] + sources,
                               cwd=build, capture_output=True, text=True, timeout=timeout)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed:\n{compiled.stderr}")

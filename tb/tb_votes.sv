@@ -34,16 +34,7 @@ module tb_votes;
     integer      loaded = 0;
     integer      number = 0;
 
-    // Demux outputs at one capture, from the 16 data bits and 16 edge samples that start with the
-    // half it belongs to. d1 and e0 already hold samples of the next half.
-    task automatic drive_capture(input logic [15:0] bits, input logic [15:0] edges);
-        for (int q = 0; q < 4; q++) begin
-            data0[q] = bits[2*q];
-            data1[q] = bits[2*q+3];
-            edge0[q] = edges[2*q+4];
-            edge1[q] = edges[2*q+1];
-        end
-    endtask
+    `include "demux_map.svh"
 
     always @(negedge clk250) begin
         if (rst250_n && dut.half == 1'b0 && number < MaxWords + 6) number = number + 1;

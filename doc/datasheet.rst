@@ -131,12 +131,70 @@ frequency register with 18 fractional bits.
 Results
 -------
 
-RESULTS
+Every row of the specification, with its figure at each corner and its status,
+is in the results table of the README. The eye at the receive pad at typical,
+from the same CI lane run (127 bits of PRBS7, both neighbours switching), is
+doc/plots/eye_tt.png, and the channel's loss, crosstalk and
+pulse response are doc/plots/channel_loss.png.
+
+.. list-table:: Block figures that are not rows (blocks bench in the same CI run, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - driver legs on
+     - 8
+     - 10
+     - 7
+   * - driver impedance, worse half (ohm)
+     - 50.4
+     - 47.2
+     - 46.1
+   * - termination codes, up and down
+     - 33, 32
+     - 45, 47
+     - 22, 20
+   * - VREF against VDD/2 (mV)
+     - 0.02
+     - 2.99
+     - 3.25
+   * - PI steps in the blocks' phase table (ps)
+     - 13.5 to 21.9
+     - 9.8 to 29.3
+     - 9.2 to 20.4
+   * - loop gains kp, ki (register LSBs)
+     - 25, 13
+     - 18, 10
+     - 26, 14
+
+The area of the drawn PI is not known yet, because the PI is not drawn.
 
 Energy at tt
 ------------
 
-ENERGY
+Energy per bit at tt_025C_1v80, from the lane's supplies over 64 clock cycles
+of PRBS7 with 2 Gb/s on the wire (the lane run of `signoff run
+signoff/moirl.toml` in CI, which `make lane` repeats). The clock wires'
+drivers, terminations and receivers, and the fifteen dummy PI inputs, are
+shared by 16 data wires and counted as one sixteenth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply group
+     - pJ/bit
+   * - data driver and predriver
+     - 3.80
+   * - termination, VREF, slicers, demuxes and divider
+     - 9.27
+   * - PI with its bias
+     - 1.54
+   * - clock wires over 16
+     - 1.84
+   * - total, against at most 40
+     - 16.46
 
 Not built yet
 -------------

@@ -287,4 +287,5 @@ The lane ran at 13 s a bit
    11,000-equation matrix with the default sparse solver. KLU cut the factor
    and solve time from 93 s to 4 s on a 6 ns probe, and a 25 ps maximum step
    (the solver's error control still cuts it at the edges) halved the time
-   points. The run is now about 4 s a bit.
+   points. The run is now about 4 s a bit (11 minutes for the 156-bit run at
+   tt in CI, with the other benches sharing the machine).

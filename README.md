@@ -23,12 +23,54 @@ bench sources. The logic and the model are 16 wires wide.
 
 ## Results
 
-Every row of the specification, with the figure that judges it. "Pending" rows stand in
-[signoff/pending](signoff/pending) with their reason. Transistor figures are from the schematic, with
-estimated wire loads, unless the row says otherwise. The run that made each figure is named in the last
-column.
+Every row of the specification, with the figure that judges it at tt_025C_1v80, ss_125C_1v71 and
+ff_n40C_1v89. Every figure comes from one run: `signoff run signoff/moirl.toml` as CI runs it (`make test`,
+in a fresh clone). Transistor figures are from the schematic with estimated wire loads, since no block is
+drawn yet. Pending rows stand in [signoff/pending](signoff/pending) with their reason, and the verdict of
+that run is SIGNOFF OPEN. The lane carries 127 bits of PRBS7, which proves no error rate.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| termination | blocks.term_ohm (transistors) | 45 to 55 ohm | 51.4 | 51.7 | 51.5 | met |
+| return loss, 50 MHz to 2 GHz | blocks.return_loss_db (transistors) | at least 15 dB | 20.3 | 19.9 | 20.9 | met |
+| eye height at the pad | lane.eye_height_mv (transistors) | at least 300 mV | 573 | 573 | 632 | met |
+| eye width at the pad | lane.eye_width_ui (transistors) | at least 0.65 UI | 0.96 | 0.97 | 0.98 | met |
+| PRBS7 at typical | lane.bits_correct (transistors) | 127 of 127 | 127 | | | met |
+| PRBS7 at every corner | lane.bits_correct (transistors) | 127 of 127 | 127 | 127 | 127 | met |
+| energy | lane.energy_pj_per_bit (transistors) | at most 40 pJ/bit | 16.5 | | | met |
+| model eye height against the lane | lane.eye_height_error_pct | at most 20 % | | | | pending: the model's eye is not built |
+| model eye width against the lane | lane.eye_width_error_pct | at most 20 % | | | | pending: the model's eye is not built |
+| PI monotonic | pi.monotonic (schematic) | 1 | 1 | 1 | 1 | met on the schematic, pending on the layout (pi_layout) |
+| PI smallest step | pi.step_min_ps (schematic) | at least 6 ps | 13.5 | 9.8 | 9.2 | met on the schematic, pending on the layout (pi_layout) |
+| PI largest step | pi.step_max_ps (schematic) | at most 30 ps | 21.9 | 29.3 | 20.4 | met on the schematic, pending on the layout (pi_layout) |
+| slicer resolution, 20 mV | slicer.resolve_ps (schematic) | at most 350 ps at ss | | 288 | | met |
+| slicer offset, 20 samples | slicer.offset_mv (schematic) | reported (stretch) | 5.7 | | | sigma of 20 samples, stretch |
+| loop phase margin at M = 6 | blocks.phase_margin_deg (model) | at least 50 deg | 52.6 | 53.1 | 53.2 | met |
+| training time | blocks.training_us (model) | at most 10 us | | | | pending: training logic not built |
+| tracking, 200 ppm ramp | blocks.tracking_error_ui (model) | at most 0.15 UI | 0.187 | 0.319 | 0.177 | missed, pending |
+| timing margin at 1e-12 | blocks.timing_margin_ui (model estimate) | at least 0.3 UI (stretch) | | | | not built (stretch) |
+| logic bench failures | rtl.failures | 0 | | | | pending: no rtl bench yet |
+| logic bench cases | rtl.cases | at least 6 | | | | pending: no rtl bench yet |
+| setup slack | flow.setup_slack_ns | at least 0 ns | | | | pending: no flow yet |
+| hold slack | flow.hold_slack_ns | at least 0 ns | | | | pending: no flow yet |
+| route violations | flow.route_violations | 0 | | | | pending: no flow yet |
+
+The project adds its own rows, for cases found in the design review:
+
+| Row | Figure | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| demux bit map, 20 mV and 450 mV | demux.bits_wrong (schematic) | 0 of 160 | 0 | 0 | 0 | met |
+| clock receiver duty cycle | clkpath.duty_pct (schematic) | 49 to 51 % | 48.73 | 49.49 | 48.65 | missed at tt and ff, pending |
+| clock receiver skew | clkpath.skew_ps (schematic) | at most 5 ps | 15.6 | 10.6 | 13.1 | missed, pending |
+| clock receiver start-up | clkpath.startup_ns (schematic) | at most 20 ns | 41.1 | 29.2 | 40.0 | missed, pending |
+
+pytest keeps one listed miss, marked as an expected failure: at a latency of one word clock and a damping of
+2.5, the delay-aware formula is 5.6° above the discrete-time loop at ωnT = 1/(5M), outside the 3° that holds
+for every other case tried (latencies 1 to 8, damping 0.5 to 2.5).
+
+The PI rows name the extracted layout, which does not exist yet, so they stand in signoff/pending under
+pi_layout even where the schematic meets them. The lane's codes are the model's first cut (pending row
+lane_codes), not yet the codes that the logic finds on the model.
 
 ## Sign-off
 

@@ -189,7 +189,7 @@ The reworked receiver stalled the PI at ss
    The receiver described above met its duty, skew and start-up budgets at
    all three corners on its own bench, but in the lane at ss the PI's data
    mixer at code 0 never toggled clk_d. clk_d sat at the rail for the whole
-   18 ns timing run, while the edge mixer at code 16 ran and both receivers'
+   20 ns timing run, while the edge mixer at code 16 ran and both receivers'
    outputs switched rail to rail. tt and ff were clean. The cause is not
    found yet. The suspect is the PI's AC-coupled CML-to-CMOS converter, whose
    weak latch can hold a static input state when the clocks start from rest.

@@ -10,8 +10,12 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
+from model import eye
+from model.corner import Corner
+
 # Loop timing
 WORD_PERIOD_S = 8e-9
+WORD_PERIOD_PS = 8000.0
 BITS_PER_WORD = 16
 UI_PS = 500.0
 CLOCK_PERIOD_PS = 1000.0
@@ -26,6 +30,7 @@ DETECTOR_GAIN = TRANSITIONS_PER_WORD * math.sqrt(2 / math.pi) / JITTER_UI  # cou
 COUNTS_PER_STEP = DETECTOR_GAIN * STEP_UI
 
 # Register formats, as held by cdr_filter
+COUNT_MIN, COUNT_MAX = -64, 63
 ACC_FRAC = 12
 ACC_BITS = 6 + ACC_FRAC
 FREQ_FRAC = 18
@@ -33,10 +38,20 @@ FREQ_BITS = 24
 GAIN_BITS = 10
 
 # Design targets
-PM_TARGET_DEG = 53.0
-ZETA_AT_LARGEST_STEP = 1.6
+PM_MIN_DEG = 50.0
+ZETAS = (0.7, 0.85, 1.0, 1.2, 1.4, 1.7, 2.0)
+SEEDS = tuple(range(1, 9))
 RAMP_PPM = 200.0
 
+
+def latency_word_clocks(demux_ps, rtl_ps):
+    """Loop latency M in word clocks from the demux's and the RTL's shares in ps."""
+    if not (math.isfinite(demux_ps) and math.isfinite(rtl_ps)) or demux_ps < 0 or rtl_ps <= 0:
+        raise ValueError(f"latency shares of {demux_ps} ps (demux) and {rtl_ps} ps (RTL)")
+    return (demux_ps + rtl_ps) / WORD_PERIOD_PS
+
+
+# Phase margin
 
 def crossover_ratio(zeta):
     """F in the continuous-time loop: crossover frequency over the natural frequency."""
@@ -61,14 +76,31 @@ def zeta_from_gains(Kp, Ki):
     return Kp / (2 * wnT), wnT
 
 
+def _delay_parts(z, M):
+    """Whole word clocks of delay and the factor for the rest.
+
+    A code that lands a fraction f into a word moves the phase for the last (1 - f) of that word's
+    bits and for every bit of the next word, so the remainder is (1 - f) + f z^-1 on the word
+    clock, not a pure z^-f.
+    """
+    whole = math.floor(M)
+    fraction = M - whole
+    return whole, (1 - fraction) + fraction / z
+
+
 def _margin_from_open_loop(parts, M):
-    """Phase margin in degrees of L = prod(parts) * z^-M on the unit circle.
+    """Phase margin in degrees of prod(parts) times the delay of M word clocks.
 
     parts(w) returns the factors without the delay. The phase is summed factor by factor so that
-    it does not wrap, and the delay adds -M w.
+    it does not wrap, and the whole word clocks of delay add -whole w.
     """
+    def factors(w):
+        z = np.exp(1j * w)
+        whole, rest = _delay_parts(z, M)
+        return whole, parts(z) + [rest]
+
     def magnitude(w):
-        return np.prod([np.abs(p) for p in parts(w)], axis=0)
+        return np.prod([np.abs(p) for p in factors(w)[1]], axis=0)
 
     grid = np.linspace(1e-7, math.pi, 20001)
     mags = magnitude(grid)
@@ -77,17 +109,17 @@ def _margin_from_open_loop(parts, M):
         return float("nan")
     index = below[0]
     w0 = brentq(lambda w: float(magnitude(w)) - 1.0, grid[index - 1], grid[index], xtol=1e-14)
-    phase = sum(np.angle(p) for p in parts(w0)) - M * w0
+    whole, found = factors(w0)
+    phase = sum(np.angle(p) for p in found) - whole * w0
     return math.degrees(math.pi + phase)
 
 
 def phase_margin_dt(Kp, Ki, M):
-    """Phase margin in degrees of L(z) = (Kp + Ki / (1 - z^-1)) z^-M / (z - 1), found numerically."""
-    def parts(w):
-        z = np.exp(1j * w)
-        return [Kp + Ki / (1 - 1 / z), 1 / (z - 1)]
+    """Phase margin in degrees of L(z) = (Kp + Ki / (1 - z^-1)) z^-M / (z - 1), found numerically.
 
-    return _margin_from_open_loop(parts, M)
+    A real M takes the word-averaged remainder of _delay_parts.
+    """
+    return _margin_from_open_loop(lambda z: [Kp + Ki / (1 - 1 / z), 1 / (z - 1)], M)
 
 
 def phase_margin_first_order(K, M):
@@ -97,12 +129,10 @@ def phase_margin_first_order(K, M):
 
 def phase_margin_first_order_dt(K, M):
     """Phase margin in degrees of K z^-M / (z - 1), found numerically."""
-    def parts(w):
-        z = np.exp(1j * w)
-        return [K / (z - 1)]
+    return _margin_from_open_loop(lambda z: [K / (z - 1)], M)
 
-    return _margin_from_open_loop(parts, M)
 
+# Gains
 
 def register_gains(Kp, Ki):
     """Integer gains (kp, ki) as cdr_filter holds them, in PI steps per vote count."""
@@ -120,37 +150,35 @@ def open_loop_gains(kp, ki, step_ratio=1.0):
     return kp / 2**ACC_FRAC * scale, ki / 2**FREQ_FRAC * scale
 
 
-def choose_gains(M, step_ratio=1.0, pm_target_deg=PM_TARGET_DEG, zeta=ZETA_AT_LARGEST_STEP):
-    """Gains for latency M that hold pm_target_deg at the largest local PI step.
-
-    The loop gain scales with the local step, so we place (zeta, wnT) at the largest step and
-    divide the gains by step_ratio for the registers, which count nominal steps. The damping at
-    the largest step is fixed and wnT is solved from the continuous-time formula.
-    Returns a dict with the nominal-step (zeta, wnT, Kp, Ki) and the integer registers.
-    """
-    F = crossover_ratio(zeta)
-    wnT_large = (math.atan(2 * zeta * F) - math.radians(pm_target_deg)) / (F * (M + 0.5))
-    if wnT_large <= 0:
-        raise ValueError(f"no gain gives {pm_target_deg} deg at M={M} with zeta={zeta}")
-    Kp_large, Ki_large = gains_from_zeta(zeta, wnT_large)
-    Kp, Ki = Kp_large / step_ratio, Ki_large / step_ratio
-    kp, ki = register_gains(Kp, Ki)
-    zeta_nominal, wnT_nominal = zeta_from_gains(Kp, Ki)
-    return {
-        "zeta": zeta_nominal,
-        "wnT": wnT_nominal,
-        "Kp": Kp,
-        "Ki": Ki,
-        "kp": kp,
-        "ki": ki,
-    }
-
-
 def margins(kp, ki, M, step_ratio=1.0):
     """Continuous- and discrete-time margins in degrees of the integer gains at a local step."""
     Kp, Ki = open_loop_gains(kp, ki, step_ratio)
     zeta, wnT = zeta_from_gains(Kp, Ki)
     return phase_margin_ct(zeta, wnT, M), phase_margin_dt(Kp, Ki, M)
+
+
+def choose_gains(M, step_ratio=1.0, zeta=1.6, pm_min_deg=PM_MIN_DEG):
+    """Largest register gains with damping zeta that hold pm_min_deg at the largest local PI step.
+
+    The loop gain scales with the local step, so we place (zeta, wnT) at the largest step and
+    divide by step_ratio for the registers, which count nominal steps. wnT starts where the
+    continuous-time formula gives pm_min_deg and comes down until the rounded registers hold the
+    margin in both the continuous- and the discrete-time loop. zeta and wnT in the result are
+    those of the rounded registers at the largest step.
+    """
+    F = crossover_ratio(zeta)
+    start = (math.atan(2 * zeta * F) - math.radians(pm_min_deg)) / (F * (M + 0.5))
+    if start <= 0:
+        raise ValueError(f"no gain gives {pm_min_deg} deg at M={M} with zeta={zeta}")
+    for scale in np.arange(1.0, 0.5, -0.002):
+        Kp, Ki = gains_from_zeta(zeta, start * scale)
+        kp, ki = register_gains(Kp / step_ratio, Ki / step_ratio)
+        pm_ct, pm_dt = margins(kp, ki, M, step_ratio)
+        if min(pm_ct, pm_dt) >= pm_min_deg:
+            actual_zeta, actual_wnT = zeta_from_gains(*open_loop_gains(kp, ki, step_ratio))
+            return {"zeta": actual_zeta, "wnT": actual_wnT, "kp": kp, "ki": ki,
+                    "phase_margin_ct_deg": pm_ct, "phase_margin_dt_deg": pm_dt}
+    raise ValueError(f"no register gains hold {pm_min_deg} deg at M={M} with zeta={zeta}")
 
 
 # Filter arithmetic, bit for bit with rtl/cdr_filter.sv
@@ -159,14 +187,22 @@ def filter_reset():
     return {"acc": 0, "freq": 0}
 
 
+def _filter_update(acc, freq, count, kp, ki):
+    """acc wraps at ACC_BITS and freq saturates at FREQ_BITS; works on ints and integer arrays."""
+    freq_limit = 2 ** (FREQ_BITS - 1)
+    freq = np.clip(freq + ki * count, -freq_limit, freq_limit - 1)
+    acc = (acc + kp * count + (freq >> (FREQ_FRAC - ACC_FRAC))) % 2**ACC_BITS
+    return acc, freq
+
+
 def filter_step(state, count, kp, ki, freeze=False):
-    """One word clock of cdr_filter. acc wraps at ACC_BITS, freq saturates at FREQ_BITS."""
+    """One word clock of cdr_filter with a signed 7-bit vote count."""
+    if not COUNT_MIN <= count <= COUNT_MAX:
+        raise ValueError(f"vote count {count} does not fit the signed 7-bit input")
     if freeze:
         return dict(state)
-    freq_limit = 2 ** (FREQ_BITS - 1)
-    freq = min(max(state["freq"] + ki * count, -freq_limit), freq_limit - 1)
-    acc = (state["acc"] + kp * count + (freq >> (FREQ_FRAC - ACC_FRAC))) % 2**ACC_BITS
-    return {"acc": acc, "freq": freq}
+    acc, freq = _filter_update(state["acc"], state["freq"], count, kp, ki)
+    return {"acc": int(acc), "freq": int(freq)}
 
 
 def filter_code(state):
@@ -208,85 +244,197 @@ def alexander_votes(data_bits, edge_bits):
     return count
 
 
-# Signed-vote loop run
+# PI tables
 
-def _uniform_table():
-    return np.arange(CODES) * STEP_PS
+def table_steps(phase_table_ps):
+    """Step (ps) from each code to the next of a 64-code table, the wrap included.
+
+    The table may be folded into one clock period; each step is taken modulo the period.
+    """
+    table = np.asarray(phase_table_ps, dtype=float)
+    if table.shape != (CODES,) or not np.all(np.isfinite(table)):
+        raise ValueError(f"phase table needs {CODES} finite entries, got shape {table.shape}")
+    steps = np.diff(np.append(table, table[0]))
+    steps -= CLOCK_PERIOD_PS * np.floor(steps / CLOCK_PERIOD_PS + 0.5)
+    if np.any(steps <= 0) or abs(steps.sum() - CLOCK_PERIOD_PS) > 1e-6 * CLOCK_PERIOD_PS:
+        raise ValueError("phase table is not monotonic over one turn")
+    return steps
+
+
+def unwrapped(phase_table_ps):
+    """The table as one rising turn from its code 0."""
+    steps = table_steps(phase_table_ps)
+    start = float(np.asarray(phase_table_ps, dtype=float)[0])
+    return start + np.concatenate(([0.0], np.cumsum(steps[:-1])))
 
 
 def step_ratio_of(phase_table_ps):
     """Largest local step of a 64-code phase table over the nominal step, wrap included."""
-    table = np.asarray(phase_table_ps, dtype=float)
-    if table.shape != (CODES,):
-        raise ValueError(f"phase table needs {CODES} entries, got {table.shape}")
-    steps = np.diff(np.append(table, table[0] + CLOCK_PERIOD_PS))
-    if np.any(steps <= 0):
-        raise ValueError("phase table is not monotonic")
-    return float(steps.max() / STEP_PS)
+    return float(table_steps(phase_table_ps).max() / STEP_PS)
 
 
-def tracking_error(M, gains, phase_table=None, seed=1, words=4096, settle_words=256,
-                   ramp_ppm=RAMP_PPM, jitter_ui=JITTER_UI):
-    """Peak |phase error| in UI under a phase ramp, from the signed-vote loop.
+def _edge_sampler_phases(tables):
+    """Rows for clk_e and for clk_eb less half a period, by data code, aligned to one turn."""
+    if tables is None:
+        uniform = np.arange(CODES) * STEP_PS
+        return np.stack([uniform, uniform])
+    rising = unwrapped(tables["clk_e"])
+    if "clk_eb" not in tables:
+        return np.stack([rising, rising])
+    falling = unwrapped(tables["clk_eb"]) - UI_PS
+    falling -= CLOCK_PERIOD_PS * np.round((falling[0] - rising[0]) / CLOCK_PERIOD_PS)
+    return np.stack([rising, falling])
 
-    gains is (kp, ki) as integers. Each word holds 16 random bits; each transition gives a vote
-    of +1 when the jittered data edge falls after the edge sampler (clock early) and -1 otherwise.
-    The code computed from word n's votes sets the PI phase from word n + 1 + M. The loop runs
-    settle_words without a ramp and the peak is taken over the following words of the ramp.
-    """
-    kp, ki = gains
-    table = _uniform_table() if phase_table is None else np.asarray(phase_table, dtype=float)
-    step_ratio_of(table)
+
+# Signed-vote loop run
+
+def _random_words(seed, total, jitter_ui, edge_offsets_ui):
     rng = np.random.default_rng(seed)
-    total = settle_words + words
-    bits = rng.integers(0, 2, size=(total, BITS_PER_WORD))
-    jitter = rng.normal(0.0, jitter_ui, size=(total, BITS_PER_WORD))
-    offsets = np.arange(BITS_PER_WORD)
+    bits = rng.integers(0, 2, size=(total, BITS_PER_WORD), dtype=np.int8)
+    noise = rng.normal(0.0, jitter_ui, size=(total, BITS_PER_WORD))
+    if edge_offsets_ui is not None:
+        offsets = np.asarray(edge_offsets_ui, dtype=float)
+        noise += offsets[rng.integers(0, offsets.size, size=(total, BITS_PER_WORD))]
+    return bits, noise
 
-    state = filter_reset()
-    state["acc"] = 1 << (ACC_FRAC - 1)
-    unwrapped_code = 0
-    start_phase = table[0]
-    pending = [0] * (M + 1)
-    previous_bit = 0
-    data_phase = 0.0
-    ramp_per_bit = ramp_ppm * 1e-6
-    peak = 0.0
+
+def tracking_runs(M, gains, tables=None, seeds=SEEDS, signs=(1, -1), edge_offsets_ui=None,
+                  words=4096, settle_words=256, ramp_ppm=RAMP_PPM, jitter_ui=JITTER_UI):
+    """Peak |phase error| in UI of the signed-vote loop, for every gain pair, seed and ramp sign.
+
+    gains is a list of integer (kp, ki). Each word holds 16 random bits, and each transition votes
+    +1 when its edge falls after the edge sampler (clock early) and -1 otherwise. An edge lies at
+    the data phase plus a draw from edge_offsets_ui (the eye's crossings) and Gaussian jitter. The
+    transition into an odd bit is sampled on clk_e and into an even bit on clk_eb. A code computed
+    from word n's votes reaches the PI M word clocks after the end of word n, part-way through a
+    word when M is not whole. The loop runs settle_words without a ramp, then the data phase moves
+    by sign * ramp_ppm, and the peak is the error of the mean edge-sampler phase over those words.
+    Returns an array indexed [gain pair, seed, sign].
+    """
+    gains = np.asarray(gains, dtype=np.int64).reshape(-1, 2)
+    if not 0 <= M < math.inf:
+        raise ValueError(f"latency of {M} word clocks")
+    samplers = _edge_sampler_phases(tables)
+    total = settle_words + words
+    seeds, signs = list(seeds), np.asarray(signs, dtype=float)
+
+    # one row per run, runs ordered as [gain pair, seed, sign]
+    runs = len(gains) * len(seeds) * len(signs)
+    kp = np.repeat(gains[:, 0], len(seeds) * len(signs))
+    ki = np.repeat(gains[:, 1], len(seeds) * len(signs))
+    seed_row = np.tile(np.repeat(np.arange(len(seeds)), len(signs)), len(gains))
+    rate = np.tile(signs, len(gains) * len(seeds)) * ramp_ppm * 1e-6
+    words_of = [_random_words(seed, total, jitter_ui, edge_offsets_ui) for seed in seeds]
+    all_bits = np.stack([bits for bits, _ in words_of])
+    all_noise = np.stack([noise for _, noise in words_of])
+
+    # delay: bits from position `newer` on see the code of the word one later
+    whole = math.floor(M)
+    newer = np.arange(BITS_PER_WORD) >= BITS_PER_WORD * (M - whole)
+    lead = whole + 2
+    history = np.zeros((runs, total + lead), dtype=np.int64)
+
+    position = np.arange(BITS_PER_WORD)
+    sampler = (position + 1) % 2
+    reference = samplers[0, 0]
+    acc = np.full(runs, 1 << (ACC_FRAC - 1), dtype=np.int64)
+    freq = np.zeros(runs, dtype=np.int64)
+    data_phase = np.zeros(runs)
+    still = np.zeros(runs)
+    previous_bit = np.zeros(runs, dtype=np.int8)
+    peak = np.zeros(runs)
 
     for word in range(total):
-        code = pending[0]
-        clock_ui = (table[code % CODES] + CLOCK_PERIOD_PS * (code // CODES) - start_phase) / UI_PS
-        ramp = ramp_per_bit if word >= settle_words else 0.0
-        edge_phase = data_phase + ramp * offsets
-        data_phase += ramp * BITS_PER_WORD
-        error = edge_phase - clock_ui
-        if word >= settle_words:
-            peak = max(peak, float(np.abs(error).max()))
+        codes = np.where(newer, history[:, word + lead - 1 - whole, None],
+                         history[:, word + lead - 2 - whole, None])
+        turn, index = np.divmod(codes, CODES)
+        offset = CLOCK_PERIOD_PS * turn - reference
+        sampling = (samplers[sampler, index] + offset) / UI_PS
+        middle = (0.5 * (samplers[0, index] + samplers[1, index]) + offset) / UI_PS
 
-        word_bits = bits[word]
-        earlier = np.concatenate(([previous_bit], word_bits[:-1]))
-        transition = earlier != word_bits
-        late = error + jitter[word] > 0
-        count = int(np.sum(transition & late)) - int(np.sum(transition & ~late))
-        previous_bit = int(word_bits[-1])
+        ramping = word >= settle_words
+        slope = rate if ramping else still
+        edge_phase = data_phase[:, None] + slope[:, None] * position
+        data_phase += slope * BITS_PER_WORD
+        if ramping:
+            peak = np.maximum(peak, np.abs(edge_phase - middle).max(axis=1))
 
-        old_code = state["acc"] >> ACC_FRAC
-        state = filter_step(state, count, kp, ki)
-        move = ((state["acc"] >> ACC_FRAC) - old_code + CODES // 2) % CODES - CODES // 2
-        unwrapped_code = pending[-1] + move
-        pending = pending[1:] + [unwrapped_code]
+        bits = all_bits[seed_row, word]
+        earlier = np.concatenate((previous_bit[:, None], bits[:, :-1]), axis=1)
+        late = edge_phase + all_noise[seed_row, word] > sampling
+        count = np.sum((earlier != bits) * (2 * late.astype(np.int64) - 1), axis=1)
+        previous_bit = bits[:, -1]
 
-    return peak
+        old_code = acc >> ACC_FRAC
+        acc, freq = _filter_update(acc, freq, count, kp, ki)
+        move = ((acc >> ACC_FRAC) - old_code + CODES // 2) % CODES - CODES // 2
+        history[:, word + lead] = history[:, word + lead - 1] + move
+
+    return peak.reshape(len(gains), len(seeds), len(signs))
 
 
-def loop_figures(M, phase_table_ps=None, seed=1):
-    """Figures of the loop at latency M for a corner's PI phase table (uniform when None)."""
-    if phase_table_ps is None:
-        ratio = 1.0
-    else:
-        ratio = step_ratio_of(phase_table_ps)
-    chosen = choose_gains(M, ratio)
-    pm_ct, pm_dt = margins(chosen["kp"], chosen["ki"], M, ratio)
+def worst_run(peaks, seeds=SEEDS, signs=(1, -1)):
+    """(peak, seed, sign) of the worst run in an array indexed [seed, sign]."""
+    peaks = np.asarray(peaks, dtype=float)
+    if peaks.shape != (len(seeds), len(signs)) or not np.all(np.isfinite(peaks)):
+        raise ValueError(f"peaks of shape {peaks.shape} for {len(seeds)} seeds and {len(signs)} signs")
+    seed, sign = np.unravel_index(int(np.argmax(peaks)), peaks.shape)
+    return float(peaks[seed, sign]), list(seeds)[seed], list(signs)[sign]
+
+
+def tracking_error(M, gains, tables=None, seeds=SEEDS, signs=(1, -1), **options):
+    """Worst peak error (UI) over seeds and ramp signs for one (kp, ki), with its seed and sign."""
+    peaks = tracking_runs(M, [gains], tables, seeds, signs, **options)[0]
+    error, seed, sign = worst_run(peaks, seeds, signs)
+    return {"error_ui": error, "seed": seed, "sign": sign}
+
+
+# Loop figures at a corner
+
+def _loop_inputs(source):
+    """Edge-mixer tables and edge offsets from a Corner, a dict of tables, or None (uniform)."""
+    if source is None:
+        return None, None
+    if isinstance(source, dict):
+        return source, None
+    if isinstance(source, Corner):
+        return source.clock_rising_ps, eye.edge_offsets(source)
+    raise TypeError(f"loop figures need a Corner, a dict of PI tables or None, not {type(source)}")
+
+
+def loop_figures(M, source=None, zetas=ZETAS, seeds=SEEDS, pm_min_deg=PM_MIN_DEG, **options):
+    """Figures of the loop at latency M for a Corner, its clock_rising_ps tables, or uniform tables.
+
+    The margin is held at the largest local step of the edge mixer (clk_e). For each damping in
+    zetas the largest gains that hold pm_min_deg are found, every one runs the ramp at every seed
+    and sign, and the damping with the smallest worst error is taken. A Corner also gives the edge
+    positions of its eye. The locked dither is the worst peak error of the same runs without a
+    ramp.
+    """
+    tables, offsets = _loop_inputs(source)
+    ratio = 1.0 if tables is None else step_ratio_of(tables["clk_e"])
+    candidates = []
+    for zeta in zetas:
+        try:
+            candidates.append((zeta, choose_gains(M, ratio, zeta, pm_min_deg)))
+        except ValueError:
+            continue
+    if not candidates:
+        raise ValueError(f"no damping in {zetas} holds {pm_min_deg} deg at M={M}")
+
+    gains = [(chosen["kp"], chosen["ki"]) for _, chosen in candidates]
+    peaks = tracking_runs(M, gains, tables, seeds, (1, -1), offsets, **options)
+    scan = []
+    for (zeta, chosen), runs in zip(candidates, peaks):
+        error, seed, sign = worst_run(runs, seeds, (1, -1))
+        margin = min(chosen["phase_margin_ct_deg"], chosen["phase_margin_dt_deg"])
+        scan.append({"zeta": zeta, "kp": chosen["kp"], "ki": chosen["ki"], "phase_margin_deg": margin,
+                     "tracking_error_ui": error, "seed": seed, "sign": sign})
+    best = min(range(len(scan)), key=lambda k: scan[k]["tracking_error_ui"])
+    zeta, chosen = candidates[best]
+    still = tracking_runs(M, [gains[best]], tables, seeds, (0,), offsets, **options)[0]
+    dither, _, _ = worst_run(still, seeds, (0,))
+
     return {
         "latency_word_clocks": M,
         "step_ratio": ratio,
@@ -294,8 +442,12 @@ def loop_figures(M, phase_table_ps=None, seed=1):
         "wnT": chosen["wnT"],
         "kp": chosen["kp"],
         "ki": chosen["ki"],
-        "phase_margin_deg": min(pm_ct, pm_dt),
-        "phase_margin_ct_deg": pm_ct,
-        "phase_margin_dt_deg": pm_dt,
-        "tracking_error_ui": tracking_error(M, (chosen["kp"], chosen["ki"]), phase_table_ps, seed=seed),
+        "phase_margin_deg": scan[best]["phase_margin_deg"],
+        "phase_margin_ct_deg": chosen["phase_margin_ct_deg"],
+        "phase_margin_dt_deg": chosen["phase_margin_dt_deg"],
+        "tracking_error_ui": scan[best]["tracking_error_ui"],
+        "tracking_seed": scan[best]["seed"],
+        "tracking_sign": scan[best]["sign"],
+        "dither_ui": dither,
+        "scan": scan,
     }

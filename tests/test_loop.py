@@ -4,6 +4,22 @@ import numpy as np
 import pytest
 
 from model import loop
+from test_eye import make_corner
+
+QUICK = {"words": 2048}
+
+
+# Latency
+
+def test_latency_from_the_shares_in_ps():
+    assert loop.latency_word_clocks(3250.0, 25550.0) == pytest.approx(3.6)
+    assert loop.latency_word_clocks(0.0, 8000.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("demux, rtl", [(-1.0, 8000.0), (3000.0, 0.0), (float("nan"), 8000.0)])
+def test_latency_rejects_bad_shares(demux, rtl):
+    with pytest.raises(ValueError):
+        loop.latency_word_clocks(demux, rtl)
 
 
 # First-order loop
@@ -15,15 +31,25 @@ def test_first_order_formula_matches_discrete_time_loop(K, M):
         loop.phase_margin_first_order_dt(K, M), abs=1e-6)
 
 
+@pytest.mark.parametrize("M", [1.5, 3.6, 5.24])
+@pytest.mark.parametrize("K", [0.01, 0.05, 0.2])
+def test_first_order_formula_at_a_real_latency(K, M):
+    # The closed form takes the delay as pure; the word-averaged remainder departs from it only
+    # where K is far above the loop's gains.
+    assert loop.phase_margin_first_order(K, M) == pytest.approx(
+        loop.phase_margin_first_order_dt(K, M), abs=0.25)
+
+
 def test_first_order_known_value():
     # 90 deg less 2 (M + 0.5) arcsin(K / 2), typed in for K = 0.1 and M = 3
     assert loop.phase_margin_first_order(0.1, 3) == pytest.approx(69.938, abs=0.01)
     assert loop.phase_margin_first_order_dt(0.1, 3) == pytest.approx(69.938, abs=0.01)
+    assert loop.phase_margin_first_order(0.1, 3.6) == pytest.approx(66.499, abs=0.01)
 
 
 # Second-order loop with delay
 
-def test_plan_point_margin():
+def test_margin_at_six_words():
     assert loop.phase_margin_ct(1.6, 0.026, 6) == pytest.approx(53.3, abs=0.1)
     Kp, Ki = loop.gains_from_zeta(1.6, 0.026)
     assert loop.phase_margin_dt(Kp, Ki, 6) == pytest.approx(53.2, abs=0.1)
@@ -35,25 +61,44 @@ def test_margin_falls_with_delay_and_gain():
     assert loop.phase_margin_dt(2 * Kp, 2 * Ki, 6) < loop.phase_margin_dt(Kp, Ki, 6) - 10
 
 
+def test_discrete_margin_at_a_real_latency_lies_between_its_neighbours():
+    Kp, Ki = loop.gains_from_zeta(1.4, 0.04)
+    low, real, high = (loop.phase_margin_dt(Kp, Ki, M) for M in (3, 3.6, 4))
+    assert high < real < low
+    assert real == pytest.approx(low + 0.6 * (high - low), abs=0.1)
+
+
 def _formula_error(M, zeta, wnT):
     Kp, Ki = loop.gains_from_zeta(zeta, wnT)
     return loop.phase_margin_ct(zeta, wnT, M) - loop.phase_margin_dt(Kp, Ki, M)
 
 
-@pytest.mark.parametrize("M", [2, 4, 6, 8])
-@pytest.mark.parametrize("zeta", [0.5, 0.7, 1.0, 1.6, 2.5])
+# Below wnT = 1/(5M) the formula holds within 3 deg for every latency from 1.5 word clocks up at
+# damping 0.5 to 2.5. At one word clock it holds up to damping 1.8 (2.7 deg, and 2.99 deg at 0.5)
+# and fails from about 1.9 (3.0 deg) to 2.5 (5.6 deg).
+FRACTIONS = (0.1, 0.25, 0.5, 0.75, 0.999)
+
+
+@pytest.mark.parametrize("M", [2, 3, 4, 5, 6, 7, 8, 1.5, 3.6, 5.24])
+@pytest.mark.parametrize("zeta", [0.5, 0.7, 1.0, 1.6, 2.0, 2.5])
 def test_delay_formula_within_3_deg_below_one_fifth_of_1_over_M(M, zeta):
-    for fraction in (0.25, 0.5, 0.75, 0.999):
+    for fraction in FRACTIONS:
         assert abs(_formula_error(M, zeta, fraction / (5 * M))) < 3.0
 
 
-@pytest.mark.parametrize("zeta", [0.5, 0.7, 1.0, 1.6])
+@pytest.mark.parametrize("zeta", [0.5, 0.7, 1.0, 1.3, 1.6, 1.8])
 def test_delay_formula_within_3_deg_at_one_word_of_delay(zeta):
-    for fraction in (0.25, 0.5, 0.75, 0.999):
+    for fraction in FRACTIONS:
         assert abs(_formula_error(1, zeta, fraction / 5)) < 3.0
 
 
-@pytest.mark.xfail(strict=True, reason="at M = 1 and high damping, Kp nears 1 and the "
+@pytest.mark.xfail(strict=True, reason="at M = 1 and damping 2.0, Kp nears 0.8 and the "
+                   "continuous-time formula is 3.4 deg high at wnT = 1/(5M)")
+def test_delay_formula_within_3_deg_at_one_word_and_damping_2():
+    assert abs(_formula_error(1, 2.0, 0.999 / 5)) < 3.0
+
+
+@pytest.mark.xfail(strict=True, reason="at M = 1 and damping 2.5, Kp nears 1 and the "
                    "continuous-time formula is 5.6 deg high at wnT = 1/(5M)")
 def test_delay_formula_within_3_deg_at_one_word_and_high_damping():
     assert abs(_formula_error(1, 2.5, 0.999 / 5)) < 3.0
@@ -86,32 +131,47 @@ def test_detector_gain():
     assert loop.COUNTS_PER_STEP == pytest.approx(9.973, abs=0.001)
 
 
-def test_choose_gains_at_nominal_step_is_the_plan_point():
-    chosen = loop.choose_gains(6, 1.0)
-    assert chosen["zeta"] == pytest.approx(1.6)
-    assert chosen["wnT"] == pytest.approx(0.02626, abs=0.0001)
-    assert (chosen["kp"], chosen["ki"]) == (35, 18)
+def test_choose_gains_are_the_largest_that_hold_the_margin():
+    chosen = loop.choose_gains(6, 1.0, zeta=1.6)
+    assert chosen["zeta"] == pytest.approx(1.6, abs=0.05)
+    assert (chosen["kp"], chosen["ki"]) == (37, 21)
     pm_ct, pm_dt = loop.margins(chosen["kp"], chosen["ki"], 6)
-    assert 52.0 < pm_ct < 54.0
-    assert 52.0 < pm_dt < 54.0
+    assert 50.0 <= min(pm_ct, pm_dt) < 51.0
+    assert pm_ct == pytest.approx(chosen["phase_margin_ct_deg"])
+    assert pm_dt == pytest.approx(chosen["phase_margin_dt_deg"])
+    assert min(loop.margins(chosen["kp"] + 2, chosen["ki"] + 2, 6)) < 50.0
 
 
 def test_choose_gains_holds_margin_at_the_largest_step():
-    # The plan's gains with a 30 ps step drop below 30 deg; the chosen ones keep 50
+    # Gains placed at the nominal step drop below 30 deg at a 30 ps step; the chosen ones keep 50
     ratio = 30.0 / loop.STEP_PS
     Kp, Ki = loop.gains_from_zeta(1.6, 0.026)
     zeta, wnT = loop.zeta_from_gains(ratio * Kp, ratio * Ki)
     assert loop.phase_margin_ct(zeta, wnT, 6) < 30.0
     chosen = loop.choose_gains(6, ratio)
-    assert (chosen["kp"], chosen["ki"]) == (18, 9)
+    assert (chosen["kp"], chosen["ki"]) == (19, 11)
     pm_ct, pm_dt = loop.margins(chosen["kp"], chosen["ki"], 6, ratio)
-    assert pm_ct > 50.0 and pm_dt > 50.0
+    assert pm_ct >= 50.0 and pm_dt >= 50.0
     assert loop.margins(chosen["kp"], chosen["ki"], 6, 1.0)[0] > pm_ct
 
 
 def test_choose_gains_refuses_an_impossible_target():
     with pytest.raises(ValueError):
-        loop.choose_gains(6, 1.0, pm_target_deg=89.0)
+        loop.choose_gains(6, 1.0, pm_min_deg=89.0)
+    with pytest.raises(ValueError):
+        loop.choose_gains(4, 1.0, zeta=0.3)
+
+
+# Filter
+
+def test_filter_takes_the_signed_7_bit_count():
+    state = loop.filter_step(loop.filter_reset(), 63, 35, 18)
+    assert state == {"acc": 35 * 63 + (18 * 63 >> 6), "freq": 18 * 63}
+    state = loop.filter_step(loop.filter_reset(), -64, 35, 18)
+    assert state == {"acc": (-35 * 64 + (-18 * 64 >> 6)) % 2**18, "freq": -18 * 64}
+    for count in (64, -65):
+        with pytest.raises(ValueError):
+            loop.filter_step(loop.filter_reset(), count, 35, 18)
 
 
 # PI tables
@@ -132,7 +192,18 @@ def test_step_ratio_counts_the_wrap():
     assert loop.step_ratio_of(table) == pytest.approx((1000 - 63 * 15.0) / loop.STEP_PS)
 
 
-@pytest.mark.parametrize("table", [np.arange(63) * 15.625, np.r_[np.arange(63) * 15.625, 980.0][::-1]])
+def test_folded_and_rotated_tables_unwrap():
+    # the edge table by data code starts a quadrant in and is folded into one period
+    table = np.mod(700.0 + np.roll(_table_with_one_step(25.0, at=50), -16), 1000.0)
+    assert loop.step_ratio_of(table) == pytest.approx(25.0 / loop.STEP_PS)
+    turn = loop.unwrapped(table)
+    assert turn[0] == table[0]
+    assert np.all(np.diff(turn) > 0)
+    assert turn[-1] - turn[0] < 1000.0
+
+
+@pytest.mark.parametrize("table", [np.arange(63) * 15.625, np.r_[np.arange(63) * 15.625, 980.0][::-1],
+                                   np.r_[np.arange(63) * 15.625, np.nan]])
 def test_step_ratio_rejects_bad_tables(table):
     with pytest.raises(ValueError):
         loop.step_ratio_of(table)
@@ -161,47 +232,131 @@ def test_decode_moves_one_unit_per_code():
             assert units in (0, 16)
 
 
+def _edge_tables(skew_ps=0.0):
+    rising = 700.0 + (np.arange(64) + 16) * loop.STEP_PS
+    return {"clk_e": np.mod(rising, 1000.0), "clk_eb": np.mod(rising + 500.0 + skew_ps, 1000.0)}
+
+
+def test_edge_samplers_share_one_turn():
+    rows = loop._edge_sampler_phases(_edge_tables(skew_ps=12.0))
+    assert rows[1] - rows[0] == pytest.approx(np.full(64, 12.0))
+    rows = loop._edge_sampler_phases({"clk_e": _edge_tables()["clk_e"]})
+    assert np.array_equal(rows[0], rows[1])
+
+
 # Tracking
 
-def test_tracking_error_at_plan_point():
-    error = loop.tracking_error(6, (35, 18), seed=1)
-    assert 0.06 < error < 0.12
+ONE_RUN = {"seeds": [1], "signs": [1]}
+
+
+def test_tracking_error_at_six_words():
+    found = loop.tracking_error(6, (35, 18))
+    assert 0.06 < found["error_ui"] < 0.12
+    assert found["seed"] in loop.SEEDS and found["sign"] in (1, -1)
 
 
 def test_tracking_error_catches_a_factor_of_two_in_gain():
-    assert loop.tracking_error(6, (70, 36), seed=1) < 0.06
-    assert loop.tracking_error(6, (17, 9), seed=1) > 0.15
+    assert loop.tracking_error(6, (70, 36), **ONE_RUN)["error_ui"] < 0.06
+    assert loop.tracking_error(6, (17, 9), **ONE_RUN)["error_ui"] > 0.15
 
 
 def test_tracking_without_ramp_is_one_step():
-    assert loop.tracking_error(6, (35, 18), seed=1, ramp_ppm=0) == pytest.approx(1 / 32, abs=0.01)
+    assert loop.tracking_error(6, (35, 18), signs=[0])["error_ui"] == pytest.approx(1 / 32, abs=0.01)
 
 
 def test_tracking_with_wrong_sign_diverges():
-    assert loop.tracking_error(6, (-35, -18), seed=1, words=512) > 0.5
+    assert loop.tracking_error(6, (-35, -18), words=512, **ONE_RUN)["error_ui"] > 0.5
 
 
 def test_tracking_at_eight_words_misses_the_row():
     chosen = loop.register_gains(*loop.gains_from_zeta(1.2, 0.02))
-    assert loop.tracking_error(8, chosen, seed=1) > 0.15
+    assert loop.tracking_error(8, chosen, **ONE_RUN)["error_ui"] > 0.15
 
 
-def test_tracking_is_repeatable():
-    assert loop.tracking_error(6, (35, 18), seed=3) == loop.tracking_error(6, (35, 18), seed=3)
+def test_tracking_is_repeatable_and_seeds_stand_alone():
+    alone = loop.tracking_runs(4, [(35, 18)], seeds=[3], signs=[-1], **QUICK)
+    together = loop.tracking_runs(4, [(35, 18), (50, 40)], seeds=[1, 3], signs=[1, -1], **QUICK)
+    assert together[0, 1, 1] == alone[0, 0, 0]
+    assert together.shape == (2, 2, 2)
 
+
+def test_tracking_grows_with_latency():
+    errors = [loop.tracking_error(M, (50, 40), **QUICK)["error_ui"] for M in (1, 4, 8)]
+    assert errors == sorted(errors)
+    assert errors[2] > errors[0] + 0.02
+
+
+def test_a_real_latency_sits_between_whole_ones():
+    peaks = [loop.tracking_runs(M, [(60, 80)], **QUICK).max() for M in (3, 3.5, 4)]
+    assert peaks[0] <= peaks[1] <= peaks[2]
+    assert peaks[0] < peaks[2]
+
+
+def test_edge_spread_raises_the_error():
+    spread = np.linspace(-0.05, 0.05, 101)
+    plain = loop.tracking_error(4, (35, 18), **QUICK)["error_ui"]
+    wide = loop.tracking_error(4, (35, 18), edge_offsets_ui=spread, **QUICK)["error_ui"]
+    assert wide > plain + 0.005
+
+
+def test_a_large_edge_step_raises_the_error():
+    coarse = np.mod(700.0 + np.roll(_table_with_one_step(60.0, at=20), -16), 1000.0)
+    uniform = _edge_tables()
+    plain = loop.tracking_error(4, (35, 18), uniform, **QUICK)["error_ui"]
+    assert loop.tracking_error(4, (35, 18), {"clk_e": coarse}, **QUICK)["error_ui"] > plain + 0.01
+
+
+@pytest.mark.parametrize("peaks, expected", [
+    ([[0.10, 0.20], [0.15, 0.05]], (0.20, 1, -1)),
+    ([[0.15, 0.05], [0.10, 0.20]], (0.20, 2, -1)),
+    ([[0.30, 0.05], [0.10, 0.20]], (0.30, 1, 1)),
+])
+def test_worst_run_in_either_order(peaks, expected):
+    assert loop.worst_run(peaks, seeds=[1, 2], signs=[1, -1]) == expected
+
+
+def test_worst_run_rejects_a_short_or_broken_set():
+    with pytest.raises(ValueError):
+        loop.worst_run([[0.1, 0.2]], seeds=[1, 2], signs=[1, -1])
+    with pytest.raises(ValueError):
+        loop.worst_run([[0.1, math.nan], [0.1, 0.2]], seeds=[1, 2], signs=[1, -1])
+
+
+# Loop figures
 
 def test_loop_figures_uniform():
-    figures = loop.loop_figures(6)
+    figures = loop.loop_figures(4, **QUICK)
     assert figures["step_ratio"] == 1.0
-    assert (figures["kp"], figures["ki"]) == (35, 18)
     assert figures["phase_margin_deg"] == pytest.approx(
         min(figures["phase_margin_ct_deg"], figures["phase_margin_dt_deg"]))
-    assert figures["phase_margin_deg"] > 50.0
-    assert 0.06 < figures["tracking_error_ui"] < 0.12
+    assert figures["phase_margin_deg"] >= 50.0
+    assert [row["zeta"] for row in figures["scan"]] == list(loop.ZETAS)
+    best = min(row["tracking_error_ui"] for row in figures["scan"])
+    assert figures["tracking_error_ui"] == best < 0.08
+    assert figures["dither_ui"] == pytest.approx(1 / 32, abs=0.01)
 
 
-def test_loop_figures_take_the_margin_at_the_largest_step():
-    figures = loop.loop_figures(6, _table_with_one_step(21.0, at=33))
-    assert figures["step_ratio"] == pytest.approx(21.0 / loop.STEP_PS)
-    assert figures["phase_margin_deg"] > 50.0
-    assert figures["kp"] < 35
+def test_loop_figures_take_the_edge_mixer_step():
+    quiet = np.arange(64) * loop.STEP_PS
+    rough = _table_with_one_step(30.0, at=33)
+    from_edge = loop.loop_figures(4, {"clk_d": quiet, "clk_e": rough}, zetas=(1.4,), **QUICK)
+    from_data = loop.loop_figures(4, {"clk_d": rough, "clk_e": quiet}, zetas=(1.4,), **QUICK)
+    assert from_edge["step_ratio"] == pytest.approx(30.0 / loop.STEP_PS)
+    assert from_data["step_ratio"] == pytest.approx(1.0)
+    assert from_edge["kp"] < from_data["kp"]
+    assert from_edge["phase_margin_deg"] >= 50.0
+
+
+def test_loop_figures_from_a_corner_use_its_eye():
+    corner = make_corner(main=0.5, post=0.1)
+    corner.clock_rising_ps = _edge_tables()
+    figures = loop.loop_figures(3.6, corner, zetas=(1.4,), **QUICK)
+    plain = loop.loop_figures(3.6, corner.clock_rising_ps, zetas=(1.4,), **QUICK)
+    assert (figures["kp"], figures["ki"]) == (plain["kp"], plain["ki"])
+    assert figures["tracking_error_ui"] != plain["tracking_error_ui"]
+    assert figures["latency_word_clocks"] == 3.6
+
+
+def test_loop_figures_reject_a_bare_table():
+    with pytest.raises(TypeError):
+        loop.loop_figures(4, list(np.arange(64) * loop.STEP_PS))

@@ -1,16 +1,16 @@
 // Second-order CDR loop filter with the PI code decode in its output register.
 //
-// Each word clock the signed vote count goes through a proportional path into a phase accumulator
-// with 12 fractional bits and through an integral path into a frequency register with 18 fractional
-// bits, whose value is also added to the accumulator. The accumulator's integer part is the 6-bit PI
-// code, which wraps over the 64 codes of one clock period. The data and edge codes are decoded into
-// thermometer and sign bits in the same register, so the PI sees the new code one word clock after
-// the count arrives. Freeze holds both registers.
+// Each word clock the signed vote count (up to two words summed, so -32 to 32) goes through a
+// proportional path into a phase accumulator with 12 fractional bits and through an integral path
+// into a frequency register with 18 fractional bits, whose value is also added to the accumulator.
+// The accumulator's integer part is the 6-bit PI code, which wraps over the 64 codes of one clock
+// period. The data and edge codes are decoded into thermometer and sign bits in the same register,
+// so the PI sees the new code one word clock after the count arrives. Freeze holds both registers.
 
 module cdr_filter (
     input  logic              clk,
     input  logic              rst_n,
-    input  logic signed [5:0] count,
+    input  logic signed [6:0] count,
     input  logic              freeze,
     input  logic        [9:0] kp,
     input  logic        [9:0] ki,
@@ -40,7 +40,7 @@ module cdr_filter (
         quadrant = c[5:4];
         fine     = c[3:0];
         units    = quadrant[0] ? 5'd16 - {1'b0, fine} : {1'b0, fine};
-        for (int n = 0; n < 16; n++) therm[n] = (n < units);
+        therm    = ~(16'hffff << units);
         decode = {quadrant[0] ^ quadrant[1], quadrant[1], therm};
     endfunction
 

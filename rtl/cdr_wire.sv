@@ -1,4 +1,4 @@
-// CDR path of one data wire: word assembly and FIFO, loop filter, PI code
+// CDR path of one data wire: word assembly, FIFO and vote ring, loop filter, PI code
 
 module cdr_wire (
     input  logic              clk250,
@@ -13,9 +13,9 @@ module cdr_wire (
     input  logic        [9:0] kp,
     input  logic        [9:0] ki,
     output logic       [15:0] word_data,
-    output logic       [15:0] word_edge,
     output logic              word_valid,
-    output logic signed [5:0] count,
+    output logic signed [6:0] count,
+    output logic        [1:0] count_words,
     output logic        [2:0] fill,
     output logic        [7:0] slips,
     output logic        [5:0] code,
@@ -42,21 +42,21 @@ module cdr_wire (
     end
 
     wire_rx rx (
-        .clk250     (clk250),
-        .rst250_n   (rst250_sync[1]),
-        .data0      (data0),
-        .data1      (data1),
-        .edge0      (edge0),
-        .edge1      (edge1),
-        .clk        (clk),
-        .rst_n      (rst_sync[1]),
-        .recentre   (recentre),
-        .word_data  (word_data),
-        .word_edge  (word_edge),
-        .count      (count),
-        .word_valid (word_valid),
-        .fill       (fill),
-        .slips      (slips)
+        .clk250      (clk250),
+        .rst250_n    (rst250_sync[1]),
+        .data0       (data0),
+        .data1       (data1),
+        .edge0       (edge0),
+        .edge1       (edge1),
+        .clk         (clk),
+        .rst_n       (rst_sync[1]),
+        .recentre    (recentre),
+        .word_data   (word_data),
+        .word_valid  (word_valid),
+        .fill        (fill),
+        .slips       (slips),
+        .count       (count),
+        .count_words (count_words)
     );
 
     cdr_filter filter (

@@ -1,12 +1,8 @@
-// Word assembly, Alexander votes and the crossing into the word clock for one data wire.
-//
-// Each rxclk_250 cycle the four demux words are put in time order as 8 data bits and the 8 edge
-// samples after them, and their votes are counted. Every second cycle the 16-bit data and edge words
-// and the signed vote count go into a 4-word FIFO. The word-clock side reads one entry a cycle behind
-// a Gray pointer synchroniser, keeps the visible fill at 1 or 2, and slips one whole word when the
-// fill reaches 0 (a word with no votes is inserted) or 3 (one word is dropped); recentre sets the
-// fill back to 1. The read port is not registered here, so the filter's register is the first one
-// after the FIFO.
+// Word assembly, Alexander votes and the two crossings into the word clock for one data wire.
+// Every second rxclk_250 cycle the 16-bit data word goes into a 4-word FIFO and its signed vote
+// count into a 4-entry vote ring, each with its own Gray write pointer. The word clock sums every
+// ring entry that became visible since its last cycle, so the votes never wait behind the FIFO's
+// fill, while the FIFO reader holds its fill at 1 or 2 with counted whole-word slips.
 
 module wire_rx (
     // 250 MHz side
@@ -22,11 +18,11 @@ module wire_rx (
     input  logic              rst_n,
     input  logic              recentre,
     output logic       [15:0] word_data,
-    output logic       [15:0] word_edge,
-    output logic signed [5:0] count,
     output logic              word_valid,
     output logic        [2:0] fill,
-    output logic        [7:0] slips
+    output logic        [7:0] slips,
+    output logic signed [6:0] count,
+    output logic        [1:0] count_words
 );
 
     // Realignment
@@ -64,111 +60,151 @@ module wire_rx (
         end else begin
             carry_data <= data1[3];
             carry_edge <= edge0[3:2];
-            for (int i = 0; i < 4; i++) begin
-                in_data[2*i]   <= data0[i];
-                in_data[2*i+1] <= data1_aligned[i];
-                in_edge[2*i]   <= edge0_aligned[i];
-                in_edge[2*i+1] <= edge1[i];
-            end
-            in_second <= half;
-            half      <= ~half;
+            in_data    <= {data1_aligned[3], data0[3], data1_aligned[2], data0[2],
+                           data1_aligned[1], data0[1], data1_aligned[0], data0[0]};
+            in_edge    <= {edge1[3], edge0_aligned[3], edge1[2], edge0_aligned[2],
+                           edge1[1], edge0_aligned[1], edge1[0], edge0_aligned[0]};
+            in_second  <= half;
+            half       <= ~half;
         end
     end
 
-    // Votes of the registered half. Edge bit n lies between data bits n and n + 1.
-    logic       last_data;
-    logic       last_edge;
-    logic [8:0] data_run;
-    logic [8:0] edge_run;
-    logic [7:0] early;
-    logic [7:0] late;
+    // Votes of the registered half. Edge run bit n lies between data run bits n and n + 1, and a
+    // transition whose edge sample still holds the earlier bit votes early (+1).
+    logic              last_data;
+    logic              last_edge;
+    logic [8:0]        data_run;
+    logic [8:0]        edge_run;
+    logic [7:0]        transition;
+    logic [7:0]        after;
+    logic [7:0]        early;
+    logic [7:0]        late;
     logic signed [4:0] half_votes;
 
-    assign data_run = {in_data, last_data};
-    assign edge_run = {in_edge, last_edge};
+    assign data_run   = {in_data, last_data};
+    assign edge_run   = {in_edge, last_edge};
+    assign transition = data_run[7:0] ^ data_run[8:1];
+    assign after      = edge_run[7:0] ^ data_run[7:0];
+    assign early      = transition & ~after;
+    assign late       = transition & after;
+    assign half_votes = 5'($countones(early)) - 5'($countones(late));
 
-    always_comb begin
-        half_votes = '0;
-        for (int n = 0; n < 8; n++) begin
-            early[n] = (data_run[n] ^ data_run[n+1]) & ~(edge_run[n] ^ data_run[n]);
-            late[n]  = (data_run[n] ^ data_run[n+1]) &  (edge_run[n] ^ data_run[n]);
-            half_votes = half_votes + $signed({4'b0, early[n]}) - $signed({4'b0, late[n]});
-        end
-    end
-
-    // Word assembly and FIFO write
+    // Word assembly, FIFO and vote ring writes
     localparam int Depth = 4;
 
     logic [7:0]        held_data;
-    logic [7:0]        held_edge;
     logic signed [4:0] held_votes;
-    logic [15:0]       mem_data [Depth];
-    logic [15:0]       mem_edge [Depth];
-    logic signed [5:0] mem_count [Depth];
+    logic [15:0]       data_mem [Depth];
+    logic signed [5:0] vote_mem [Depth];
     logic [2:0]        wptr;
     logic [2:0]        wptr_gray;
+    logic [2:0]        vptr;
+    logic [2:0]        vptr_gray;
 
     always_ff @(posedge clk250 or negedge rst250_n) begin
         if (!rst250_n) begin
             last_data  <= 1'b0;
             last_edge  <= 1'b0;
             held_data  <= '0;
-            held_edge  <= '0;
             held_votes <= '0;
             wptr       <= '0;
             wptr_gray  <= '0;
+            vptr       <= '0;
+            vptr_gray  <= '0;
             for (int i = 0; i < Depth; i++) begin
-                mem_data[i]  <= '0;
-                mem_edge[i]  <= '0;
-                mem_count[i] <= '0;
+                data_mem[i] <= '0;
+                vote_mem[i] <= '0;
             end
         end else begin
             last_data <= in_data[7];
             last_edge <= in_edge[7];
             if (!in_second) begin
                 held_data  <= in_data;
-                held_edge  <= in_edge;
                 held_votes <= half_votes;
             end else begin
-                mem_data[wptr[1:0]]  <= {in_data, held_data};
-                mem_edge[wptr[1:0]]  <= {in_edge, held_edge};
-                mem_count[wptr[1:0]] <= 6'(held_votes) + 6'(half_votes);
+                data_mem[wptr[1:0]] <= {in_data, held_data};
                 wptr      <= wptr + 3'd1;
                 wptr_gray <= (wptr + 3'd1) ^ ((wptr + 3'd1) >> 1);
+                vote_mem[vptr[1:0]] <= 6'(held_votes) + 6'(half_votes);
+                vptr      <= vptr + 3'd1;
+                vptr_gray <= (vptr + 3'd1) ^ ((vptr + 3'd1) >> 1);
             end
         end
     end
 
-    // Write pointer synchroniser. The first stage runs on the falling edge: with a full cycle per
-    // stage up to three words are in flight behind the visible fill, and at a fill of 2 the writer
-    // overruns the 4-word memory. Half a cycle leaves at most two, and 4 ns to resolve.
+    // Pointer synchronisers
+    // The first stage runs on the falling edge. For the FIFO, a full cycle per stage would leave up
+    // to three words in flight behind the visible fill, and at a fill of 2 the writer would overrun
+    // the 4-word memory; half a cycle leaves at most two. For the ring it saves half a word clock
+    // of loop latency. Either way the first stage still has 4 ns to resolve.
     logic [2:0] wsync1;
     logic [2:0] wsync2;
-    logic [2:0] wsync_bin;
+    logic [2:0] vsync1;
+    logic [2:0] vsync2;
 
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) wsync1 <= '0;
-        else        wsync1 <= wptr_gray;
+        if (!rst_n) begin
+            wsync1 <= '0;
+            vsync1 <= '0;
+        end else begin
+            wsync1 <= wptr_gray;
+            vsync1 <= vptr_gray;
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) wsync2 <= '0;
-        else        wsync2 <= wsync1;
+        if (!rst_n) begin
+            wsync2 <= '0;
+            vsync2 <= '0;
+        end else begin
+            wsync2 <= wsync1;
+            vsync2 <= vsync1;
+        end
     end
 
-    assign wsync_bin = {wsync2[2], wsync2[2] ^ wsync2[1], wsync2[2] ^ wsync2[1] ^ wsync2[0]};
+    function automatic logic [2:0] gray_to_binary(input logic [2:0] gray);
+        gray_to_binary = {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
+    endfunction
 
-    // Read side
+    // Vote ring read
+    // Every entry that became visible is summed into this word clock's count. Three or more only
+    // appear when the two clocks are far off the same frequency, and the rest then waits a cycle,
+    // so the count stays within 7 bits and no entry is dropped or read twice.
+    logic [2:0] vsync_bin;
+    logic [2:0] vread;
+    logic [2:0] ready;
+    logic [2:0] vnext;
+
+    assign vsync_bin   = gray_to_binary(vsync2);
+    assign ready       = vsync_bin - vread;
+    assign count_words = ready >= 3'd2 ? 2'd2 : ready[1:0];
+    assign vnext       = vread + 3'd1;
+    assign count       = (count_words != 2'd0 ? 7'(vote_mem[vread[1:0]]) : 7'sd0)
+                       + (count_words == 2'd2 ? 7'(vote_mem[vnext[1:0]]) : 7'sd0);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) vread <= '0;
+        else        vread <= vread + 3'(count_words);
+    end
+
+    // FIFO read
+    logic [2:0] wsync_bin;
     logic [2:0] rptr;
     logic       running;
     logic       insert;
     logic       drop;
     logic [2:0] read_at;
+    logic [7:0] recentre_slips;
 
-    assign fill    = wsync_bin - rptr;
-    assign insert  = running && !recentre && fill == 3'd0;
-    assign drop    = running && !recentre && fill >= 3'd3;
-    assign read_at = recentre ? wsync_bin - 3'd1 : drop ? rptr + 3'd1 : rptr;
+    assign wsync_bin = gray_to_binary(wsync2);
+    assign fill      = wsync_bin - rptr;
+    assign insert    = running && !recentre && fill == 3'd0;
+    assign drop      = running && !recentre && fill >= 3'd3;
+    assign read_at   = recentre ? wsync_bin - 3'd1 : drop ? rptr + 3'd1 : rptr;
+
+    // A recentre that finds the FIFO empty inserts a word, and one that finds it fuller than 1
+    // drops the words in between. Either is a slip of the new count.
+    assign recentre_slips = fill == 3'd0 ? 8'd1 : 8'(fill - 3'd1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -187,14 +223,15 @@ module wire_rx (
             end else if (!insert) begin
                 rptr <= read_at + 3'd1;
             end
-            if ((insert || drop) && slips != 8'hff) slips <= slips + 8'd1;
+
+            if (recentre)
+                slips <= recentre_slips;
+            else if ((insert || drop) && slips != 8'hff)
+                slips <= slips + 8'd1;
         end
     end
 
-    // Read port, held at zero votes while nothing is read
     assign word_valid = recentre ? fill != 3'd0 : running ? !insert : fill != 3'd0;
-    assign word_data  = word_valid ? mem_data[read_at[1:0]]  : '0;
-    assign word_edge  = word_valid ? mem_edge[read_at[1:0]]  : '0;
-    assign count      = word_valid ? mem_count[read_at[1:0]] : '0;
+    assign word_data  = word_valid ? data_mem[read_at[1:0]] : '0;
 
 endmodule

@@ -6,7 +6,7 @@ module tb_cdr_filter;
 
     logic              clk = 1'b0;
     logic              rst_n = 1'b0;
-    logic signed [5:0] count = '0;
+    logic signed [6:0] count = '0;
     logic              freeze = 1'b0;
     logic        [9:0] kp;
     logic        [9:0] ki;
@@ -50,7 +50,7 @@ module tb_cdr_filter;
         while (!$feof(file)) begin
             scanned = $fscanf(file, "%d %d\n", value, hold);
             if (scanned != 2) $fatal(1, "bad vector line %0d", step);
-            count  = value[5:0];
+            count  = value[6:0];
             freeze = hold[0];
             @(posedge clk);
             #1;

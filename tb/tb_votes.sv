@@ -1,4 +1,5 @@
-// Vote bench: sends words from a file through the demux bit map into wire_rx and prints each word read
+// Vote bench: sends words from a file through the demux bit map into wire_rx and prints each data
+// word and each vote ring read
 
 `timescale 1ps / 1ps
 
@@ -16,11 +17,11 @@ module tb_votes;
     logic  [3:0] edge1 = '0;
     logic        recentre = 1'b0;
     logic [15:0] word_data;
-    logic [15:0] word_edge;
-    logic signed [5:0] count;
     logic        word_valid;
     logic  [2:0] fill;
     logic  [7:0] slips;
+    logic signed [6:0] count;
+    logic  [1:0] count_words;
 
     wire_rx dut (.*);
 
@@ -49,9 +50,10 @@ module tb_votes;
 
     always @(posedge clk) begin
         if (rst_n && word_valid) begin
-            $display("read %h %h %0d", word_data, word_edge, count);
+            $display("read %h", word_data);
             reads = reads + 1;
         end
+        if (rst_n && count_words != 2'd0) $display("votes %0d %0d", count_words, count);
     end
 
     string  path;

@@ -33,7 +33,7 @@ def expected(vectors, kp, ki):
 
 @pytest.fixture(scope="module")
 def gains():
-    chosen = loop.choose_gains(6, 1.0)
+    chosen = loop.choose_gains(3.425, 1.0)
     return chosen["kp"], chosen["ki"]
 
 
@@ -57,6 +57,15 @@ def test_ramp_of_votes_with_freeze(tmp_path, gains):
     assert got == expected(vectors, kp, ki)
     frozen = got[len(ramp) - 1:len(ramp) + 20]
     assert len({row[1:] for row in frozen}) == 1
+
+
+def test_two_word_counts(tmp_path, gains):
+    # the ring sums up to two words, and the input takes the whole signed 7-bit range
+    kp, ki = gains
+    vectors = [(count, False) for count in (32, -32, 31, -31, 17, -17, 63, -64, 0, 1)] * 30
+    got = run_filter(tmp_path, vectors, kp, ki)
+    assert got == expected(vectors, kp, ki)
+    assert got[0][1:3] == (kp * 32 + ((ki * 32) >> 6), ki * 32)
 
 
 def test_frequency_saturates(tmp_path):

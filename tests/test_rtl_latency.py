@@ -2,23 +2,37 @@ import pytest
 
 from model import icarus, latency
 
-
-def test_loop_latency_of_the_design(tmp_path):
-    assert latency.run_bench(tmp_path) == 5
-
-
-def test_demux_latency_is_added(tmp_path):
-    assert latency.loop_latency(tmp_path / "one", demux_word_clocks=1) == 6
-    assert latency.loop_latency(tmp_path / "two", demux_word_clocks=2) == 7
+# Capture to ring write (4 ns), write to the falling-edge synchroniser stage (up to 8 ns), to the
+# second stage (4 ns), and the filter register (8 ns)
+DESIGN_WORST_PS = 24000.0
+DESIGN_BEST_PS = 16000.0
+DEMUX_PS = 3400.0
 
 
-def test_one_more_register_adds_one_word_clock(tmp_path):
-    # a copy of cdr_wire with one more register between the FIFO and the filter
+@pytest.fixture(scope="module")
+def design_latency(tmp_path_factory):
+    return latency.rtl_latency_ps(tmp_path_factory.mktemp("latency"))
+
+
+def test_latency_of_the_design(design_latency):
+    assert DESIGN_WORST_PS - 100.0 < design_latency <= DESIGN_WORST_PS
+    assert (DEMUX_PS + design_latency) / 8000.0 <= 4.0
+
+
+def test_worst_is_the_same_in_both_drift_orders(tmp_path, design_latency):
+    # probes are 9 words apart at 500 ppm, so the phases sampled differ by up to 36 ps
+    slow_first = latency.rtl_latency_ps(tmp_path, plusargs=["+slow_first"])
+    assert slow_first == pytest.approx(design_latency, abs=36.0)
+    assert slow_first <= DESIGN_WORST_PS
+
+
+def test_one_more_register_adds_one_word_clock(tmp_path, design_latency):
+    # a copy of cdr_wire with one more register between the vote ring and the filter
     text = (icarus.ROOT / "rtl/cdr_wire.sv").read_text()
     head, tail = text.split("    cdr_filter filter (")
     assert tail.count("        .count      (count),") == 1
     tail = tail.replace("        .count      (count),", "        .count      (count_late),")
-    text = head + """    logic signed [5:0] count_late;
+    text = head + """    logic signed [6:0] count_late;
 
     always_ff @(posedge clk or negedge rst_sync[1]) begin
         if (!rst_sync[1]) count_late <= '0;
@@ -29,7 +43,8 @@ def test_one_more_register_adds_one_word_clock(tmp_path):
     slower = tmp_path / "cdr_wire_extra_stage.sv"
     slower.write_text(text)
     sources = ("rtl/wire_rx.sv", "rtl/cdr_filter.sv", str(slower))
-    assert latency.run_bench(tmp_path / "build", sources=sources) == 6
+    measured = latency.rtl_latency_ps(tmp_path / "build", sources=sources)
+    assert measured - design_latency == pytest.approx(8000.0, abs=0.01)
 
 
 def test_one_window_wire_rx_fails_the_bench(tmp_path):
@@ -43,7 +58,7 @@ def test_one_window_wire_rx_fails_the_bench(tmp_path):
     buggy.write_text(text)
     sources = (str(buggy), "rtl/cdr_filter.sv", "rtl/cdr_wire.sv")
     with pytest.raises(latency.LatencyError, match="probe read with"):
-        latency.run_bench(tmp_path / "build", sources=sources)
+        latency.rtl_latency_ps(tmp_path / "build", sources=sources)
 
 
 @pytest.mark.parametrize("bench", ["tests/cases/rtl_latency_garbled.sv",
@@ -51,26 +66,24 @@ def test_one_window_wire_rx_fails_the_bench(tmp_path):
                                    "tests/cases/rtl_latency_failing.sv"])
 def test_bad_bench_output_raises(tmp_path, bench):
     with pytest.raises(latency.LatencyError):
-        latency.run_bench(tmp_path, sources=(), bench=bench)
+        latency.rtl_latency_ps(tmp_path, sources=(), bench=bench)
 
 
 def test_missing_source_raises(tmp_path):
     with pytest.raises(latency.LatencyError):
-        latency.run_bench(tmp_path, sources=("rtl/no_such_module.sv",))
+        latency.rtl_latency_ps(tmp_path, sources=("rtl/no_such_module.sv",))
 
 
-@pytest.mark.parametrize("text", ["", "latency_word_clocks = \n", "latency_word_clocks = -3\n",
-                                  "latency_word_clocks = 0\n", "latency_word_clocks = 4.5\n",
-                                  "latency_word_clocks = 5\nlatency_word_clocks = 6\n"])
+@pytest.mark.parametrize("text", ["", "latency_rtl_ps = \n", "latency_rtl_ps = -3\n",
+                                  "latency_rtl_ps = 0\n", "latency_rtl_ps = 7999.9\n",
+                                  "latency_rtl_ps = 23998.0x\n", "latency_rtl_ps = nan\n",
+                                  "latency_rtl_ps = inf\n",
+                                  "latency_rtl_ps = 23998.0\nlatency_rtl_ps = 23998.0\n"])
 def test_parse_rejects_garbled_lines(text):
     with pytest.raises(latency.LatencyError):
         latency.parse_latency(text)
 
 
-def test_parse_reads_the_figure():
-    assert latency.parse_latency("fill 2: 5 word clocks\nlatency_word_clocks = 5\n") == 5
-
-
-def test_demux_latency_must_be_whole(tmp_path):
-    with pytest.raises(ValueError):
-        latency.loop_latency(tmp_path, demux_word_clocks=0.5)
+def test_parse_reads_the_figure_unrounded():
+    assert latency.parse_latency("fill 2: worst 23990.0 ps\nlatency_rtl_ps = 23998.000\n") == 23998.0
+    assert latency.parse_latency("latency_rtl_ps = 15998.25\n") == 15998.25

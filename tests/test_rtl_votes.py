@@ -6,7 +6,8 @@ import pytest
 from model import icarus, loop
 
 SOURCES = ["rtl/wire_rx.sv", "tb/tb_votes.sv"]
-READ = re.compile(r"^read ([0-9a-f]{4}) ([0-9a-f]{4}) (-?\d+)$", re.MULTILINE)
+READ = re.compile(r"^read ([0-9a-f]{4})$", re.MULTILINE)
+VOTES = re.compile(r"^votes (\d) (-?\d+)$", re.MULTILINE)
 
 ALTERNATE = [1, 0] * 8
 
@@ -20,23 +21,29 @@ def bits_of(word):
 
 
 def run_votes(build_dir, words, sources=SOURCES):
-    """Send (data bits, edge bits) words through the demux map and return the words read."""
+    """Send (data bits, edge bits) words through the demux map and return (data word, vote count)
+    for every word read. With the clocks locked the FIFO and the ring both read every word once,
+    from the first one written, so the two streams pair up in order."""
     build_dir.mkdir(parents=True, exist_ok=True)
     path = build_dir / "words.txt"
     path.write_text("".join(f"{word_of(d):04x} {word_of(e):04x}\n" for d, e in words))
     output = icarus.run(build_dir, sources, [f"+words={path}"])
     assert f"words sent {len(words)}" in output
-    return [(int(d, 16), int(e, 16), int(c)) for d, e, c in READ.findall(output)]
+    data = [int(d, 16) for d in READ.findall(output)]
+    votes = [(int(n), int(c)) for n, c in VOTES.findall(output)]
+    assert all(n == 1 for n, _ in votes), "the ring was read two entries at once with locked clocks"
+    assert len(data) == len(votes) > len(words)
+    return list(zip(data, [c for _, c in votes]))
 
 
 def counts_of_sent(build_dir, words, sources=SOURCES):
     """RTL vote count of each sent word, found by its place among the words read."""
     read = run_votes(build_dir, words, sources)
-    sent = [(word_of(d), word_of(e)) for d, e in words]
-    pairs = [(d, e) for d, e, _ in read]
-    for start in range(len(pairs) - len(sent) + 1):
-        if pairs[start:start + len(sent)] == sent:
-            return [c for _, _, c in read[start:start + len(sent)]]
+    sent = [word_of(d) for d, _ in words]
+    data = [d for d, _ in read]
+    for start in range(len(data) - len(sent) + 1):
+        if data[start:start + len(sent)] == sent:
+            return [c for _, c in read[start:start + len(sent)]]
     raise AssertionError("the words sent were not read back in order")
 
 
@@ -108,7 +115,7 @@ def test_one_window_wire_rx_fails(tmp_path):
     # A pattern of period two looks the same shifted, so random words are needed here
     rng = np.random.default_rng(11)
     words = [(list(rng.integers(0, 2, 16)), list(rng.integers(0, 2, 16))) for _ in range(40)]
-    expected = [(word_of(d), word_of(e), c) for (d, e), c in zip(words, model_counts(words))]
+    expected = [(word_of(d), c) for (d, _), c in zip(words, model_counts(words))]
     realigned = run_votes(tmp_path / "realigned", words)
     one_window = run_votes(tmp_path / "one_window", words, [str(buggy), "tb/tb_votes.sv"])
     assert sum(word in realigned for word in expected) == len(words)

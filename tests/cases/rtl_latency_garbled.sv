@@ -1,7 +1,7 @@
 // Bench output with a malformed latency figure
 module tb_garbled;
     initial begin
-        $display("latency_word_clocks = 5x");
+        $display("latency_rtl_ps = 23998.0x");
         $finish;
     end
 endmodule

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -9,7 +10,6 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path("/opt/pdk/sky130A/libs.tech/combined")
 
 CORNERS = {
     "tt": ("tt_025C_1v80", "tt", 25, 1.80, "nom", "typical"),
@@ -136,6 +136,16 @@ def has_subckt(cells, name):
     return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE) is not None
 
 
+def require_cells(cells, names):
+    """Raise unless the cells file defines every subcircuit named."""
+    cells = Path(cells)
+    if not cells.is_file():
+        raise MeasureError(f"cells file {cells} does not exist")
+    missing = [name for name in names if not has_subckt(cells, name)]
+    if missing:
+        raise MeasureError(f"{cells} lacks the block(s) {', '.join(missing)}; no figure without them")
+
+
 def deck_head(title, header, cells):
     return f"{title}\n.include {Path(header).resolve()}\n.include {Path(cells).resolve()}\n"
 
@@ -160,6 +170,7 @@ def driver_table(header, cells, folder, counts):
     for count in counts:
         if not 1 <= count <= LEG_COUNT:
             raise ValueError(f"leg count {count} out of range")
+    require_cells(cells, ["tx_sst"])
     enables = " ".join(f"en{leg}" for leg in range(LEG_COUNT))
     lines = [deck_head("tx_sst output impedance", header, cells)]
     lines.append("vsupply vdd 0 {vdd}\nvground vss 0 0\nvhigh high 0 {vdd}\nvstep step 0 0")
@@ -217,6 +228,7 @@ def term_sweep(header, cells, folder):
     measured alone. The code pins are sources that the control block sets
     for each of the 64 codes in turn.
     """
+    require_cells(cells, ["rx_term"])
     up_pins = " ".join(f"u{bit}" for bit in range(6))
     dn_pins = " ".join(f"d{bit}" for bit in range(6))
     lines = [deck_head("rx_term code sweep", header, cells)]
@@ -252,34 +264,26 @@ def term_sweep(header, cells, folder):
 
 
 def term_at(header, cells, folder, up, dn):
-    """Pad resistance, worst return loss and pad against vref at given codes.
+    """Pad resistance, worst return loss and pad against vref at the codes given.
 
-    The pad carries pad_esd, rx_term, vref_div and the slicers' inputs. An
-    AC current of 1 A into the pad reads its impedance directly without
-    moving the operating point.
+    The caller passes the codes that the logic found. The pad carries
+    pad_esd, rx_term, vref_div and the four slicers' inputs, and each of
+    them must be in the cells file. The resistance is the incremental one
+    at the pad's operating point, read from a 1 kHz AC run: an AC current
+    of 1 A into the pad gives the impedance directly without moving the
+    operating point.
     """
     folder = Path(folder)
-    lines = [deck_head("rx_term at the receive pad", header, cells)]
-    lines.append("vsupply vdd 0 {vdd}\nvground vss 0 0\nvhigh high 0 {vdd}")
-    if has_subckt(cells, "pad_esd"):
-        lines.append("xpad pad vdd vss pad_esd")
-    else:
-        lines.append("* pad_esd stand-in while the cell is missing, bench capacitor")
-        lines.append("cpad pad vss 200f")
     up_bits = code_bits(up, "high", "vss")
     dn_bits = code_bits(dn, "high", "vss")
+    require_cells(cells, ["pad_esd", "rx_term", "vref_div", "slicer"])
+    lines = [deck_head("rx_term at the receive pad", header, cells)]
+    lines.append("vsupply vdd 0 {vdd}\nvground vss 0 0\nvhigh high 0 {vdd}")
+    lines.append("xpad pad vdd vss pad_esd")
     lines.append(f"xterm pad {up_bits} {dn_bits} vdd vss rx_term")
     lines.append("xvref vref vdd vss vref_div")
-    if has_subckt(cells, "slicer"):
-        for index in range(SLICERS_ON_PAD):
-            lines.append(f"xslicer{index} pad vref vss out{index} outb{index} vdd vss slicer")
-    else:
-        lines.append("* slicer input gates, bench stand-in of the slicer's pair size")
-        for index in range(SLICERS_ON_PAD):
-            lines.append(
-                f"xgate{index} vss pad vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 "
-                "ad=2.32 as=2.32 pd=16.58 ps=16.58"
-            )
+    for index in range(SLICERS_ON_PAD):
+        lines.append(f"xslicer{index} pad vref vss out{index} outb{index} vdd vss slicer")
     lines.append("iprobe vss pad dc 0 ac 1")
     table = folder / "term_at_zin.txt"
     if table.exists():
@@ -292,8 +296,8 @@ def term_at(header, cells, folder, up, dn):
         'echo "pad_v = $&pad_v"',
         'echo "vref_v = $&vref_v"',
         "ac lin 1 1e3 1e3",
-        "let rdc = real(v(pad))",
-        'echo "rdc = $&rdc"',
+        "let r_incremental = real(v(pad))",
+        'echo "r_incremental = $&r_incremental"',
         "ac dec 50 50e6 2e9",
         "let zr = real(v(pad))",
         "let zi = imag(v(pad))",
@@ -303,13 +307,13 @@ def term_at(header, cells, folder, up, dn):
         ".end",
     ]
     output = run_deck("\n".join(lines + control) + "\n", folder, "term_at")
-    figures = parse_figures(output, ["pad_v", "vref_v", "rdc"])
+    figures = parse_figures(output, ["pad_v", "vref_v", "r_incremental"])
     rows = read_table(table, 3)
     impedances = [complex(real, imag) for _, real, imag in rows]
     if rows[0][0] > 50.1e6 or rows[-1][0] < 1.99e9:
         raise MeasureError("AC sweep does not cover 50 MHz to 2 GHz")
     return {
-        "term_ohm": figures["rdc"],
+        "term_ohm": figures["r_incremental"],
         "return_loss_db": worst_return_loss(impedances),
         "vref_error_mv": abs(figures["pad_v"] - figures["vref_v"]) * 1e3,
         "pad_v": figures["pad_v"],
@@ -319,60 +323,82 @@ def term_at(header, cells, folder, up, dn):
 
 # standalone run on the blocks/ files
 
+def kit_root():
+    """The kit's combined model folder, from $PDK_ROOT and $PDK."""
+    root, kit = os.environ.get("PDK_ROOT"), os.environ.get("PDK")
+    if not root or not kit:
+        raise MeasureError("PDK_ROOT and PDK must be set to find the kit's models")
+    folder = Path(root) / kit / "libs.tech" / "combined"
+    if not folder.is_dir():
+        raise MeasureError(f"no kit models at {folder}")
+    return folder
+
+
 def kit_header(corner):
     name, process, temp, vdd, res, rescap = CORNERS[corner]
+    kit = kit_root()
     lines = [f"* {name}"]
     lines += [f".param {p}=1" for p in ("corner_factor", "process_mc_factor", "mismatch_factor")]
     lines += [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0"]
     for part in (f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{res}",
                  "models_global", "models_fet", "models_bjt", "models_diodes",
                  "models_resistors", "models_capacitors"):
-        lines.append(f".include {KIT}/continuous/{part}.spice")
-    lines.append(f".include {KIT}/corners/{process}.spice")
-    lines.append(f".include {KIT}/corners/{process}/specialized_cells.spice")
-    lines.append(f".include {KIT}/rescap/res_{rescap}__cap_{rescap}.spice")
-    lines.append(f".include {KIT}/rescap/res_{rescap}__cap_{rescap}__lin.spice")
+        lines.append(f".include {kit}/continuous/{part}.spice")
+    lines.append(f".include {kit}/corners/{process}.spice")
+    lines.append(f".include {kit}/corners/{process}/specialized_cells.spice")
+    lines.append(f".include {kit}/rescap/res_{rescap}__cap_{rescap}.spice")
+    lines.append(f".include {kit}/rescap/res_{rescap}__cap_{rescap}__lin.spice")
     lines.append(f".temp {temp}")
     lines.append(f".param vdd={vdd}")
     return "\n".join(lines) + "\n"
 
 
-def block_cells(folder):
-    """Gather the cells that these benches use from blocks/ into one file."""
+def block_cells(folder, names=("tx_sst", "rx_term", "vref_div", "pad_esd", "slicer")):
+    """Gather the named cells from blocks/ into one file."""
     parts = []
-    for cell in ("tx_sst", "rx_term", "vref_div", "pad_esd", "slicer"):
+    for cell in names:
         path = ROOT / "blocks" / f"{cell}.sp"
-        if path.exists():
-            parts.append(path.read_text())
+        if not path.is_file():
+            raise MeasureError(f"block {cell} is missing ({path})")
+        parts.append(path.read_text())
     target = Path(folder) / "cells.sp"
     target.write_text("\n".join(parts))
     return target
 
 
-def measure_all(header, cells, folder):
+def measure_all(header, cells, folder, codes=None):
+    """Driver and termination figures, and the pad at `codes` (up, dn) when given."""
     folder = Path(folder)
     table = driver_table(header, cells, folder / "driver", list(range(1, LEG_COUNT + 1)))
     legs, drive = pick_legs(table)
     sweep = term_sweep(header, cells, folder / "sweep")
-    pad = term_at(header, cells, folder / "pad", sweep["up_code"], sweep["dn_code"])
     up, down = table[legs]
-    return {
+    figures = {
         "drive_legs": legs,
         "drive_up_ohm": up,
         "drive_dn_ohm": down,
         "drive_ohm": drive,
-        "term_up_code": sweep["up_code"],
-        "term_dn_code": sweep["dn_code"],
-        "term_ohm": pad["term_ohm"],
-        "return_loss_db": pad["return_loss_db"],
-        "vref_error_mv": pad["vref_error_mv"],
+        "sweep_up_code": sweep["up_code"],
+        "sweep_dn_code": sweep["dn_code"],
     }
+    if codes is not None:
+        pad = term_at(header, cells, folder / "pad", *codes)
+        figures.update({
+            "term_up_code": codes[0],
+            "term_dn_code": codes[1],
+            "term_ohm": pad["term_ohm"],
+            "return_loss_db": pad["return_loss_db"],
+            "vref_error_mv": pad["vref_error_mv"],
+        })
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--folder", help="run folder (default: a temporary one)")
+    parser.add_argument("--codes", type=int, nargs=2, metavar=("UP", "DN"),
+                        help="termination codes for the pad figures, as the logic found them")
     args = parser.parse_args(argv)
     with tempfile.TemporaryDirectory(prefix="term-") as scratch:
         folder = Path(args.folder or scratch)
@@ -380,7 +406,7 @@ def main(argv=None):
         header = folder / "header.sp"
         header.write_text(kit_header(args.corner))
         cells = block_cells(folder)
-        figures = measure_all(header, cells, folder)
+        figures = measure_all(header, cells, folder, args.codes)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

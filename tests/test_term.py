@@ -152,10 +152,73 @@ def test_garbled_table_raises(tmp_path):
 
 
 def test_simulator_error_raises(bench):
+    # rx_term is present but instantiates an undefined cell, so ngspice itself fails
     header, cells, folder = bench
-    cells.write_text(cells.read_text().replace(".subckt rx_term ", ".subckt rx_other "))
+    cells.write_text(cells.read_text().replace(
+        ".ends rx_term", "xbroken pad vss no_such_cell\n.ends rx_term"))
     with pytest.raises(term.MeasureError):
         term.term_sweep(header, cells, folder)
+
+
+@pytest.mark.parametrize("cell", ["pad_esd", "slicer", "vref_div", "rx_term"])
+def test_pad_without_a_block_fails(bench, cell):
+    header, cells, folder = bench
+    cells.write_text(cells.read_text().replace(f".subckt {cell} ", f".subckt other_{cell} "))
+    with pytest.raises(term.MeasureError, match=cell):
+        term.term_at(header, cells, folder, up=56, dn=40)
+
+
+def test_driver_without_tx_sst_fails(bench):
+    header, cells, folder = bench
+    cells.write_text(cells.read_text().replace(".subckt tx_sst ", ".subckt other_tx_sst "))
+    with pytest.raises(term.MeasureError, match="tx_sst"):
+        term.legs_for_corner(header, cells, folder)
+
+
+def test_pad_resistance_is_incremental(bench):
+    # A pull-down whose current goes as the square of its voltage has half
+    # the incremental resistance of its V/I, so the two readings differ by a
+    # factor of 2 at the pull-down and clearly at the pad.
+    header, cells, folder = bench
+    text = cells.read_text()
+    start = text.index(".subckt rx_term ")
+    end = text.index(".ends rx_term")
+    cells.write_text(text[:start] + """.subckt rx_term pad up0 up1 up2 up3 up4 up5 dn0 dn1 dn2 dn3 dn4 dn5 vdd vss
+rup vdd pad 100
+bdn pad vss i = 0.01111*v(pad)*v(pad)
+""" + text[end:])
+    pad = term.term_at(header, cells, folder, up=0, dn=0)
+    # operating point: (1.8 - v)/100 = 0.01111 v^2
+    k = 0.01111
+    v = (-0.01 + math.sqrt(0.01 ** 2 + 4 * k * 0.018)) / (2 * k)
+    assert pad["pad_v"] == pytest.approx(v, rel=1e-3)
+    assert pad["term_ohm"] == pytest.approx(1 / (0.01 + 2 * k * v), rel=1e-3)
+
+
+def test_kit_from_environment(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setenv("PDK", "sky130A")
+    with pytest.raises(term.MeasureError, match="PDK_ROOT"):
+        term.kit_header("tt")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.delenv("PDK", raising=False)
+    with pytest.raises(term.MeasureError, match="PDK"):
+        term.kit_header("tt")
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(term.MeasureError, match="nokit"):
+        term.kit_header("tt")
+    (tmp_path / "nokit" / "libs.tech" / "combined").mkdir(parents=True)
+    header = term.kit_header("ss")
+    assert f"{tmp_path}/nokit/libs.tech/combined/corners/ss.spice" in header
+    assert ".temp 125" in header
+
+
+def test_missing_block_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(term, "ROOT", tmp_path)
+    (tmp_path / "blocks").mkdir()
+    (tmp_path / "blocks" / "rx_term.sp").write_text("* rx_term\n")
+    with pytest.raises(term.MeasureError, match="pad_esd"):
+        term.block_cells(tmp_path, ("rx_term", "pad_esd"))
 
 
 def test_code_out_of_range(bench):

@@ -1,11 +1,13 @@
-* PI phase over the 64 codes, data and edge mixers
+* PI phase over the 64 codes, all four outputs
 
 * The clock receiver is not in this deck. Each phase comes from a PWL source
 * through 50 ohm and an inverter of the receiver's output size, and fifteen
 * dummy input stages load each clock net as the other wires' PIs will. The
 * slicer, demux and divider clock inputs are modelled as gate loads.
 * One transient walks through the codes, 2 ns per code, and each phase is
-* taken from the first rising edges after 1 ns of settling.
+* taken from the first rising edges after 1 ns of settling. Monotonicity and
+* both step figures are the worst over clk_d, clk_db, clk_e and clk_eb, the
+* wrap from code 63 to 0 included.
 
 vsup vdd 0 {vdd}
 vpi vdd_pi 0 {vdd}
@@ -99,7 +101,7 @@ set start = 5n
 set hold = 2n
 set settle = 1n
 
-save v(vdd) v(i) v(clk_d) v(clk_e) vpi#branch
+save v(vdd) v(i) v(clk_d) v(clk_db) v(clk_e) v(clk_eb) vpi#branch
 op
 let level = v(vdd)
 set vd = $&level
@@ -152,67 +154,88 @@ let stop = $start + 64*$hold + 0.1n
 set stop = $&stop
 tran 2p $stop 0 20p
 
-* phases against an i rising edge, modulo the period
+* phases of the four outputs' rising edges against an i rising edge, modulo
+* the period, and each output's duty
 let half = $vd/2
 let t_ref = -1
 meas tran t_ref when v(i)=$&half rise=3
-let phase_d = vector(64)
-let phase_e = vector(64)
-let duty = vector(64)
-let failed = 0
+let failed = (t_ref lt 0)
+* The tables live in phase_d, duty_d and so on. A name built from a shell
+* variable cannot take an index ($out[k] picks a list element), so each table
+* is copied to ph and dc to be indexed.
+foreach out d db e eb
+  let phase_$out = vector(64)
+  let duty_$out = vector(64)
+end
 let k = 0
 while k < 64
   let from = $start + $hold*k + $settle
-  let rise_d = -1
-  let fall_d = -1
-  let rise_e = -1
-  meas tran rise_d when v(clk_d)=$&half rise=1 td=$&from
-  meas tran fall_d when v(clk_d)=$&half fall=1 td=$&from
-  meas tran rise_e when v(clk_e)=$&half rise=1 td=$&from
-  let failed = failed + (rise_d lt 0) + (fall_d lt 0) + (rise_e lt 0)
-  let x = 1e12*(rise_d - t_ref)
-  let phase_d[k] = x - 1000*floor(x/1000)
-  let x = 1e12*(rise_e - t_ref)
-  let phase_e[k] = x - 1000*floor(x/1000)
-  let x = 1e12*(fall_d - rise_d)
-  let duty[k] = (x - 1000*floor(x/1000))/10
+  foreach out d db e eb
+    let t_rise = -1
+    let t_fall = -1
+    meas tran t_rise when v(clk_$out)=$&half rise=1 td=$&from
+    meas tran t_fall when v(clk_$out)=$&half fall=1 td=$&from
+    let failed = failed + (t_rise lt 0) + (t_fall lt 0)
+    let ph = phase_$out
+    let dc = duty_$out
+    let x = 1e12*(t_rise - t_ref)
+    let ph[k] = x - 1000*floor(x/1000)
+    let x = 1e12*(t_fall - t_rise)
+    let dc[k] = (x - 1000*floor(x/1000))/10
+    let phase_$out = ph
+    let duty_$out = dc
+  end
   let pd = phase_d[k]
+  let pdb = phase_db[k]
   let pe = phase_e[k]
-  let dc = duty[k]
-  echo "pi_table $&k $&pd $&pe $&dc"
+  let peb = phase_eb[k]
+  let dd = duty_d[k]
+  let ddb = duty_db[k]
+  let de = duty_e[k]
+  let deb = duty_eb[k]
+  echo "pi_table $&k $&pd $&pdb $&pe $&peb $&dd $&ddb $&de $&deb"
   let k = k + 1
 end
-let failed = failed + (t_ref lt 0)
 meas tran i_pi avg vpi#branch from=$start to=$stop
 
-* steps, the wrap from 63 to 0 included
-let step_d = vector(64)
-let step_e = vector(64)
-let k = 0
-while k < 64
-  let next = k + 1 - 64*(k eq 63)
-  let x = phase_d[next] - phase_d[k]
-  let step_d[k] = x - 1000*floor((x + 500)/1000)
-  let x = phase_e[next] - phase_e[k]
-  let step_e[k] = x - 1000*floor((x + 500)/1000)
-  let k = k + 1
+* steps of each output, the wrap from 63 to 0 included. A full turn must add
+* up to exactly one period.
+let monotonic = (failed eq 0)
+let step_min_ps = 1000
+let step_max_ps = -1000
+foreach out d db e eb
+  let ph = phase_$out
+  let dc = duty_$out
+  let step = vector(64)
+  let k = 0
+  while k < 64
+    let next = k + 1 - 64*(k eq 63)
+    let x = ph[next] - ph[k]
+    let step[k] = x - 1000*floor((x + 500)/1000)
+    let k = k + 1
+  end
+  let turn = mean(step)*64
+  let monotonic = monotonic*(vecmin(step) gt 0)*(abs(turn - 1000) lt 1)
+  let smallest = vecmin(step)
+  let largest = vecmax(step)
+  let step_min_ps = step_min_ps*(step_min_ps le smallest) + smallest*(smallest lt step_min_ps)
+  let step_max_ps = step_max_ps*(step_max_ps ge largest) + largest*(largest gt step_max_ps)
+  let worst = dc[0]
+  let k = 1
+  while k < 64
+    if abs(dc[k] - 50) gt abs(worst - 50)
+      let worst = dc[k]
+    end
+    let k = k + 1
+  end
+  echo "step_min_ps_clk_$out = $&smallest"
+  echo "step_max_ps_clk_$out = $&largest"
+  echo "duty_pct_clk_$out = $&worst"
 end
-
-* a full turn must add up to exactly one period
-let turn = mean(step_d)*64
-let monotonic = (failed eq 0)*(vecmin(step_d) gt 0)*(abs(turn - 1000) lt 1)
-let step_min_ps = vecmin(step_d)
-let step_max_ps = vecmax(step_d)
-let edge_step_min_ps = vecmin(step_e)
-let edge_step_max_ps = vecmax(step_e)
-let duty_error_pct = vecmax(abs(duty - 50))
 let power_mw = -1e3*i_pi*$vd
 echo "monotonic = $&monotonic"
 echo "step_min_ps = $&step_min_ps"
 echo "step_max_ps = $&step_max_ps"
-echo "edge_step_min_ps = $&edge_step_min_ps"
-echo "edge_step_max_ps = $&edge_step_max_ps"
-echo "duty_error_pct = $&duty_error_pct"
 echo "power_mw = $&power_mw"
 echo "measures_failed = $&failed"
 .endc

@@ -1,19 +1,26 @@
 import pytest
 
 from benches import pi_table
-from benches.pi_table import PhaseTableError, parse, step_stats
+from benches.pi_table import OUTPUTS, SimulationError, parse, step_stats, unwrapped
 
 LSB = 1000.0 / 64
+OFFSETS = {"clk_d": 300.0, "clk_db": 800.0, "clk_e": 550.0, "clk_eb": 50.0}
 
 
 def uniform(offset=0.0):
     return [(offset + code * LSB) % 1000.0 for code in range(64)]
 
 
-def log(data, edge=None, failed="0", rows=None):
-    edge = edge or [(phase + 250.0) % 1000.0 for phase in data]
-    lines = [f"pi_table {code} {data[code]} {edge[code]} 50.1" for code in range(len(data))]
-    return "\n".join((rows or lines) + ["monotonic = 1", f"measures_failed = {failed}"]) + "\n"
+def log(tables=None, duties=None, failed="0", drop=None, extra=""):
+    tables = tables or {name: uniform(OFFSETS[name]) for name in OUTPUTS}
+    duties = duties or {name: [50.0] * 64 for name in OUTPUTS}
+    lines = []
+    for code in range(64):
+        if code == drop:
+            continue
+        values = [tables[name][code] for name in OUTPUTS] + [duties[name][code] for name in OUTPUTS]
+        lines.append(f"pi_table {code} " + " ".join(f"{value:.6g}" for value in values))
+    return "\n".join(lines + [extra, "monotonic = 1", f"measures_failed = {failed}"]) + "\n"
 
 
 def from_steps(steps, start=100.0):
@@ -24,6 +31,8 @@ def from_steps(steps, start=100.0):
         phases.append(phases[-1] + step)
     return [phase % 1000.0 for phase in phases]
 
+
+# step figures of one table
 
 def test_uniform_table():
     assert step_stats(uniform()) == (True, pytest.approx(LSB), pytest.approx(LSB))
@@ -62,8 +71,7 @@ def test_unequal_steps_either_order(reverse):
     steps = [10.0] + [965.0 / 62] * 62 + [25.0]
     if reverse:
         steps = steps[::-1]
-    phases = from_steps(steps)
-    monotonic, smallest, largest = step_stats(phases)
+    monotonic, smallest, largest = step_stats(from_steps(steps))
     assert monotonic
     assert smallest == pytest.approx(10.0)
     assert largest == pytest.approx(25.0)
@@ -78,48 +86,95 @@ def test_wrap_step_counts(wrap):
     assert largest == pytest.approx(max(wrap, others))
 
 
-def test_parse_reads_both_mixers():
-    data = uniform(offset=300.0)
-    edge = uniform(offset=550.0)
-    found_data, found_edge = parse(log(data, edge))
-    assert found_data == pytest.approx(data)
-    assert found_edge == pytest.approx(edge)
+def test_unwrapped_table_climbs_through_the_period():
+    table = unwrapped(uniform(offset=990.0))
+    assert table[0] == pytest.approx(990.0)
+    assert table[1] == pytest.approx(990.0 + LSB)
+    assert table[63] == pytest.approx(990.0 + 63 * LSB)
+
+
+# the testbench log
+
+def test_parse_reads_all_four_outputs():
+    result = parse(log())
+    for name in OUTPUTS:
+        assert result["phase_ps"][name] == pytest.approx(uniform(OFFSETS[name]), abs=1e-3)
+        assert result["rising_ps"][name][0] == pytest.approx(OFFSETS[name], abs=1e-3)
+        assert result["rising_ps"][name][63] - result["rising_ps"][name][0] == \
+            pytest.approx(63 * LSB, abs=1e-3)
+    assert result["monotonic"]
+    assert result["worst_step_max_ps"] == pytest.approx(LSB, abs=1e-3)
+
+
+@pytest.mark.parametrize("output", OUTPUTS)
+def test_worst_step_comes_from_any_output(output):
+    tables = {name: uniform(OFFSETS[name]) for name in OUTPUTS}
+    steps = [8.0] + [(1000.0 - 8.0 - 32.0) / 62] * 62 + [32.0]
+    tables[output] = from_steps(steps, start=OFFSETS[output])
+    result = parse(log(tables))
+    assert result["monotonic"]
+    assert result["worst_step_min_ps"] == pytest.approx(8.0, abs=1e-3)
+    assert result["worst_step_max_ps"] == pytest.approx(32.0, abs=1e-3)
+    assert result["step_max_ps"][output] == pytest.approx(32.0, abs=1e-3)
+    others = [name for name in OUTPUTS if name != output]
+    assert all(result["step_max_ps"][name] == pytest.approx(LSB, abs=1e-3) for name in others)
+
+
+@pytest.mark.parametrize("output", OUTPUTS)
+def test_backward_step_in_any_output_is_not_monotonic(output):
+    tables = {name: uniform(OFFSETS[name]) for name in OUTPUTS}
+    tables[output][20], tables[output][21] = tables[output][21], tables[output][20]
+    result = parse(log(tables))
+    assert not result["monotonic"]
+    assert result["worst_step_min_ps"] == pytest.approx(-LSB, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(47.5, 51.0), (51.0, 47.5)])
+def test_duty_farthest_from_half_in_either_order(order):
+    duties = {name: [50.0] * 64 for name in OUTPUTS}
+    duties["clk_eb"][5], duties["clk_eb"][40] = order
+    result = parse(log(duties=duties))
+    assert result["duty_pct"]["clk_eb"] == pytest.approx(47.5)
+    assert result["duty_pct"]["clk_d"] == pytest.approx(50.0)
 
 
 def test_parse_rejects_missing_output():
-    with pytest.raises(PhaseTableError):
+    with pytest.raises(SimulationError):
         parse("")
 
 
 def test_parse_rejects_missing_code():
-    lines = log(uniform()).split("\n")
-    del lines[17]
-    with pytest.raises(PhaseTableError):
+    with pytest.raises(SimulationError):
+        parse(log(drop=17))
+
+
+def test_parse_rejects_short_row():
+    lines = log().split("\n")
+    lines[5] = " ".join(lines[5].split()[:-1])
+    with pytest.raises(SimulationError):
         parse("\n".join(lines))
 
 
-def test_parse_rejects_garbled_row():
-    text = log(uniform()).replace("pi_table 5 ", "pi_table 5 nan", 1)
-    with pytest.raises(PhaseTableError):
-        parse(text)
-
-
-def test_parse_rejects_non_number():
-    text = log(uniform()).replace(f"pi_table 9 {uniform()[9]}", "pi_table 9 12.5.3", 1)
-    with pytest.raises(PhaseTableError):
-        parse(text)
+@pytest.mark.parametrize("bad", ["nan", "12.5.3", "-"])
+def test_parse_rejects_garbled_value(bad):
+    lines = log().split("\n")
+    fields = lines[9].split()
+    fields[3] = bad
+    lines[9] = " ".join(fields)
+    with pytest.raises(SimulationError):
+        parse("\n".join(lines))
 
 
 def test_parse_rejects_failed_measure():
-    with pytest.raises(PhaseTableError):
-        parse(log(uniform(), failed="2"))
+    with pytest.raises(SimulationError):
+        parse(log(failed="2"))
 
 
 def test_parse_rejects_ngspice_error():
-    with pytest.raises(PhaseTableError):
-        parse("Error: no such vector clk_d\n" + log(uniform()))
+    with pytest.raises(SimulationError):
+        parse("Error: no such vector clk_db\n" + log())
 
 
 def test_missing_header_raises(tmp_path):
-    with pytest.raises(PhaseTableError):
+    with pytest.raises(SimulationError):
         pi_table.phase_table(tmp_path / "nokit.spice", tmp_path / "none.spice", tmp_path / "run")

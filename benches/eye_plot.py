@@ -1,11 +1,11 @@
 """Eye at the receive pad from a lane run folder, as a small PNG.
 
 python -m benches.eye_plot RUN_FOLDER OUTPUT.png [TITLE]
-RUN_FOLDER holds the lane's lane.sp and lane.txt (signoff keeps them under
+RUN_FOLDER holds the lane's lane.txt and lane.json (signoff keeps them under
 build/signoff/.../lane/CORNER/lane).
 """
 
-import re
+import json
 import sys
 from pathlib import Path
 
@@ -18,17 +18,17 @@ import numpy as np
 from benches import lane, measure
 
 
-def setup_of(deck):
-    """Bit count and start time of the run, read back from its deck."""
-    text = Path(deck).read_text()
-    match = re.search(r"^vsdata sdata 0 pwl\((.*)\)$", text, re.M)
-    if not match:
-        raise measure.MeasureError(f"{deck}: no data source")
-    values = [float(v) for v in match.group(1).split()]
-    times = values[0::2]
-    stop = float(re.search(r"^\.tran \S+ (\S+)", text, re.M).group(1))
-    vdd = float(re.search(r"^vtx vtx 0 (\S+)", text, re.M).group(1))
-    return times, stop, vdd
+def run_record(folder):
+    """Schedule and compare window of a finished run."""
+    path = Path(folder) / "lane.json"
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    if record.get("first") is None or record.get("pad_delay_s") is None:
+        raise measure.MeasureError(f"{path}: the run has no compare window "
+                                   "(its clock path did not settle)")
+    return record
 
 
 def main(argv):
@@ -36,22 +36,19 @@ def main(argv):
         raise SystemExit(__doc__)
     folder, output = Path(argv[1]), Path(argv[2])
     title = argv[3] if len(argv) > 3 else "eye at the receive pad"
-    table = lane.read_table_single(folder / "lane.txt")
-    _, stop, vdd = setup_of(folder / "lane.sp")
-    setup = lane.LaneSetup(vdd=vdd)
-    bits = int(round((stop - setup.start - 2e-9) / lane.UNIT))
-    sent = measure.prbs7(bits)
+    record = run_record(folder)
+    table = lane.read_table_single(folder / "lane.txt", record["stop_s"])
+    sent = measure.prbs7(record["bits"])
     time, volts = table["time"], table["v(drx)"]
-    threshold = float(np.mean(table["v(vref)"][time > setup.settle]))
-    delay = measure.nrz_delay(time, volts, sent, lane.UNIT, setup.start, threshold, 2e-9)
-    first = int(np.ceil((setup.settle - setup.start - delay) / lane.UNIT))
-    shape = measure.eye(time, volts, sent, lane.UNIT, setup.start, threshold, delay,
-                        first, first + 127)
+    start, unit, delay = record["start_s"], record["unit_s"], record["pad_delay_s"]
+    threshold = record["vref_v"]
+    first, last = record["first"], record["last"]
+    shape = measure.eye(time, volts, sent, unit, start, threshold, delay, first, last)
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     span = np.linspace(-0.5, 1.5, 400)
-    for n in range(first, first + 127):
-        t = setup.start + delay + (n + span) * lane.UNIT
+    for n in range(first, last):
+        t = start + delay + (n + span) * unit
         axes.plot(span, np.interp(t, time, volts), color="tab:blue", alpha=0.15, lw=0.8)
     axes.axhline(threshold, color="gray", lw=0.6)
     axes.set_xlabel("UI")

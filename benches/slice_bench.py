@@ -1,23 +1,29 @@
-"""Command bench for sign-off: the blocks at one corner, the model, and the lane.
+"""Command bench for sign-off: the blocks at one corner, the model, the logic on it, and the lane.
 
-Run by signoff from the project root as `python -m benches.slice_bench blocks`
-or `... lane`, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_VDD set. Every figure is printed as `name = number`. Any failure exits
-non-zero, so a figure that could not be made is never printed.
+Run by signoff from the project root as `python -m benches.slice_bench blocks` or `... lane`, with
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Figures are printed as
+`name = number`. A simulation that fails exits non-zero, so a figure that could not be made is never
+printed.
 """
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benches import lane, measure, pi_table, term
-from model import latency, loop
+from benches import (clock_path, demux_timing, lane, logic_on_model, pi_table, pulse, replica,
+                     slicer_timing, term)
+from model import budget, eye, latency, loop
+from model.corner import OUTPUTS, Corner
 
-UNIT_PS = 500.0
-STEP_PS = 1000.0 / 64
-DEMUX_WORD_CLOCKS = 1
+# The newest sample that a word's votes use is d1 q2 (data bit 15 of the word), so the demux's
+# share of the loop latency runs from clk_db's edge that takes it to the capture at rxclk_250.
+NEWEST_SAMPLE = "d1q2"
+
+# Three block simulations at a time: each is one ngspice on one thread.
+WORKERS = 3
 
 
 def environment():
@@ -26,114 +32,199 @@ def environment():
         cells = Path(os.environ["SIGNOFF_NETLIST"])
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
+        name = os.environ.get("SIGNOFF_CORNER", "corner")
+        temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    except (KeyError, ValueError) as missing:
         raise SystemExit(f"slice_bench: {missing} is not set; run it through signoff")
     for path in (header, cells):
         if not path.is_file():
             raise SystemExit(f"slice_bench: {path} does not exist")
-    return header, cells, folder, vdd
+    return header, cells, folder, vdd, name, temp
 
 
 def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def blocks(header, cells, folder):
-    """Driver, termination, PI table and the loop at this corner."""
-    # driver legs for this corner
-    legs, drive = term.legs_for_corner(header, cells, folder / "driver")
-    say("drive_legs", legs)
-    say("drive_ohm", drive)
+# Block simulations at the corner
 
-    # termination codes nearest 100 ohm a half, then the pad at those codes
+def measure_corner(header, cells, folder, vdd, name, temp):
+    """Every block figure that the model reads, with the termination at the sweep's nearest codes."""
+    legs, drive = term.legs_for_corner(header, cells, folder / "driver")
     sweep = term.term_sweep(header, cells, folder / "term_sweep")
     up, dn = sweep["up_code"], sweep["dn_code"]
-    say("term_up_code", up)
-    say("term_dn_code", dn)
-    pad = term.term_at(header, cells, folder / "term_at", up, dn)
+
+    # The clock path raises NotSettled when its duty never enters the lane's window, with its
+    # delays still measured; the model needs the delays, and the lane judges the settling.
+    def clock():
+        try:
+            return clock_path.clock_delays(header, cells, folder / "clock_path", vdd, legs, up, dn), True
+        except clock_path.NotSettled as failure:
+            return failure.figures, False
+
+    jobs = {
+        "clock": clock,
+        "pulse": lambda: pulse.pulse_responses(header, cells, folder / "pulse", vdd, legs, up, dn),
+        "table": lambda: pi_table.phase_table(header, cells, folder / "pi_table"),
+        "replica": lambda: replica.replica_tables(header, cells, folder / "replica"),
+        "slicer": lambda: slicer_timing.slicer_timing(header, cells, folder / "slicer", vdd),
+        "demux": lambda: demux_timing.demux_timing(header, cells, folder / "demux", vdd),
+        "rtl_ps": lambda: latency.rtl_latency_ps(folder / "latency"),
+    }
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        running = {key: pool.submit(job) for key, job in jobs.items()}
+        done = {key: future.result() for key, future in running.items()}
+
+    (clock, settled), table, pulses = done["clock"], done["table"], done["pulse"]
+    rising = {}
+    for output in OUTPUTS:
+        unwrapped = np.asarray(table["rising_ps"][output], dtype=float)
+        rising[output] = (clock["rising_ps"][output] + unwrapped - unwrapped[0]).tolist()
+
+    corner = Corner(
+        name=name, vdd=vdd, temp=temp, drive_legs=legs, drive_ohm=drive,
+        pulse_step_ps=pulses["step_ps"],
+        pulse_victim=list(map(float, pulses["victim"])),
+        pulse_neighbours=[list(map(float, p)) for p in pulses["neighbours"]],
+        pulse_pair_overlap=list(map(float, pulses["pair_overlap"])),
+        low_v=pulses["low_v"], high_v=pulses["high_v"], vref_v=pulses["vref_v"],
+        clock_rising_ps=rising,
+        clock_duty_pct={output: float(table["duty_pct"][output]) for output in OUTPUTS},
+        slicer_instant_ps=done["slicer"]["instant_ps"],
+        slicer_resolve_ps=done["slicer"]["resolve_ps"],
+        term_up_ohm=sweep["up"], term_dn_ohm=sweep["dn"],
+        reference_ohm=done["replica"]["reference_ohm"],
+        replica_pin_v=done["replica"]["replica_pin_v"],
+        replica_node_v=done["replica"]["replica_node_v"],
+        replica_vref_v=done["replica"]["replica_vref_v"],
+        demux_latency_ps=done["demux"]["latency_ps"][NEWEST_SAMPLE],
+        rtl_latency_ps=done["rtl_ps"],
+    ).check()
+    corner.save(folder / "corner.json")
+    extras = {"sweep": sweep, "clock": clock, "clock_settled": settled, "table": table,
+              "pulse": pulses, "replica": done["replica"], "slicer": done["slicer"]}
+    return corner, extras
+
+
+def print_blocks(corner, extras):
+    say("drive_legs", corner.drive_legs)
+    say("drive_ohm", corner.drive_ohm)
+    say("sweep_up_code", extras["sweep"]["up_code"])
+    say("sweep_dn_code", extras["sweep"]["dn_code"])
+    table = extras["table"]
+    say("pi_table_monotonic", int(table["monotonic"]))
+    say("pi_table_step_min_ps", table["worst_step_min_ps"])
+    say("pi_table_step_max_ps", table["worst_step_max_ps"])
+    clock = extras["clock"]
+    say("clock_settled", int(extras["clock_settled"]))
+    if extras["clock_settled"]:
+        say("clock_settle_ns", clock["settle_ns"])
+    for output in OUTPUTS:
+        say(f"{output}_delay_ps", clock["rising_ps"][output])
+        say(f"{output}_duty_pct", clock["duty_pct"][output])
+    say("pulse_rebuild_error_mv", extras["pulse"]["rebuild_pair_error_mv"])
+    for key, value in replica.summary(extras["replica"]).items():
+        say(key, value)
+    say("slicer_instant_ps", corner.slicer_instant_ps)
+    say("slicer_resolve_ps", corner.slicer_resolve_ps)
+    say("demux_latency_ps", corner.demux_latency_ps)
+    say("rtl_latency_ps", corner.rtl_latency_ps)
+
+
+# The model and the logic on it
+
+def model_figures(corner):
+    word_clocks = loop.latency_word_clocks(corner.demux_latency_ps, corner.rtl_latency_ps)
+    figures = loop.loop_figures(word_clocks, corner)
+    figures["latency_word_clocks"] = word_clocks
+    worst = eye.peak_distortion(corner)
+    figures["eye"] = worst
+    figures["budget"] = budget.margins(corner, dither_ui=figures["dither_ui"], worst_eye=worst)
+    return figures
+
+
+def print_model(figures):
+    say("latency_word_clocks", figures["latency_word_clocks"])
+    for name in ("step_ratio", "zeta", "wnT", "kp", "ki", "phase_margin_ct_deg",
+                 "phase_margin_dt_deg", "dither_ui"):
+        say(f"loop_{name}", figures[name])
+    say("phase_margin_deg", figures["phase_margin_deg"])
+    say("tracking_error_ui", figures["tracking_error_ui"])
+    say("model_eye_height_mv", figures["eye"]["height_mv"])
+    say("model_eye_width_ui", figures["eye"]["width_ui"])
+    say("voltage_budget_margin_mv", figures["budget"]["voltage_budget_margin_mv"])
+    say("timing_budget_margin_ui", figures["budget"]["timing_budget_margin_ui"])
+
+
+def train(corner, figures, folder):
+    """The logic from reset on the corner's model, with the gains the loop model chose."""
+    result = logic_on_model.train(corner, folder / "logic", (figures["kp"], figures["ki"]))
+    trained = bool(result["trained"]) and not result["cal_fail"] and result["lock"] == 0xFFFF
+    say("training_done", int(trained))
+    say("training_cal_fail", int(bool(result["cal_fail"])))
+    say("training_wires_locked", bin(int(result["lock"])).count("1"))
+    if result["train_us"] is not None:
+        say("training_end_us", result["train_us"])
+    if not trained:
+        print("slice_bench: training did not calibrate and lock every wire, so the logic found no "
+              "codes; training_us and the rows at the logic's codes are not printed", flush=True)
+        return None
+    say("training_us", result["train_us"])
+    say("term_up_code", result["term_up"])
+    say("term_dn_code", result["term_dn"])
+    say("lane_pi_code", result["wire0_code"])
+    say("lane_pi_code_at_done", result["wire0_code_at_done"])
+    return result
+
+
+def blocks(header, cells, folder, vdd, name, temp):
+    corner, extras = measure_corner(header, cells, folder, vdd, name, temp)
+    print_blocks(corner, extras)
+    figures = model_figures(corner)
+    print_model(figures)
+    codes = train(corner, figures, folder)
+    if codes is None:
+        return
+
+    # termination and return loss at the logic's codes
+    pad = term.term_at(header, cells, folder / "term_at", codes["term_up"], codes["term_dn"])
     say("term_ohm", pad["term_ohm"])
     say("return_loss_db", pad["return_loss_db"])
     say("vref_error_mv", pad["vref_error_mv"])
 
-    # PI phase table at this corner
-    data_phases, edge_phases = pi_table.phase_table(header, cells, folder / "pi_table")
-    monotonic, smallest, largest = pi_table.step_stats(data_phases)
-    say("pi_table_step_min_ps", smallest)
-    say("pi_table_step_max_ps", largest)
 
-    # loop at the latency measured in the logic
-    word_clocks = latency.loop_latency(folder / "latency", demux_word_clocks=DEMUX_WORD_CLOCKS)
-    say("latency_word_clocks", word_clocks)
-    # the model wants the table as one turn, each code after the last
-    unwrapped = data_phases[0] + np.concatenate(([0.0], np.cumsum(pi_table.steps(data_phases)[:-1])))
-    figures = loop.loop_figures(word_clocks, unwrapped)
-    say("loop_step_ratio", figures["step_ratio"])
-    say("phase_margin_deg", figures["phase_margin_deg"])
-    say("phase_margin_ct_deg", figures["phase_margin_ct_deg"])
-    say("phase_margin_dt_deg", figures["phase_margin_dt_deg"])
-    say("tracking_error_ui", figures["tracking_error_ui"])
-    say("loop_kp", figures["kp"])
-    say("loop_ki", figures["ki"])
+def run_lane(header, cells, folder, vdd, name, temp):
+    corner, extras = measure_corner(header, cells, folder, vdd, name, temp)
+    figures = model_figures(corner)
+    say("latency_word_clocks", figures["latency_word_clocks"])
+    codes = train(corner, figures, folder)
+    if codes is None:
+        raise SystemExit("slice_bench: the logic found no codes on the model, so the lane cannot run")
 
+    setup = lane.LaneSetup(vdd=vdd, legs=corner.drive_legs, term_up=codes["term_up"],
+                           term_dn=codes["term_dn"], pi_code=codes["wire0_code"])
+    say("drive_legs", setup.legs)
+    result = lane.run_lane(setup, header, cells, folder / "lane")
+    for key, value in result["figures"].items():
+        say(key, value)
 
-def lane_code(setup, header, cells, folder):
-    """PI code that puts clk_d in the middle of the data eye, from a short run.
-
-    This is the model's first cut of the code, until the logic finds it: the
-    data eye's centre at the pad against clk_d at code 0, moved by the
-    nominal PI step.
-    """
-    probe = lane.LaneSetup(vdd=setup.vdd, legs=setup.legs, term_up=setup.term_up,
-                           term_dn=setup.term_dn, pi_code=0, bits=32, settle=6e-9)
-    probe_folder = folder / "lane_timing"
-    probe_folder.mkdir(parents=True, exist_ok=True)
-    deck, sent, _, _ = lane.build_deck(probe, header, cells, probe_folder)
-    lane.run_ngspice(deck)
-    data = lane.read_table_single(probe_folder / "lane.txt")
-    time = data["time"]
-    threshold = float(np.mean(data["v(vref)"][time > probe.settle]))
-    delay = measure.nrz_delay(time, data["v(drx)"], sent, lane.UNIT, probe.start, threshold, 2e-9)
-    first = int(np.ceil((probe.settle - probe.start - delay) / lane.UNIT))
-    shape = measure.eye(time, data["v(drx)"], sent, lane.UNIT, probe.start, threshold, delay,
-                        first, len(sent) - 3)
-    centre = probe.start + delay + shape["centre"] * lane.UNIT
-    clock = measure.rising_edges(time, data["v(clk_d)"], setup.vdd / 2, probe.settle)
-    if clock.size == 0:
-        raise measure.MeasureError("clk_d never rises in the timing run")
-    # the clock path is still settling, so its last edge serves best; clk_d and
-    # clk_db are one UI apart, so the eye centre is needed modulo one UI
-    needed_ps = ((centre - clock[-1]) * 1e12) % UNIT_PS
-    code = int(round(needed_ps / STEP_PS)) % 64
-    return code, needed_ps
-
-
-def run_lane(header, cells, folder, vdd):
-    legs, drive = term.legs_for_corner(header, cells, folder / "driver")
-    sweep = term.term_sweep(header, cells, folder / "term_sweep")
-    setup = lane.LaneSetup(vdd=vdd, legs=legs, term_up=sweep["up_code"],
-                           term_dn=sweep["dn_code"])
-    say("drive_legs", legs)
-    say("term_up_code", setup.term_up)
-    say("term_dn_code", setup.term_dn)
-    code, needed = lane_code(setup, header, cells, folder)
-    setup.pi_code = code
-    say("lane_pi_code", code)
-    say("lane_clock_to_eye_ps", needed)
-    figures, _, _ = lane.run_lane(setup, header, cells, folder / "lane")
-    for name in ("bits_correct", "bits_compared", "eye_height_mv", "eye_width_ui",
-                 "energy_pj_per_bit", "energy_tx_pj", "energy_rx_pj", "energy_pi_pj",
-                 "energy_clock_wires_pj", "pad_delay_ps"):
-        say(name, figures[name])
+    # the model's eye for the exact bits of the run
+    model = eye.lane_eye(corner, result["victim_bits"], result["neighbour_bits"], lane.UNIT,
+                         result["first_bit"], result["last_bit"])
+    say("model_lane_eye_height_mv", model["height_mv"])
+    say("model_lane_eye_width_ui", model["width_ui"])
+    say("eye_height_error_pct", eye.error_pct(model["height_mv"], result["figures"]["eye_height_mv"]))
+    say("eye_width_error_pct", eye.error_pct(model["width_ui"], result["figures"]["eye_width_ui"]))
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("blocks", "lane"):
         raise SystemExit("usage: python -m benches.slice_bench blocks|lane")
-    header, cells, folder, vdd = environment()
+    arguments = environment()
     if argv[1] == "blocks":
-        blocks(header, cells, folder)
+        blocks(*arguments)
     else:
-        run_lane(header, cells, folder, vdd)
+        run_lane(*arguments)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,10 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from benches import lane, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_PHASE_NS = {"d0": 0.0, "e0": 0.25, "d1": 0.5, "e1": 0.75}
@@ -121,3 +124,123 @@ def test_garbled_bench_fails():
         read_bench_offsets(text.replace("compose before values", "compose after values"))
     with pytest.raises(ValueError):
         read_symbols(text.replace("{vcm+amp}", "{vcm}", 1))
+
+
+# The lane's word reader
+
+VDD = 1.8
+PHASE = 0.62e-9
+
+
+def test_lane_reader_uses_the_table():
+    table = read_table((ROOT / "blocks/demux4.sp").read_text())
+    expected, _ = chain_map()
+    assert {unit: list(times) for unit, times in lane.WORD_TIMES_NS.items()} == table == expected
+
+
+def word_table(data_at, edge_at, captures=10, step=10e-12, times=None, skip=()):
+    """clk_d, clk250 and the sixteen words as the demuxes would hold them.
+
+    clk_d rises at PHASE + k ns, and capture j is launched by the clk_d edge
+    at PHASE + 8 + 4j ns with clk250 rising 200 ps later. data_at(t) and
+    edge_at(t) give the bit that a slicer sampled at time t. Captures in skip
+    get no clk250 edge.
+    """
+    times = times or lane.WORD_TIMES_NS
+    launch = PHASE + 8e-9 + 4e-9 * np.arange(captures)
+    stop = launch[-1] + 2e-9
+    time = np.arange(0.0, stop, step)
+    table = {"time": time}
+    edge = 40e-12
+    cycle = (time - PHASE + edge / 2) % 1e-9 - edge / 2
+    table["v(clk_d)"] = VDD * np.clip(np.minimum(cycle + edge / 2, 0.5e-9 + edge / 2 - cycle)
+                                      / edge, 0.0, 1.0)
+    clk250 = np.zeros_like(time)
+    for j, at in enumerate(launch):
+        if j not in skip:
+            clk250[(time >= at + 0.2e-9) & (time < at + 2.2e-9)] = VDD
+    table["v(clk250)"] = clk250
+    for slicer, offsets in times.items():
+        sampled = data_at if slicer[0] == "d" else edge_at
+        for q, offset in enumerate(offsets):
+            column = np.zeros_like(time)
+            for j, at in enumerate(launch):
+                # each word changes half a nanosecond after the previous capture
+                begin = launch[j - 1] + 0.7e-9 if j else 0.0
+                column[time >= begin] = VDD * sampled(at - offset * 1e-9)
+            table[f"v({slicer}q{q})"] = column
+    return table, launch
+
+
+def pattern_bit(t, offset=0.0):
+    index = int(round((t - PHASE - offset) / 0.5e-9))
+    return int(measure.prbs7(200)[index % 127 + 40])
+
+
+def test_reader_puts_every_sample_in_its_place():
+    table, launch = word_table(pattern_bit, lambda t: 1 - pattern_bit(t, 0.25e-9))
+    after = launch[0] - 5.5e-9 - 1e-12
+    samples = lane.read_samples(table, VDD, after)
+    assert samples.time[0] == pytest.approx(launch[0] - 5.5e-9, abs=1e-12)
+    assert np.allclose(np.diff(samples.time), 0.5e-9, atol=1e-12)
+    # runs up to the newest data sample that the captures leave without a gap
+    assert samples.time[-1] == pytest.approx(launch[-1] - 3.5e-9, abs=1e-12)
+    expected = [pattern_bit(t) for t in samples.time]
+    assert samples.data.tolist() == expected
+    assert samples.edge.tolist() == [1 - pattern_bit(t + 0.25e-9, 0.25e-9)
+                                     for t in samples.time[:-1]]
+    assert set(samples.slicer[0::2]) != set(samples.slicer[1::2])
+
+
+def test_reader_drops_samples_before_after():
+    table, launch = word_table(pattern_bit, pattern_bit)
+    samples = lane.read_samples(table, VDD, launch[3] - 1e-9)
+    assert samples.time[0] >= launch[3] - 1e-9
+
+
+def test_swapped_edge_words_land_out_of_place():
+    # a slicer whose data lands between the other's: the edge bits move, the data stays
+    swapped = dict(lane.WORD_TIMES_NS, e0=lane.WORD_TIMES_NS["e1"],
+                   e1=lane.WORD_TIMES_NS["e0"])
+    early = lambda t: pattern_bit(t - 0.25e-9)
+    table, launch = word_table(pattern_bit, early, captures=14, times=swapped)
+    samples = lane.read_samples(table, VDD, launch[0] - 5.5e-9)
+    right, _ = word_table(pattern_bit, early, captures=14)
+    good = lane.read_samples(right, VDD, launch[0] - 5.5e-9)
+    assert good.data.tolist() == samples.data.tolist()
+    votes_good, transitions = lane.votes_of(good.data, good.edge)
+    votes_swapped, _ = lane.votes_of(samples.data, samples.edge)
+    assert votes_good == transitions > 20
+    assert votes_swapped < transitions // 2
+
+
+def test_reader_refuses_a_mid_rail_word():
+    table, launch = word_table(pattern_bit, pattern_bit)
+    column = table["v(d1q2)"]
+    column[(table["time"] > launch[5] - 1e-9) & (table["time"] < launch[5] + 1e-9)] = VDD / 2
+    with pytest.raises(measure.MeasureError, match="d1q2"):
+        lane.read_samples(table, VDD, launch[0] - 5.5e-9)
+
+
+def test_reader_refuses_a_missing_word_or_clock():
+    table, launch = word_table(pattern_bit, pattern_bit)
+    del table["v(e0q3)"]
+    with pytest.raises(measure.MeasureError, match="e0q3"):
+        lane.read_samples(table, VDD, launch[0] - 5.5e-9)
+    table, launch = word_table(pattern_bit, pattern_bit)
+    del table["v(clk250)"]
+    with pytest.raises(measure.MeasureError, match="clk250"):
+        lane.read_samples(table, VDD, launch[0] - 5.5e-9)
+
+
+def test_reader_refuses_a_lost_capture():
+    table, launch = word_table(pattern_bit, pattern_bit, skip={5})
+    with pytest.raises(measure.MeasureError, match="gap"):
+        lane.read_samples(table, VDD, launch[0] - 5.5e-9)
+
+
+def test_reader_refuses_a_run_without_captures():
+    table, launch = word_table(pattern_bit, pattern_bit)
+    table["v(clk250)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError, match="clk250"):
+        lane.read_samples(table, VDD, launch[0] - 5.5e-9)

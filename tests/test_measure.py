@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import lane, measure
+from benches import measure
 
 UNIT = 500e-12
 
@@ -127,42 +127,158 @@ def test_energy_of_known_current_and_sign():
         measure.energy(time, {"a": delivering}, {"a": 1.8}, 6e-9, 2e-9)
 
 
-def test_read_table_missing_and_garbled(tmp_path):
+# Clock duty and settling
+
+def square(duties, first=2e-9, period=1e-9, edge=20e-12, step=2e-12, tail=3e-9, vdd=1.8,
+           skip=()):
+    """A clock whose cycle n is high for duties[n] % of the period; cycles in skip stay low."""
+    points_t, points_v = [0.0], [0.0]
+    for n, duty in enumerate(duties):
+        if n in skip:
+            continue
+        rise = first + n * period
+        fall = rise + duty / 100 * period
+        points_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        points_v += [0.0, vdd, vdd, 0.0]
+    time = np.arange(0.0, first + len(duties) * period + tail, step)
+    return time, np.interp(time, points_t, points_v)
+
+
+def test_cycles_measure_known_duty():
+    duties = [60.0, 40.0, 50.5, 25.0]
+    time, volts = square(duties + [50.0])
+    cycles = measure.clock_cycles(time, volts, 0.9)
+    assert cycles["rise"] == pytest.approx([2e-9, 3e-9, 4e-9, 5e-9], abs=1e-12)
+    assert cycles["duty"] == pytest.approx(duties, abs=0.01)
+    assert cycles["length"] == pytest.approx([1e-9] * 4, abs=1e-12)
+
+
+def test_settle_after_a_known_duty_history():
+    # from 55 % down to 50.4 %: cycle 5 is the first of the run inside 49..51
+    duties = [55.0, 53.0, 52.0, 51.5, 51.1, 50.9, 50.6, 50.5] + [50.4] * 20
+    time, volts = square(duties)
+    cycles = measure.clock_cycles(time, volts, 0.9)
+    settled = measure.settle_time(cycles, 25e-9, 1e-9)
+    assert settled["time"] == pytest.approx(7e-9, abs=1e-12)
+    assert "6.00 ns, 51.10 %" in settled["reason"]
+
+    # the same history below 50 settles at the same cycle
+    time, volts = square([100 - d for d in duties])
+    settled = measure.settle_time(measure.clock_cycles(time, volts, 0.9), 25e-9, 1e-9)
+    assert settled["time"] == pytest.approx(7e-9, abs=1e-12)
+
+
+def test_settle_rejects_a_missing_edge():
+    duties = [50.2] * 30
+    time, volts = square(duties, skip={12})
+    cycles = measure.clock_cycles(time, volts, 0.9)
+    settled = measure.settle_time(cycles, 28e-9, 1e-9)
+    assert settled["time"] == pytest.approx(15e-9, abs=1e-12)
+    assert "missing edge" in settled["reason"]
+
+
+def test_settle_fails_when_the_clock_stops():
+    time, volts = square([50.0] * 10, tail=12e-9)
+    settled = measure.settle_time(measure.clock_cycles(time, volts, 0.9), 18e-9, 1e-9)
+    assert settled["time"] is None
+    assert "no rising edge after" in settled["reason"]
+
+
+def test_settle_never_reached():
+    time, volts = square([51.3] * 40)
+    settled = measure.settle_time(measure.clock_cycles(time, volts, 0.9), 38e-9, 1e-9)
+    assert settled["time"] is None
+    assert "51.30 %" in settled["reason"]
+
+
+def test_settle_counts_a_later_departure():
+    duties = [50.3] * 40
+    duties[30] = 51.6
+    time, volts = square(duties)
+    cycles = measure.clock_cycles(time, volts, 0.9)
+    assert measure.settle_time(cycles, 38e-9, 1e-9)["time"] == pytest.approx(33e-9, abs=1e-12)
+    # only cycles that end by stop are judged
+    assert measure.settle_time(cycles, 32.9e-9, 1e-9)["time"] == pytest.approx(2e-9, abs=1e-12)
+    assert measure.settle_time(cycles, 33.1e-9, 1e-9)["time"] is None
+
+
+def test_settle_needs_cycles():
+    time = np.linspace(0, 10e-9, 1000)
+    cycles = measure.clock_cycles(time, np.zeros_like(time), 0.9)
+    assert measure.settle_time(cycles, 8e-9, 1e-9)["time"] is None
+
+
+# Vote zero
+
+def test_vote_zero_between_known_counts():
+    # votes per transition 1, 0.5, 0.15625, -0.75, -1: the zero lies 0.345 steps above the code
+    offsets = [-4, -2, 0, 2, 4]
+    votes = [8, 4, 10, -6, -8]
+    transitions = [8, 8, 64, 8, 8]
+    zero = measure.vote_zero(offsets, votes, transitions)
+    assert zero == pytest.approx(2 * 0.15625 / 0.90625, abs=1e-9)
+    # any order of the steps gives the same zero
+    order = [3, 0, 4, 2, 1]
+    assert measure.vote_zero([offsets[k] for k in order], [votes[k] for k in order],
+                             [transitions[k] for k in order]) == pytest.approx(zero, abs=1e-9)
+    assert measure.vote_signs_ok(offsets, votes, transitions)
+
+
+def test_vote_zero_below_the_code():
+    offsets = [4, 2, 0, -2, -4]
+    votes = [-7, -5, -30, 2, 6]
+    transitions = [7, 8, 60, 8, 8]
+    # -0.5 at 0 and +0.25 at -2: zero at -4/3
+    assert measure.vote_zero(offsets, votes, transitions) == pytest.approx(-4 / 3, abs=1e-9)
+    assert measure.vote_signs_ok(offsets, votes, transitions)
+
+
+def test_vote_zero_on_a_step():
+    assert measure.vote_zero([-4, -2, 0, 2, 4], [6, 3, 0, -4, -8], [8, 8, 60, 8, 8]) == 0.0
+    assert measure.vote_zero([-2, 0, 2], [3, 0, 0], [8, 60, 8]) == 1.0
+
+
+def test_vote_zero_missing_without_a_sign_change():
+    transitions = [8, 8, 64, 8, 8]
+    assert measure.vote_zero([-4, -2, 0, 2, 4], [8, 6, 20, 3, 1], transitions) is None
+    assert measure.vote_zero([-4, -2, 0, 2, 4], [-1, -3, -20, -6, -8], transitions) is None
+    assert not measure.vote_signs_ok([-4, -2, 0, 2, 4], [8, 6, 20, 3, 1], transitions)
+    assert not measure.vote_signs_ok([-4, -2, 0, 2, 4], [-1, -3, -20, -6, -8], transitions)
+
+
+def test_vote_zero_ignores_the_wrong_slope():
+    # late below the code and early above it: a loop would run away from this zero
+    offsets, votes, transitions = [-4, -2, 0, 2, 4], [-6, -4, 0, 3, 7], [8, 8, 64, 8, 8]
+    assert measure.vote_zero(offsets, votes, transitions) is None
+    assert not measure.vote_signs_ok(offsets, votes, transitions)
+
+
+def test_vote_signs_need_a_clear_majority_at_both_ends():
+    # 5 of 8 early is the right sign but no clear majority; 6 of 8 (a count of 4) is
+    offsets, transitions = [-4, 0, 4], [8, 8, 8]
+    assert not measure.vote_signs_ok(offsets, [2, 0, -8], transitions)
+    assert not measure.vote_signs_ok(offsets, [8, 0, -2], transitions)
+    assert measure.vote_signs_ok(offsets, [4, 0, -4], transitions)
+    assert measure.vote_signs_ok(offsets[::-1], [-4, 0, 4], transitions)
     with pytest.raises(measure.MeasureError):
-        lane.read_table_single(tmp_path / "absent.txt")
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("time v(a)\n0 1\n1e-12 nan\n")
+        measure.vote_signs_ok(offsets, [4, 0, -4], [8, 8])
+
+
+def test_vote_zero_picks_the_one_nearest_the_code():
+    offsets, transitions = [-4, -2, 0, 2, 4], [8] * 5
+    # zeros at -1 and 3, then at -3 and 1
+    assert measure.vote_zero(offsets, [4, 4, -4, 4, -4], transitions) == pytest.approx(-1.0)
+    assert measure.vote_zero(offsets, [4, -4, 4, -4, -4], transitions) == pytest.approx(1.0)
+
+
+def test_vote_zero_refuses_bad_tables():
     with pytest.raises(measure.MeasureError):
-        lane.read_table_single(garbled)
-
-
-def test_pi_code_decode_moves_one_unit_a_step():
-    assert lane.pi_levels(0) == (0, False, False)
-    assert lane.pi_levels(16) == (16, True, False)
-    assert lane.pi_levels(33) == (1, True, True)
-    assert lane.pi_levels(63) == (1, False, True)
-    for code in range(64):
-        therm, sign_i, sign_q = lane.pi_levels(code)
-        after = lane.pi_levels(code + 1)
-        assert abs(after[0] - therm) == 1
-        # a sign changes only where its axis is left with no unit
-        if after[1] != sign_i:
-            assert after[0] == 16
-        if after[2] != sign_q:
-            assert after[0] == 0
-
-
-def test_interleave_puts_each_slicer_in_its_place():
-    count = 40
-    bits = measure.prbs7(2 * count + 8)
-    edges = 1 - bits
-    streams = {
-        "d0": bits[0::2][:count], "d1": bits[1::2][:count],
-        "e0": edges[0::2][:count], "e1": edges[1::2][:count],
-    }
-    lag = {"d0": 0, "d1": -1, "e0": -2, "e1": 0}
-    shifted = {name: np.roll(stream, lag[name]) for name, stream in streams.items()}
-    data, edge = lane.interleave(shifted, lag)
-    offset, matches = measure.align(data, measure.prbs7(127))
-    assert matches == data.size
-    assert np.array_equal(edge, 1 - data)
+        measure.vote_zero([0, 0, 2], [1, 2, -1], [8, 8, 8])
+    with pytest.raises(measure.MeasureError):
+        measure.vote_zero([-2, 0, 2], [1, 2, -1], [8, 0, 8])
+    with pytest.raises(measure.MeasureError):
+        measure.vote_zero([-2, 0, 2], [9, 2, -1], [8, 8, 8])
+    with pytest.raises(measure.MeasureError):
+        measure.vote_zero([0], [1], [8])
+    with pytest.raises(measure.MeasureError):
+        measure.vote_signs_ok([0], [1], [8])

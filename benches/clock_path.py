@@ -77,7 +77,7 @@ def build_deck(header, cells, vdd, legs, term_up, term_dn, run_ns=RUN_NS):
         f"xrx drx irx qrx ibias {up} {dn} {dcode} {ecode} rstb {words} clk250",
         "+ vref clk_d clk_db clk_e clk_eb vrx vpi vck 0 rx_slice",
         "",
-        ".options klu",
+        ".options klu bypass=1",
         f".tran {MAX_STEP_PS}p {run_ns}n 0 {MAX_STEP_PS}p",
         ".control",
         "save " + " ".join(f"v({p})" for p in PROBES),

@@ -90,7 +90,7 @@ def build_deck(header, cells, vdd, run_ns=RUN_NS):
               + [f"{name}q{q}" for name, q in OUTPUTS])
     lines += [
         "",
-        ".options klu",
+        ".options klu bypass=1",
         f".tran 5p {run_ns}n 0 10p",
         ".control",
         "save " + " ".join(f"v({p})" for p in probes),

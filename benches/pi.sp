@@ -95,6 +95,9 @@ cw_clk_db clk_db 0 30f $ wire estimate
 cw_clk_e clk_e 0 30f $ wire estimate
 cw_clk_eb clk_eb 0 30f $ wire estimate
 
+* bypass skips the devices whose terminals have not moved, such as the code switches
+.options klu bypass=1
+
 .control
 * code k holds from start + k hold (code 0 from time 0) and is read after settle
 set start = 5n

@@ -9,8 +9,8 @@ RTL_SOURCES = ("rtl/wire_rx.sv", "rtl/cdr_filter.sv", "rtl/cdr_wire.sv")
 BENCH = "tb/tb_latency.sv"
 LINE = re.compile(r"^latency_rtl_ps = (\S*)\s*$", re.MULTILINE)
 
-# The path holds at least the capture-to-ring cycle, the synchroniser and the filter register
-SHORTEST_PS = 8000.0
+# The path holds at least the synchroniser's second stage and the filter's two registers
+SHORTEST_PS = 20000.0
 
 
 class LatencyError(RuntimeError):

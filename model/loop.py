@@ -30,7 +30,7 @@ DETECTOR_GAIN = TRANSITIONS_PER_WORD * math.sqrt(2 / math.pi) / JITTER_UI  # cou
 COUNTS_PER_STEP = DETECTOR_GAIN * STEP_UI
 
 # Register formats, as held by cdr_filter
-COUNT_MIN, COUNT_MAX = -64, 63
+COUNT_MIN, COUNT_MAX = -32, 32  # two words of votes
 ACC_FRAC = 12
 ACC_BITS = 6 + ACC_FRAC
 FREQ_FRAC = 18
@@ -115,11 +115,12 @@ def _margin_from_open_loop(parts, M):
 
 
 def phase_margin_dt(Kp, Ki, M):
-    """Phase margin in degrees of L(z) = (Kp + Ki / (1 - z^-1)) z^-M / (z - 1), found numerically.
+    """Phase margin in degrees of L(z) = (Kp + Ki z^-1 / (1 - z^-1)) z^-M / (z - 1), numerically.
 
-    A real M takes the word-averaged remainder of _delay_parts.
+    The integral path reaches the accumulator one word clock after the proportional path, as in
+    cdr_filter. A real M takes the word-averaged remainder of _delay_parts.
     """
-    return _margin_from_open_loop(lambda z: [Kp + Ki / (1 - 1 / z), 1 / (z - 1)], M)
+    return _margin_from_open_loop(lambda z: [Kp + Ki / (z - 1), 1 / (z - 1)], M)
 
 
 def phase_margin_first_order(K, M):
@@ -188,17 +189,20 @@ def filter_reset():
 
 
 def _filter_update(acc, freq, count, kp, ki):
-    """acc wraps at ACC_BITS and freq saturates at FREQ_BITS; works on ints and integer arrays."""
+    """acc wraps at ACC_BITS and freq saturates at FREQ_BITS; works on ints and integer arrays.
+
+    acc takes freq as it was before this word's update, as cdr_filter does.
+    """
     freq_limit = 2 ** (FREQ_BITS - 1)
-    freq = np.clip(freq + ki * count, -freq_limit, freq_limit - 1)
     acc = (acc + kp * count + (freq >> (FREQ_FRAC - ACC_FRAC))) % 2**ACC_BITS
+    freq = np.clip(freq + ki * count, -freq_limit, freq_limit - 1)
     return acc, freq
 
 
 def filter_step(state, count, kp, ki, freeze=False):
-    """One word clock of cdr_filter with a signed 7-bit vote count."""
+    """One word clock of cdr_filter with a vote count of at most two words."""
     if not COUNT_MIN <= count <= COUNT_MAX:
-        raise ValueError(f"vote count {count} does not fit the signed 7-bit input")
+        raise ValueError(f"vote count {count} is more than two words of votes")
     if freeze:
         return dict(state)
     acc, freq = _filter_update(state["acc"], state["freq"], count, kp, ki)

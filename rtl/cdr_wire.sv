@@ -1,4 +1,4 @@
-// CDR path of one data wire: word assembly, FIFO and vote ring, loop filter, PI code
+// CDR path of one data wire: word assembly, data ring and vote store, loop filter, PI code
 
 module cdr_wire (
     input  logic              clk250,
@@ -12,6 +12,8 @@ module cdr_wire (
     input  logic              freeze,
     input  logic        [9:0] kp,
     input  logic        [9:0] ki,
+    input  logic       [11:0] kp_triple,
+    input  logic       [11:0] ki_triple,
     output logic       [15:0] word_data,
     output logic              word_valid,
     output logic signed [6:0] count,
@@ -41,6 +43,9 @@ module cdr_wire (
         else        rst_sync <= {rst_sync[0], 1'b1};
     end
 
+    logic [15:0] read_data;
+    logic        read_valid;
+
     wire_rx rx (
         .clk250      (clk250),
         .rst250_n    (rst250_sync[1]),
@@ -51,13 +56,24 @@ module cdr_wire (
         .clk         (clk),
         .rst_n       (rst_sync[1]),
         .recentre    (recentre),
-        .word_data   (word_data),
-        .word_valid  (word_valid),
+        .word_data   (read_data),
+        .word_valid  (read_valid),
         .fill        (fill),
         .slips       (slips),
         .count       (count),
         .count_words (count_words)
     );
+
+    // The data ring read goes through a register before the checkers
+    always_ff @(posedge clk or negedge rst_sync[1]) begin
+        if (!rst_sync[1]) begin
+            word_data  <= '0;
+            word_valid <= 1'b0;
+        end else begin
+            word_data  <= read_data;
+            word_valid <= read_valid;
+        end
+    end
 
     cdr_filter filter (
         .clk        (clk),
@@ -66,6 +82,8 @@ module cdr_wire (
         .freeze     (freeze),
         .kp         (kp),
         .ki         (ki),
+        .kp_triple  (kp_triple),
+        .ki_triple  (ki_triple),
         .code       (code),
         .data_therm (pi_dt),
         .data_si    (pi_dsi),

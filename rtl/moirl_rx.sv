@@ -177,9 +177,13 @@ module moirl_rx #(
     );
 
     // Wires
-    logic freeze;
+    logic        freeze;
+    logic [11:0] kp_triple;
+    logic [11:0] ki_triple;
 
-    assign freeze = cdr_freeze || cdr_hold;
+    assign freeze    = cdr_freeze || cdr_hold;
+    assign kp_triple = 12'(kp) + {1'b0, kp, 1'b0};
+    assign ki_triple = 12'(ki) + {1'b0, ki, 1'b0};
 
     for (genvar w = 0; w < Wires; w++) begin : wires
         logic [15:0] word_data;
@@ -199,6 +203,8 @@ module moirl_rx #(
             .freeze      (freeze),
             .kp          (kp),
             .ki          (ki),
+            .kp_triple   (kp_triple),
+            .ki_triple   (ki_triple),
             .word_data   (word_data),
             .word_valid  (word_valid),
             .count       (),

@@ -62,7 +62,7 @@ module regs #(
 
     // Reset values. The gains are the loop model's at the measured latency with a uniform PI
     // table; the time-outs keep training within its 7 us budget.
-    localparam logic  [9:0] KpReset          = 10'd66;
+    localparam logic  [9:0] KpReset          = 10'd56;
     localparam logic  [9:0] KiReset          = 10'd43;
     localparam logic [15:0] CalTimeoutReset  = 16'd240;
     localparam logic [15:0] AcqWordsReset    = 16'd360;

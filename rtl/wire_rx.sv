@@ -1,8 +1,10 @@
-// Word assembly, Alexander votes and the two crossings into the word clock for one data wire.
-// Every second rxclk_250 cycle the 16-bit data word goes into a 4-word FIFO and its signed vote
-// count into a 4-entry vote ring, each with its own Gray write pointer. The word clock sums every
-// ring entry that became visible since its last cycle, so the votes never wait behind the FIFO's
-// fill, while the FIFO reader holds its fill at 1 or 2 with counted whole-word slips.
+// Word assembly, Alexander votes and the crossing into the word clock for one data wire.
+// At the rxclk_250 edge that captures a word's second half, the word goes into a 4-word data ring
+// and the Gray write pointer moves. Its votes are summed over the next two 250 MHz cycles into a
+// two-entry vote store, as the word's count and as its count plus the previous word's. The word
+// clock takes the newest word's count as soon as the pointer shows it, or the pair count when the
+// pointer moved by two, while the data ring reader holds its fill at 1 or 2 with counted
+// whole-word slips.
 
 module wire_rx (
     // 250 MHz side
@@ -39,14 +41,21 @@ module wire_rx (
     logic [1:0] carry_edge;
     logic [3:0] data1_aligned;
     logic [3:0] edge0_aligned;
+    logic [7:0] half_data;
+    logic [7:0] half_edge;
 
     assign data1_aligned = {data1[2:0], carry_data};
     assign edge0_aligned = {edge0[1:0], carry_edge};
+    assign half_data     = {data1_aligned[3], data0[3], data1_aligned[2], data0[2],
+                            data1_aligned[1], data0[1], data1_aligned[0], data0[0]};
+    assign half_edge     = {edge1[3], edge0_aligned[3], edge1[2], edge0_aligned[2],
+                            edge1[1], edge0_aligned[1], edge1[0], edge0_aligned[0]};
 
-    // Input registers, bits in time order
+    // Input registers, bits in time order. Half is set while the pins carry a second half.
     logic [7:0] in_data;
     logic [7:0] in_edge;
-    logic       in_second;
+    logic       last_data;
+    logic       last_edge;
     logic       half;
 
     always_ff @(posedge clk250 or negedge rst250_n) begin
@@ -55,140 +64,168 @@ module wire_rx (
             carry_edge <= '0;
             in_data    <= '0;
             in_edge    <= '0;
-            in_second  <= 1'b0;
+            last_data  <= 1'b0;
+            last_edge  <= 1'b0;
             half       <= 1'b0;
         end else begin
             carry_data <= data1[3];
             carry_edge <= edge0[3:2];
-            in_data    <= {data1_aligned[3], data0[3], data1_aligned[2], data0[2],
-                           data1_aligned[1], data0[1], data1_aligned[0], data0[0]};
-            in_edge    <= {edge1[3], edge0_aligned[3], edge1[2], edge0_aligned[2],
-                           edge1[1], edge0_aligned[1], edge1[0], edge0_aligned[0]};
-            in_second  <= half;
+            in_data    <= half_data;
+            in_edge    <= half_edge;
+            last_data  <= in_data[7];
+            last_edge  <= in_edge[7];
             half       <= ~half;
         end
     end
 
-    // Votes of the registered half. Edge run bit n lies between data run bits n and n + 1, and a
-    // transition whose edge sample still holds the earlier bit votes early (+1).
-    logic              last_data;
-    logic              last_edge;
-    logic [8:0]        data_run;
-    logic [8:0]        edge_run;
-    logic [7:0]        transition;
-    logic [7:0]        after;
-    logic [7:0]        early;
-    logic [7:0]        late;
-    logic signed [4:0] half_votes;
+    // Votes of two transitions, -2 to 2. Transition n lies between data bits n and n + 1, and one
+    // whose edge sample still holds the earlier bit votes early (+1).
+    function automatic logic signed [2:0] pair_votes(input logic [2:0] data_run,
+                                                     input logic [1:0] edge_run);
+        logic [1:0] transition;
+        logic [1:0] early;
+        logic [1:0] late;
+        logic       negative;
+        transition = data_run[1:0] ^ data_run[2:1];
+        early      = transition & ~(edge_run ^ data_run[1:0]);
+        late       = transition & (edge_run ^ data_run[1:0]);
+        negative   = (late[0] && !early[1]) || (late[1] && !early[0]);
+        return {negative, (early[0] && early[1]) || negative, transition[0] ^ transition[1]};
+    endfunction
 
-    assign data_run   = {in_data, last_data};
-    assign edge_run   = {in_edge, last_edge};
-    assign transition = data_run[7:0] ^ data_run[8:1];
-    assign after      = edge_run[7:0] ^ data_run[7:0];
-    assign early      = transition & ~after;
-    assign late       = transition & after;
-    assign half_votes = 5'($countones(early)) - 5'($countones(late));
+    function automatic logic signed [3:0] quarter_votes(input logic [4:0] data_run,
+                                                        input logic [3:0] edge_run);
+        return 4'(pair_votes(data_run[2:0], edge_run[1:0]))
+             + 4'(pair_votes(data_run[4:2], edge_run[3:2]));
+    endfunction
 
-    // Word assembly, FIFO and vote ring writes
+    // Write pointer and the store of word counts, which the sums below also read
+    logic [2:0]        wptr;
+    logic signed [5:0] vote_mem [2];
+
+    // Second-half register and the first half's quarter votes, both loaded with the second half:
+    // data bits 7 .. 15 and edge samples 7 .. 14, and the quarters of bits -1 .. 7, bit -1 being
+    // the last of the word before
+    logic [8:0]        second_run;
+    logic [7:0]        second_edges;
+    logic signed [3:0] first_low;
+    logic signed [3:0] first_high;
+
+    always_ff @(posedge clk250) begin
+        if (half) begin
+            second_run   <= {half_data, in_data[7]};
+            second_edges <= {half_edge[6:0], in_edge[7]};
+            first_low    <= quarter_votes({in_data[3:0], last_data}, {in_edge[2:0], last_edge});
+            first_high   <= quarter_votes(in_data[7:3], in_edge[6:3]);
+        end
+    end
+
+    // Votes of the word, and of the word and the one before, whose count is in the vote store.
+    // These registers and the store load only with a second half, so the paths between them are
+    // two-cycle paths in the timing constraints.
+    logic signed [4:0] first_votes;
+    logic signed [5:0] first_pair;
+    logic signed [4:0] second_votes;
+    logic signed [5:0] new_votes;
+    logic signed [6:0] new_pair;
+
+    assign first_votes  = 5'(first_low) + 5'(first_high);
+    assign first_pair   = 6'(first_low) + 6'(first_high) + vote_mem[wptr[0]];
+    assign second_votes = 5'(quarter_votes(second_run[4:0], second_edges[3:0]))
+                        + 5'(quarter_votes(second_run[8:4], second_edges[7:4]));
+    assign new_votes    = 6'(first_votes) + 6'(second_votes);
+    assign new_pair     = 7'(first_pair) + 7'(second_votes);
+
+    // Writes. The stores need no reset because the reader only takes entries that the pointer has
+    // announced. A word's votes go into the vote store at the edge that captures the next word's
+    // second half, when the pointer has already moved past it.
     localparam int Depth = 4;
 
-    logic [7:0]        held_data;
-    logic signed [4:0] held_votes;
     logic [15:0]       data_mem [Depth];
-    logic signed [5:0] vote_mem [Depth];
-    logic [2:0]        wptr;
+    logic signed [6:0] pair_mem [2];
     logic [2:0]        wptr_gray;
-    logic [2:0]        vptr;
-    logic [2:0]        vptr_gray;
+    logic              voted;
+
+    assign voted = ~wptr[0];
+
+    always_ff @(posedge clk250) begin
+        if (half) begin
+            data_mem[wptr[1:0]] <= {half_data, in_data};
+            vote_mem[voted]     <= new_votes;
+            pair_mem[voted]     <= new_pair;
+        end
+    end
 
     always_ff @(posedge clk250 or negedge rst250_n) begin
         if (!rst250_n) begin
-            last_data  <= 1'b0;
-            last_edge  <= 1'b0;
-            held_data  <= '0;
-            held_votes <= '0;
-            wptr       <= '0;
-            wptr_gray  <= '0;
-            vptr       <= '0;
-            vptr_gray  <= '0;
-            for (int i = 0; i < Depth; i++) begin
-                data_mem[i] <= '0;
-                vote_mem[i] <= '0;
-            end
-        end else begin
-            last_data <= in_data[7];
-            last_edge <= in_edge[7];
-            if (!in_second) begin
-                held_data  <= in_data;
-                held_votes <= half_votes;
-            end else begin
-                data_mem[wptr[1:0]] <= {in_data, held_data};
-                wptr      <= wptr + 3'd1;
-                wptr_gray <= (wptr + 3'd1) ^ ((wptr + 3'd1) >> 1);
-                vote_mem[vptr[1:0]] <= 6'(held_votes) + 6'(half_votes);
-                vptr      <= vptr + 3'd1;
-                vptr_gray <= (vptr + 3'd1) ^ ((vptr + 3'd1) >> 1);
-            end
+            wptr      <= '0;
+            wptr_gray <= '0;
+        end else if (half) begin
+            wptr      <= wptr + 3'd1;
+            wptr_gray <= (wptr + 3'd1) ^ ((wptr + 3'd1) >> 1);
         end
     end
 
     // Pointer synchronisers
-    // The first stage runs on the falling edge. For the FIFO, a full cycle per stage would leave up
+    // The first stage runs on the falling edge. For the ring, a full cycle per stage would leave up
     // to three words in flight behind the visible fill, and at a fill of 2 the writer would overrun
-    // the 4-word memory; half a cycle leaves at most two. For the ring it saves half a word clock
+    // the 4-word memory; half a cycle leaves at most two. For the votes it saves half a word clock
     // of loop latency. Either way the first stage still has 4 ns to resolve.
     logic [2:0] wsync1;
     logic [2:0] wsync2;
-    logic [2:0] vsync1;
-    logic [2:0] vsync2;
 
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            wsync1 <= '0;
-            vsync1 <= '0;
-        end else begin
-            wsync1 <= wptr_gray;
-            vsync1 <= vptr_gray;
-        end
+        if (!rst_n) wsync1 <= '0;
+        else        wsync1 <= wptr_gray;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            wsync2 <= '0;
-            vsync2 <= '0;
-        end else begin
-            wsync2 <= wsync1;
-            vsync2 <= vsync1;
-        end
+        if (!rst_n) wsync2 <= '0;
+        else        wsync2 <= wsync1;
     end
 
     function automatic logic [2:0] gray_to_binary(input logic [2:0] gray);
         gray_to_binary = {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
     endfunction
 
-    // Vote ring read
-    // Every entry that became visible is summed into this word clock's count. Three or more only
-    // appear when the two clocks are far off the same frequency, and the rest then waits a cycle,
-    // so the count stays within 7 bits and no entry is dropped or read twice.
-    logic [2:0] vsync_bin;
-    logic [2:0] vread;
-    logic [2:0] ready;
-    logic [2:0] vnext;
+    function automatic logic [2:0] binary_to_gray(input logic [2:0] binary);
+        binary_to_gray = binary ^ (binary >> 1);
+    endfunction
 
-    assign vsync_bin   = gray_to_binary(vsync2);
-    assign ready       = vsync_bin - vread;
-    assign count_words = ready >= 3'd2 ? 2'd2 : ready[1:0];
-    assign vnext       = vread + 3'd1;
-    assign count       = (count_words != 2'd0 ? 7'(vote_mem[vread[1:0]]) : 7'sd0)
-                       + (count_words == 2'd2 ? 7'(vote_mem[vnext[1:0]]) : 7'sd0);
+    logic [2:0] wsync_bin;
+
+    assign wsync_bin = gray_to_binary(wsync2);
+
+    // Vote read
+    // The newest visible word's count, or its pair count when the pointer moved by two. The
+    // votes of a word land 8 ns after its pointer moves and are first taken 12 ns after it moves
+    // (falling-edge stage, rising-edge stage and one word clock), so they have 4 ns less the
+    // clock-to-output time. The store holds them until 24 ns after the pointer moves, and a word is
+    // taken no later than 20 ns after. A jump of three or more words only happens when the two
+    // clocks are far off the same frequency, and then the older words are dropped.
+    logic [2:0] read_gray;
+    logic [2:0] next_gray;
+    logic       none_new;
+    logic       one_new;
+    logic       newest;
+
+    assign none_new    = wsync2 == read_gray;
+    assign one_new     = wsync2 == next_gray;
+    assign newest      = ~wsync_bin[0];
+    assign count_words = none_new ? 2'd0 : one_new ? 2'd1 : 2'd2;
+    assign count       = none_new ? 7'sd0 : one_new ? 7'(vote_mem[newest]) : pair_mem[newest];
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) vread <= '0;
-        else        vread <= vread + 3'(count_words);
+        if (!rst_n) begin
+            read_gray <= '0;
+            next_gray <= 3'b001;
+        end else begin
+            read_gray <= wsync2;
+            next_gray <= binary_to_gray(wsync_bin + 3'd1);
+        end
     end
 
-    // FIFO read
-    logic [2:0] wsync_bin;
+    // Data ring read
     logic [2:0] rptr;
     logic       running;
     logic       insert;
@@ -196,13 +233,12 @@ module wire_rx (
     logic [2:0] read_at;
     logic [7:0] recentre_slips;
 
-    assign wsync_bin = gray_to_binary(wsync2);
     assign fill      = wsync_bin - rptr;
     assign insert    = running && !recentre && fill == 3'd0;
     assign drop      = running && !recentre && fill >= 3'd3;
     assign read_at   = recentre ? wsync_bin - 3'd1 : drop ? rptr + 3'd1 : rptr;
 
-    // A recentre that finds the FIFO empty inserts a word, and one that finds it fuller than 1
+    // A recentre that finds the ring empty inserts a word, and one that finds it fuller than 1
     // drops the words in between. Either is a slip of the new count.
     assign recentre_slips = fill == 3'd0 ? 8'd1 : 8'(fill - 3'd1);
 

@@ -21,6 +21,8 @@ module tb_latency;
     logic        freeze = 1'b0;
     logic  [9:0] kp = 10'd1023;
     logic  [9:0] ki = 10'd0;
+    logic [11:0] kp_triple = 12'd3069;
+    logic [11:0] ki_triple = 12'd0;
     logic [15:0] word_data;
     logic        word_valid;
     logic signed [6:0] count;

@@ -149,7 +149,7 @@ module tb_reset;
         #1000;
         expect_codes_at_reset();
         expect_register("CTRL", 8'h00, 32'h0);
-        expect_register("GAINS", 8'h01, {6'd0, 10'd43, 6'd0, 10'd66});
+        expect_register("GAINS", 8'h01, {6'd0, 10'd43, 6'd0, 10'd56});
         expect_register("CAL_TIMEOUT", 8'h02, 32'd240);
         expect_register("ACQ_WORDS", 8'h03, 32'd360);
         expect_register("LOCK_TIMEOUT", 8'h04, 32'd300);

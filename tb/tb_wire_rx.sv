@@ -64,8 +64,8 @@ module tb_wire_rx;
 
     `include "demux_map.svh"
 
-    // A word's second half is driven at a falling edge, captured at the next rising edge and
-    // written with its votes at the one after
+    // A word's second half is driven at a falling edge and captured at the next rising edge, where
+    // the ring pointer moves. Its number is queued one edge later, before the reader can see it.
     logic [15:0] following;
     logic        second_driven = 1'b0;
     logic        second_captured = 1'b0;

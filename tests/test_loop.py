@@ -52,7 +52,7 @@ def test_first_order_known_value():
 def test_margin_at_six_words():
     assert loop.phase_margin_ct(1.6, 0.026, 6) == pytest.approx(53.3, abs=0.1)
     Kp, Ki = loop.gains_from_zeta(1.6, 0.026)
-    assert loop.phase_margin_dt(Kp, Ki, 6) == pytest.approx(53.2, abs=0.1)
+    assert loop.phase_margin_dt(Kp, Ki, 6) == pytest.approx(53.4, abs=0.1)
 
 
 def test_margin_falls_with_delay_and_gain():
@@ -73,35 +73,29 @@ def _formula_error(M, zeta, wnT):
     return loop.phase_margin_ct(zeta, wnT, M) - loop.phase_margin_dt(Kp, Ki, M)
 
 
-# Below wnT = 1/(5M) the formula holds within 3 deg for every latency from 1.5 word clocks up at
-# damping 0.5 to 2.5. At one word clock it holds up to damping 1.8 (2.7 deg, and 2.99 deg at 0.5)
-# and fails from about 1.9 (3.0 deg) to 2.5 (5.6 deg).
+# Below wnT = 1/(5M) the formula holds within 3 deg for every latency from 1 to 8 word clocks at
+# damping 0.5 to 2.5, with two misses: at one word clock and damping 0.5 it is 3.1 deg high, and at
+# 1.5 word clocks and damping 2.5 it is 3.5 deg low. The discrete-time loop has the filter's
+# integral path, one word clock behind the proportional path.
 FRACTIONS = (0.1, 0.25, 0.5, 0.75, 0.999)
 
+MISSES = {
+    (1, 0.5): "at M = 1 and damping 0.5 the continuous-time formula is 3.1 deg high at wnT = 1/(5M)",
+    (1.5, 2.5): "at M = 1.5 and damping 2.5 the continuous-time formula is 3.5 deg low at wnT = 1/(5M)",
+}
 
-@pytest.mark.parametrize("M", [2, 3, 4, 5, 6, 7, 8, 1.5, 3.6, 5.24])
-@pytest.mark.parametrize("zeta", [0.5, 0.7, 1.0, 1.6, 2.0, 2.5])
+
+def _formula_cases():
+    for M in [1, 2, 3, 4, 5, 6, 7, 8, 1.5, 3.46, 3.96, 5.24]:
+        for zeta in [0.5, 0.7, 1.0, 1.3, 1.6, 2.0, 2.5]:
+            marks = [pytest.mark.xfail(strict=True, reason=MISSES[(M, zeta)])] if (M, zeta) in MISSES else []
+            yield pytest.param(M, zeta, marks=marks, id=f"M{M}-zeta{zeta}")
+
+
+@pytest.mark.parametrize("M, zeta", list(_formula_cases()))
 def test_delay_formula_within_3_deg_below_one_fifth_of_1_over_M(M, zeta):
     for fraction in FRACTIONS:
         assert abs(_formula_error(M, zeta, fraction / (5 * M))) < 3.0
-
-
-@pytest.mark.parametrize("zeta", [0.5, 0.7, 1.0, 1.3, 1.6, 1.8])
-def test_delay_formula_within_3_deg_at_one_word_of_delay(zeta):
-    for fraction in FRACTIONS:
-        assert abs(_formula_error(1, zeta, fraction / 5)) < 3.0
-
-
-@pytest.mark.xfail(strict=True, reason="at M = 1 and damping 2.0, Kp nears 0.8 and the "
-                   "continuous-time formula is 3.4 deg high at wnT = 1/(5M)")
-def test_delay_formula_within_3_deg_at_one_word_and_damping_2():
-    assert abs(_formula_error(1, 2.0, 0.999 / 5)) < 3.0
-
-
-@pytest.mark.xfail(strict=True, reason="at M = 1 and damping 2.5, Kp nears 1 and the "
-                   "continuous-time formula is 5.6 deg high at wnT = 1/(5M)")
-def test_delay_formula_within_3_deg_at_one_word_and_high_damping():
-    assert abs(_formula_error(1, 2.5, 0.999 / 5)) < 3.0
 
 
 @pytest.mark.parametrize("M", [1, 2])
@@ -134,7 +128,7 @@ def test_detector_gain():
 def test_choose_gains_are_the_largest_that_hold_the_margin():
     chosen = loop.choose_gains(6, 1.0, zeta=1.6)
     assert chosen["zeta"] == pytest.approx(1.6, abs=0.05)
-    assert (chosen["kp"], chosen["ki"]) == (37, 21)
+    assert (chosen["kp"], chosen["ki"]) == (38, 21)
     pm_ct, pm_dt = loop.margins(chosen["kp"], chosen["ki"], 6)
     assert 50.0 <= min(pm_ct, pm_dt) < 51.0
     assert pm_ct == pytest.approx(chosen["phase_margin_ct_deg"])
@@ -164,12 +158,13 @@ def test_choose_gains_refuses_an_impossible_target():
 
 # Filter
 
-def test_filter_takes_the_signed_7_bit_count():
-    state = loop.filter_step(loop.filter_reset(), 63, 35, 18)
-    assert state == {"acc": 35 * 63 + (18 * 63 >> 6), "freq": 18 * 63}
-    state = loop.filter_step(loop.filter_reset(), -64, 35, 18)
-    assert state == {"acc": (-35 * 64 + (-18 * 64 >> 6)) % 2**18, "freq": -18 * 64}
-    for count in (64, -65):
+def test_filter_takes_two_words_of_votes():
+    # acc takes freq as it was before the word's update, which is 0 from reset
+    state = loop.filter_step(loop.filter_reset(), 32, 35, 18)
+    assert state == {"acc": 35 * 32, "freq": 18 * 32}
+    state = loop.filter_step(loop.filter_reset(), -32, 35, 18)
+    assert state == {"acc": (-35 * 32) % 2**18, "freq": -18 * 32}
+    for count in (33, -33, 63, -64):
         with pytest.raises(ValueError):
             loop.filter_step(loop.filter_reset(), count, 35, 18)
 
@@ -256,7 +251,7 @@ def test_tracking_error_at_six_words():
 
 
 def test_tracking_error_catches_a_factor_of_two_in_gain():
-    assert loop.tracking_error(6, (70, 36), **ONE_RUN)["error_ui"] < 0.06
+    assert loop.tracking_error(6, (70, 36), **ONE_RUN)["error_ui"] < 0.065
     assert loop.tracking_error(6, (17, 9), **ONE_RUN)["error_ui"] > 0.15
 
 

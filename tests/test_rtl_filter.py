@@ -43,9 +43,10 @@ def test_constant_votes(tmp_path, gains):
     got = run_filter(tmp_path, vectors, kp, ki)
     assert got == expected(vectors, kp, ki)
 
-    # Closed form for the first part: freq = ki c n, acc = kp c n + sum of freq >> 6
+    # Closed form for the first part: freq = ki c n, acc = kp c n + the sum of freq >> 6 before each
+    # word's update
     n = 300
-    acc = (kp * 5 * n + sum((ki * 5 * k) >> 6 for k in range(1, n + 1))) % 2**18
+    acc = (kp * 5 * n + sum((ki * 5 * k) >> 6 for k in range(n))) % 2**18
     assert got[n - 1][1:3] == (acc, ki * 5 * n)
 
 
@@ -60,12 +61,14 @@ def test_ramp_of_votes_with_freeze(tmp_path, gains):
 
 
 def test_two_word_counts(tmp_path, gains):
-    # the ring sums up to two words, and the input takes the whole signed 7-bit range
+    # the ring sums up to two words, and every digit of the count from -32 to 32 goes through
     kp, ki = gains
-    vectors = [(count, False) for count in (32, -32, 31, -31, 17, -17, 63, -64, 0, 1)] * 30
+    vectors = [(count, False) for count in (32, -32, 31, -31, 17, -17, 28, -28, 0, 1)] * 30
+    vectors += [(count, False) for count in range(-32, 33)]
     got = run_filter(tmp_path, vectors, kp, ki)
     assert got == expected(vectors, kp, ki)
-    assert got[0][1:3] == (kp * 32 + ((ki * 32) >> 6), ki * 32)
+    assert got[0][1:3] == (kp * 32, ki * 32)
+    assert got[1][1:3] == ((ki * 32) >> 6, 0)
 
 
 def test_frequency_saturates(tmp_path):
@@ -79,9 +82,11 @@ def test_frequency_saturates(tmp_path):
 
 def test_model_matches_the_loop_equation():
     # A swapped or doubled gain in the model would break this hand count
-    state = loop.filter_step(loop.filter_reset(), 3, 35, 18)
-    assert state == {"acc": 105, "freq": 54}
-    state = loop.filter_step(state, 3, 35, 18)
-    assert state == {"acc": 211, "freq": 108}
-    state = loop.filter_step(state, -5, 35, 18)
-    assert state == {"acc": 36, "freq": 18}
+    # (and one that took freq after the word's update: the second step adds 2100 >> 6, not
+    # 4200 >> 6)
+    state = loop.filter_step(loop.filter_reset(), 3, 35, 700)
+    assert state == {"acc": 105, "freq": 2100}
+    state = loop.filter_step(state, 3, 35, 700)
+    assert state == {"acc": 242, "freq": 4200}
+    state = loop.filter_step(state, -5, 35, 700)
+    assert state == {"acc": 132, "freq": 700}

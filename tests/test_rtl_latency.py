@@ -2,11 +2,10 @@ import pytest
 
 from model import icarus, latency
 
-# Capture to ring write (4 ns), write to the falling-edge synchroniser stage (up to 8 ns), to the
-# second stage (4 ns), and the filter register (8 ns)
-DESIGN_WORST_PS = 24000.0
-DESIGN_BEST_PS = 16000.0
-DEMUX_PS = 3400.0
+# The pointer moves at the capture; then up to 8 ns to the falling-edge synchroniser stage, 4 ns to
+# the second stage, and the filter's two registers (16 ns)
+DESIGN_WORST_PS = 28000.0
+DEMUX_PS = 3650.0
 
 
 @pytest.fixture(scope="module")
@@ -75,7 +74,7 @@ def test_missing_source_raises(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["", "latency_rtl_ps = \n", "latency_rtl_ps = -3\n",
-                                  "latency_rtl_ps = 0\n", "latency_rtl_ps = 7999.9\n",
+                                  "latency_rtl_ps = 0\n", "latency_rtl_ps = 19999.9\n",
                                   "latency_rtl_ps = 23998.0x\n", "latency_rtl_ps = nan\n",
                                   "latency_rtl_ps = inf\n",
                                   "latency_rtl_ps = 23998.0\nlatency_rtl_ps = 23998.0\n"])
@@ -85,5 +84,5 @@ def test_parse_rejects_garbled_lines(text):
 
 
 def test_parse_reads_the_figure_unrounded():
-    assert latency.parse_latency("fill 2: worst 23990.0 ps\nlatency_rtl_ps = 23998.000\n") == 23998.0
-    assert latency.parse_latency("latency_rtl_ps = 15998.25\n") == 15998.25
+    assert latency.parse_latency("fill 2: worst 27990.0 ps\nlatency_rtl_ps = 27994.000\n") == 27994.0
+    assert latency.parse_latency("latency_rtl_ps = 20002.25\n") == 20002.25

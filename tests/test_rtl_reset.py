@@ -26,7 +26,7 @@ def test_design_passes(tmp_path):
     ("rtl/prbs7_gen.sv", "        if (!rst_n) word <= FirstWord;\n        else        word <= next_word(word[15:9]);",
      "        word <= next_word(word[15:9]);"),
     # a PI code that starts one step off
-    ("rtl/cdr_filter.sv", "            code <= '0;", "            code <= 6'd1;"),
+    ("rtl/cdr_filter.sv", "            data_therm <= '0;", "            data_therm <= 16'h0001;"),
 ])
 def test_faulty_copies_fail(tmp_path, path, old, new):
     # Deliberate test bugs, one a copy

@@ -44,10 +44,10 @@ def test_wrong_gray_step_fails_the_bench(tmp_path):
         icarus.run(tmp_path, [buggy, "tb/tb_wire_rx.sv"])
 
 
-def test_ring_read_one_entry_a_cycle_fails_the_bench(tmp_path):
-    # Deliberate test bug: the ring reader takes one entry a word clock, so a jump of the pointer
-    # leaves it behind and the writer overruns it
-    buggy = copy_with(tmp_path / "rtl", "one_entry", "assign count_words = ready >= 3'd2 ? 2'd2 : ready[1:0];",
-                      "assign count_words = ready != 3'd0 ? 2'd1 : 2'd0;")
-    with pytest.raises(icarus.BenchError, match="ring"):
+def test_single_count_on_a_jump_fails_the_bench(tmp_path):
+    # Deliberate test bug: the reader takes the newest word's count even when the pointer moved by
+    # two, so the older word's votes are lost
+    buggy = copy_with(tmp_path / "rtl", "single", "one_new ? 7'(vote_mem[newest]) : pair_mem[newest];",
+                      "7'(vote_mem[newest]);")
+    with pytest.raises(icarus.BenchError, match="ring count"):
         icarus.run(tmp_path, [buggy, "tb/tb_wire_rx.sv"])

@@ -99,7 +99,10 @@ cw_clk_eb clk_eb 0 30f $ wire estimate
 .options klu bypass=1
 
 .control
-* code k holds from start + k hold (code 0 from time 0) and is read after settle
+* code first + k holds from start + k hold (the first from time 0) and is read after
+* settle; a bench may walk part of the codes, so that two runs share the table
+set first = 0
+set count = 64
 set start = 5n
 set hold = 2n
 set settle = 1n
@@ -113,7 +116,7 @@ setplot new
 set keep = $curplot
 
 * decode: units on the Q axis and the axis signs, data code c, edge code c + 16
-let codes = vector(64)
+let codes = $first + vector($count)
 let edge = codes + 16 - 64*floor((codes + 16)/64)
 let quadrant = floor(codes/16)
 let odd = quadrant - 2*floor(quadrant/2)
@@ -134,9 +137,10 @@ while $unit < 16
 end
 
 * PWL of a code pin: two points a change, 20 ps edges
-let wave = vector(254)
+let points = 4*$count - 2
+let wave = vector(points)
 let k = 1
-while k < 64
+while k < $count
   let wave[4*k - 2] = $start + $hold*k
   let wave[4*k] = $start + $hold*k + 20p
   let k = k + 1
@@ -145,7 +149,7 @@ foreach pin dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt1
   let levels = lv_$pin
   let wave[1] = levels[0]
   let k = 1
-  while k < 64
+  while k < $count
     let wave[4*k - 1] = levels[k - 1]
     let wave[4*k + 1] = levels[k]
     let k = k + 1
@@ -153,7 +157,7 @@ foreach pin dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt1
   alter v$pin pwl = wave
 end
 
-let stop = $start + 64*$hold + 0.1n
+let stop = $start + $count*$hold + 0.1n
 set stop = $&stop
 tran 2p $stop 0 20p
 
@@ -167,11 +171,11 @@ let failed = (t_ref lt 0)
 * variable cannot take an index ($out[k] picks a list element), so each table
 * is copied to ph and dc to be indexed.
 foreach out d db e eb
-  let phase_$out = vector(64)
-  let duty_$out = vector(64)
+  let phase_$out = vector($count)
+  let duty_$out = vector($count)
 end
 let k = 0
-while k < 64
+while k < $count
   let from = $start + $hold*k + $settle
   foreach out d db e eb
     let t_rise = -1
@@ -196,49 +200,53 @@ while k < 64
   let ddb = duty_db[k]
   let de = duty_e[k]
   let deb = duty_eb[k]
-  echo "pi_table $&k $&pd $&pdb $&pe $&peb $&dd $&ddb $&de $&deb"
+  let code = $first + k
+  echo "pi_table $&code $&pd $&pdb $&pe $&peb $&dd $&ddb $&de $&deb"
   let k = k + 1
 end
 meas tran i_pi avg vpi#branch from=$start to=$stop
 
+echo "measures_failed = $&failed"
+
 * steps of each output, the wrap from 63 to 0 included. A full turn must add
 * up to exactly one period.
-let monotonic = (failed eq 0)
-let step_min_ps = 1000
-let step_max_ps = -1000
-foreach out d db e eb
-  let ph = phase_$out
-  let dc = duty_$out
-  let step = vector(64)
-  let k = 0
-  while k < 64
-    let next = k + 1 - 64*(k eq 63)
-    let x = ph[next] - ph[k]
-    let step[k] = x - 1000*floor((x + 500)/1000)
-    let k = k + 1
-  end
-  let turn = mean(step)*64
-  let monotonic = monotonic*(vecmin(step) gt 0)*(abs(turn - 1000) lt 1)
-  let smallest = vecmin(step)
-  let largest = vecmax(step)
-  let step_min_ps = step_min_ps*(step_min_ps le smallest) + smallest*(smallest lt step_min_ps)
-  let step_max_ps = step_max_ps*(step_max_ps ge largest) + largest*(largest gt step_max_ps)
-  let worst = dc[0]
-  let k = 1
-  while k < 64
-    if abs(dc[k] - 50) gt abs(worst - 50)
-      let worst = dc[k]
+if $count = 64
+  let monotonic = (failed eq 0)
+  let step_min_ps = 1000
+  let step_max_ps = -1000
+  foreach out d db e eb
+    let ph = phase_$out
+    let dc = duty_$out
+    let step = vector(64)
+    let k = 0
+    while k < 64
+      let next = k + 1 - 64*(k eq 63)
+      let x = ph[next] - ph[k]
+      let step[k] = x - 1000*floor((x + 500)/1000)
+      let k = k + 1
     end
-    let k = k + 1
+    let turn = mean(step)*64
+    let monotonic = monotonic*(vecmin(step) gt 0)*(abs(turn - 1000) lt 1)
+    let smallest = vecmin(step)
+    let largest = vecmax(step)
+    let step_min_ps = step_min_ps*(step_min_ps le smallest) + smallest*(smallest lt step_min_ps)
+    let step_max_ps = step_max_ps*(step_max_ps ge largest) + largest*(largest gt step_max_ps)
+    let worst = dc[0]
+    let k = 1
+    while k < 64
+      if abs(dc[k] - 50) gt abs(worst - 50)
+        let worst = dc[k]
+      end
+      let k = k + 1
+    end
+    echo "step_min_ps_clk_$out = $&smallest"
+    echo "step_max_ps_clk_$out = $&largest"
+    echo "duty_pct_clk_$out = $&worst"
   end
-  echo "step_min_ps_clk_$out = $&smallest"
-  echo "step_max_ps_clk_$out = $&largest"
-  echo "duty_pct_clk_$out = $&worst"
+  let power_mw = -1e3*i_pi*$vd
+  echo "monotonic = $&monotonic"
+  echo "step_min_ps = $&step_min_ps"
+  echo "step_max_ps = $&step_max_ps"
+  echo "power_mw = $&power_mw"
 end
-let power_mw = -1e3*i_pi*$vd
-echo "monotonic = $&monotonic"
-echo "step_min_ps = $&step_min_ps"
-echo "step_max_ps = $&step_max_ps"
-echo "power_mw = $&power_mw"
-echo "measures_failed = $&failed"
 .endc

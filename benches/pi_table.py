@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -104,9 +105,18 @@ def include_lines(header, *files):
 
 # PI phase table
 
-def deck(header, cells):
-    """The PI testbench with the corner's header and the cells included in front."""
-    lines = DECK.read_text().split("\n")[1:]
+def deck(header, cells, first=0, count=CODES):
+    """The PI testbench with the corner's header and the cells included in front, walking
+    count codes from first."""
+    if not (0 <= first and 0 < count and first + count <= CODES):
+        raise ValueError(f"codes {first} to {first + count - 1} are not PI codes")
+    text = DECK.read_text()
+    for name, value in (("first", first), ("count", count)):
+        line = f"set {name} = {0 if name == 'first' else CODES}\n"
+        if text.count(line) != 1:
+            raise SimulationError(f"{DECK} has no single line '{line.strip()}'")
+        text = text.replace(line, f"set {name} = {value}\n")
+    lines = text.split("\n")[1:]
     body = "\n".join(line for line in lines if line.strip().lower() != ".end")
     return f"* PI phase table\n{include_lines(header, cells)}\n{body}\n.end\n"
 
@@ -141,15 +151,17 @@ def unwrapped(phases, period=PERIOD_PS):
     return [phases[0] + sum(found[:code]) for code in range(len(phases))]
 
 
-def parse(text):
-    """Phase tables, duties and step figures of all four outputs from a testbench log."""
-    check_log(text)
-    failed = figures(text, ["measures_failed"])["measures_failed"]
-    if failed != 0:
-        raise SimulationError(f"{failed:g} measures failed")
+def parse(*texts):
+    """Phase tables, duties and step figures of all four outputs from the testbench's logs,
+    which together must hold every code once."""
+    for text in texts:
+        check_log(text)
+        failed = figures(text, ["measures_failed"])["measures_failed"]
+        if failed != 0:
+            raise SimulationError(f"{failed:g} measures failed")
     phases = {name: [None] * CODES for name in OUTPUTS}
     duties = {name: [None] * CODES for name in OUTPUTS}
-    for row in ROW.findall(text):
+    for row in (row for text in texts for row in ROW.findall(text)):
         fields = row.split()
         try:
             code = int(fields[0])
@@ -188,8 +200,20 @@ def parse(text):
     return result
 
 
-def phase_table(header, cells, folder):
+def without_code(text, code):
+    """A log with the table row of one code taken out."""
+    lines = text.split("\n")
+    kept = [line for line in lines if not re.match(rf"pi_table\s+{code}\s", line)]
+    if len(lines) - len(kept) != 1:
+        raise SimulationError(f"the log has no single row for code {code}")
+    return "\n".join(kept)
+
+
+def phase_table(header, cells, folder, parts=2):
     """The PI's 64-code tables of all four outputs at the header's corner.
+
+    The codes are walked in parts, each one ngspice run of its own side by side, because the
+    table is the longest simulation that the model waits for.
 
     Tables are indexed by the data code, and the edge mixer runs at code + 16.
     rising_ps holds each output's rising edge after the input I clock as one
@@ -198,5 +222,21 @@ def phase_table(header, cells, folder):
     farthest from 50 % over the codes. The step figures are each output's own
     and the worst of all four.
     """
-    text = run_ngspice(deck(header, cells), folder, "pi_table")
-    return parse(text)
+    if CODES % parts:
+        raise ValueError(f"{CODES} codes do not split into {parts} parts")
+    count = CODES // parts
+    folder = Path(folder)
+
+    # Each later part starts one code early and drops that code's row, so that its first code
+    # is reached by one step from the code before, as in a walk of all the codes. Reached from
+    # the operating point instead, it lands up to 2 ps off.
+    def walk(part):
+        first = part * count
+        lead = 1 if first else 0
+        text = run_ngspice(deck(header, cells, first - lead, count + lead),
+                           folder / f"part{part}", "pi_table")
+        return without_code(text, first - 1) if lead else text
+
+    with ThreadPoolExecutor(max_workers=parts) as pool:
+        texts = list(pool.map(walk, range(parts)))
+    return parse(*texts)

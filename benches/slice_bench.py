@@ -22,8 +22,9 @@ from model.corner import OUTPUTS, Corner
 # share of the loop latency runs from clk_db's edge that takes it to the capture at rxclk_250.
 NEWEST_SAMPLE = "d1q2"
 
-# Three block simulations at a time: each is one ngspice on one thread.
-WORKERS = 3
+# Four block simulations at a time, each one ngspice on one thread but the PI table, which
+# runs its two halves side by side.
+WORKERS = 4
 
 
 def environment():

@@ -178,3 +178,51 @@ def test_parse_rejects_ngspice_error():
 def test_missing_header_raises(tmp_path):
     with pytest.raises(SimulationError):
         pi_table.phase_table(tmp_path / "nokit.spice", tmp_path / "none.spice", tmp_path / "run")
+
+
+# tables walked in parts
+
+def split(text, at):
+    """The log of one run cut into the logs of two runs, codes below at and from at on."""
+    rows = [line for line in text.splitlines() if line.startswith("pi_table ")]
+    low = [row for row in rows if int(row.split()[1]) < at]
+    high = [row for row in rows if int(row.split()[1]) >= at]
+    return ["\n".join(part + ["measures_failed = 0"]) + "\n" for part in (low, high)]
+
+
+def test_parts_give_the_whole_table():
+    whole = parse(log())
+    assert parse(*split(log(), 32)) == whole
+    assert parse(*reversed(split(log(), 32))) == whole
+
+
+def test_parts_must_cover_every_code_once():
+    low, high = split(log(), 32)
+    with pytest.raises(SimulationError, match="lacks"):
+        parse(low)
+    with pytest.raises(SimulationError, match="repeated"):
+        parse(low, low, high)
+
+
+def test_failed_measure_in_one_part_fails():
+    low, high = split(log(), 32)
+    with pytest.raises(SimulationError):
+        parse(low, high.replace("measures_failed = 0", "measures_failed = 1"))
+
+
+def test_deck_walks_the_codes_asked_for():
+    text = pi_table.deck("header.spice", "cells.spice", 32, 32)
+    assert "set first = 32\n" in text and "set count = 32\n" in text
+    whole = pi_table.deck("header.spice", "cells.spice")
+    assert "set first = 0\n" in whole and "set count = 64\n" in whole
+    for first, count in ((-1, 32), (40, 32), (0, 0)):
+        with pytest.raises(ValueError):
+            pi_table.deck("header.spice", "cells.spice", first, count)
+
+
+def test_lead_code_is_dropped_once():
+    text = log()
+    assert "pi_table 31 " not in pi_table.without_code(text, 31)
+    assert "pi_table 30 " in pi_table.without_code(text, 31)
+    with pytest.raises(SimulationError):
+        pi_table.without_code(pi_table.without_code(text, 31), 31)

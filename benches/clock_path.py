@@ -9,7 +9,10 @@ from benches.pi_table import OUTPUTS, SimulationError, include_lines, read_waves
 
 ROOT = Path(__file__).resolve().parent.parent
 STEADY_PS = 2.0
-STEADY_PCT = 0.2
+# The model places the samplers by the delays, which must hold within 2 ps over the last cycles.
+# The duty only enters the budget, and at ss the receiver's loops still creep by about 0.05 % a
+# ns at the end of the run while the delays hold within 0.2 ps, so its guard is looser.
+STEADY_PCT = 1.0
 PERIOD_PS = 1000.0
 RAMP_NS = 1.0
 FIRST_EDGE_NS = 2.0

@@ -4,10 +4,10 @@
 * through 50 ohm and an inverter of the receiver's output size, and fifteen
 * dummy input stages load each clock net as the other wires' PIs will. The
 * slicer, demux and divider clock inputs are modelled as gate loads.
-* One transient walks through the codes, 2 ns per code, and each phase is
-* taken from the first rising edges after 1 ns of settling. Monotonicity and
-* both step figures are the worst over clk_d, clk_db, clk_e and clk_eb, the
-* wrap from code 63 to 0 included.
+* One transient walks through the codes, 3 ns per code after 20 ns at the
+* first, and each phase is taken from the first rising edges 2 ns after the
+* change. Monotonicity and both step figures are the worst over clk_d, clk_db,
+* clk_e and clk_eb, the wrap from code 63 to 0 included.
 
 vsup vdd 0 {vdd}
 vpi vdd_pi 0 {vdd}
@@ -100,12 +100,15 @@ cw_clk_eb clk_eb 0 30f $ wire estimate
 
 .control
 * code first + k holds from start + k hold (the first from time 0) and is read after
-* settle; a bench may walk part of the codes, so that two runs share the table
+* settle; a bench may walk part of the codes, so that two runs share the table.
+* The start lets the output duty loops settle from the operating point, and each
+* code is read 2 ns after its change because at a quadrant boundary the phase
+* still moves for about 2 ns while the axis that changed sign settles.
 set first = 0
 set count = 64
-set start = 5n
-set hold = 2n
-set settle = 1n
+set start = 20n
+set hold = 3n
+set settle = 2n
 
 save v(vdd) v(i) v(clk_d) v(clk_db) v(clk_e) v(clk_eb) vpi#branch
 op

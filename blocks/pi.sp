@@ -45,10 +45,14 @@ xt_straightb ab muxb selb sel vdd vss pi_tgate
 xt_swap ab mux sel selb vdd vss pi_tgate
 xt_swapb a muxb sel selb vdd vss pi_tgate
 
-xr mux out vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.2
-xrb muxb outb vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.2
-xrup vdd out vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.8
-xrupb vdd outb vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.8
+* The shaper resistors are high_po, sized to the earlier xhigh_po values at
+* tt. The xhigh_po model's body resistance turns negative at a few tens of
+* volts, and from a singular start the lane's operating point once settled
+* with 65 V across one of them and held that state through the transient.
+xr mux out vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xrb muxb outb vss sky130_fd_pr__res_high_po w=0.35 l=22.5
+xrup vdd out vss sky130_fd_pr__res_high_po w=0.35 l=34.4
+xrupb vdd outb vss sky130_fd_pr__res_high_po w=0.35 l=34.4
 .ends pi_shaper
 
 * Mixer unit: 25 uA steered to the I pair (t low) or the Q pair (t high)
@@ -78,12 +82,15 @@ xqn outp qn tailq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 p
 .ends pi_unit
 
 * CML to CMOS: AC-coupled self-biased inverters, cross-coupled to hold the
-* two outputs complementary
-.subckt pi_cmos inp inn out outb vdd vss
+* two outputs complementary. The rising edge of each output takes the old
+* path. Its falling edge passes a stage whose pull-up is starved by that
+* output's duty loop, so the loop moves only falling edges and leaves the
+* phase table alone.
+.subckt pi_cmos inp inn out outb vref nbias vdd vss
 xcp inp xp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcn inn xn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xrp xp yp vss sky130_fd_pr__res_xhigh_po w=0.35 l=4
-xrn xn yn vss sky130_fd_pr__res_xhigh_po w=0.35 l=4
+xrp xp yp vss sky130_fd_pr__res_high_po w=0.35 l=28.5 ; about 30 kohm, as the earlier xhigh_po
+xrn xn yn vss sky130_fd_pr__res_high_po w=0.35 l=28.5 ; about 30 kohm, as the earlier xhigh_po
 
 * first gain stage
 xp1n yp xp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -103,14 +110,79 @@ xxpp zn zp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 xxnn zp zn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xxnp zp zn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* buffers
+xhn hn zn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the old driver's gate load on zn
+xhp hn zn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the old driver's gate load on zn
+xhbn hp zp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the old driver's gate load on zp
+xhbp hp zp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the old driver's gate load on zp
+cw_hn hn vss 5f $ wire estimate
+cw_hp hp vss 5f $ wire estimate
+
+* falling-edge trim
+xe wn hn ctl vdd vss pi_fall
+xeb wp hp ctlb vdd vss pi_fall
+cw_wn wn vss 5f $ wire estimate
+cw_wp wp vss 5f $ wire estimate
+
 * output drivers, sized for a slicer, a demux and the divider
-xo_n out zn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xo_p out zn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xob_n outb zp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xob_p outb zp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xo_n out wn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xo_p out wn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; rise tail close to the fall's
+xob_n outb wp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xob_p outb wp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; rise tail close to the fall's
+
+* duty loops
+xloop out vref ctl nbias vdd vss pi_duty
+xloopb outb vref ctlb nbias vdd vss pi_duty
+cw_ctl ctl vss 5f $ wire estimate
+cw_ctlb ctlb vss 5f $ wire estimate
 .ends pi_cmos
 
-.subckt pi_mixer ia iab qa qab t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 si sq clk clkb nbias vdd vss
+* Inverter whose rising output is delayed by ctl: a higher ctl starves the
+* pull-up branch and delays the driven clock's falling edge
+.subckt pi_fall out in ctl vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; sets the rising edge of the clock
+xf out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sets the slowest fall
+xp out in s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sets the fastest fall
+xs s ctl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sets the fastest fall
+.ends pi_fall
+
+* Duty loop of one output: its average against vref, integrated on ctl, which
+* falls when the output's duty is high
+.subckt pi_duty clk vref ctl nbias vdd vss
+
+* average, two poles of about 0.5 ns
+xra clk a1 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xca1 a1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xca1h a1 vdd sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xrb a1 a2 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xca2 a2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xca2h a2 vdd sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+cw_a1 a1 vss 2f $ wire estimate
+cw_a2 a2 vss 2f $ wire estimate
+
+* integrator
+* The tail is kept at about 6 uA so that the first nanoseconds, when the
+* receiver and the coupling caps are still settling, wind ctl up by only a
+* fraction of its range. The pair runs in weak inversion for the most gain
+* at that current.
+xm1 x vref s1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt for headroom at ss
+xm2 ctl a2 s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt for headroom at ss
+xrs1 s1 tail vss sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrs2 s2 tail vss sky130_fd_pr__res_high_po w=0.35 l=0.5
+xm3 x x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long, for a small offset
+xm4 ctl x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long, for a small offset
+xm5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a quarter of a unit tail
+xcl ctl vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xclh ctl vdd sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+
+* clamp
+* The operating point often finds the cross-coupled pair resolved, so the
+* output sits at a rail and the integrator at vdd. The pfet holds ctl to
+* about one threshold above ground, which keeps the first recovery short.
+xclamp vss vss ctl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends pi_duty
+
+.subckt pi_mixer ia iab qa qab t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 si sq clk clkb vref nbias vdd vss
 xshape_i ia iab si ip in vdd vss pi_shaper
 xshape_q qa qab sq qp qn vdd vss pi_shaper
 cw_ip ip vss 10f $ wire estimate
@@ -141,7 +213,7 @@ xrln vdd outn vss sky130_fd_pr__res_high_po w=1 l=5
 cw_outp outp vss 10f $ wire estimate
 cw_outn outn vss 10f $ wire estimate
 
-xcmos outp outn clk clkb vdd vss pi_cmos
+xcmos outp outn clk clkb vref nbias vdd vss pi_cmos
 .ends pi_mixer
 
 .subckt pi i ib q qb ibias dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dsi dsq
@@ -152,6 +224,16 @@ xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 cw_ibias ibias vss 20f $ wire estimate
 
+* duty loop reference
+* It sits 0.5 % below mid-supply. The slicer's clocked tail loads the upper
+* part of every clock edge more than the lower part, so each output's average
+* reads 0.6 to 0.9 % below its duty at the 50 % crossing.
+xrvh vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrvl vref vss vss sky130_fd_pr__res_high_po w=0.35 l=49
+xcvh vref vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcvl vref vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+cw_vref vref vss 20f $ wire estimate
+
 xinput i ib q qb ia iab qa qab vdd vss pi_input
 cw_ia ia vss 20f $ wire estimate
 cw_iab iab vss 20f $ wire estimate
@@ -159,7 +241,7 @@ cw_qa qa vss 20f $ wire estimate
 cw_qab qab vss 20f $ wire estimate
 
 xdata ia iab qa qab dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dsi dsq
-+ clk_d clk_db ibias vdd vss pi_mixer
++ clk_d clk_db vref ibias vdd vss pi_mixer
 xedge ia iab qa qab et0 et1 et2 et3 et4 et5 et6 et7 et8 et9 et10 et11 et12 et13 et14 et15 esi esq
-+ clk_e clk_eb ibias vdd vss pi_mixer
++ clk_e clk_eb vref ibias vdd vss pi_mixer
 .ends pi

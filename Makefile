@@ -18,8 +18,9 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-# everything CI runs
-test: venv rtl pytest signoff
+# everything CI runs: pytest beside the sign-off run, which keeps the cores busy for longer
+test: venv rtl
+	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q

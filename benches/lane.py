@@ -283,6 +283,8 @@ def build_deck(setup, header, cells, folder, channel=None):
         f".tran {setup.max_step:.3e} {setup.stop:.6e} 0 {setup.max_step:.3e}",
         ".control",
         "set num_threads=1",
+        "* only the probes are kept: every node of the slice over the run would take gigabytes",
+        f"save {vectors}",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -6,6 +6,9 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Figures are pr
 printed.
 """
 
+import fcntl
+import hashlib
+import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -25,6 +28,13 @@ NEWEST_SAMPLE = "d1q2"
 # Four block simulations at a time, each one ngspice on one thread but the PI table, which
 # runs its two halves side by side.
 WORKERS = 4
+
+# The blocks and lane benches at one corner need the same block simulations. The first of the two
+# to start makes them, under a lock, in a folder named by the content of everything that they
+# depend on; the other waits for it and reads the same files. Another netlist (a planted fault, an
+# edited cell) or another source gives another folder, so nothing is ever read across a change.
+SHARED = Path("build/corner_runs")
+SOURCES = ("benches", "blocks", "model", "rtl", "tb", "channel")
 
 
 def environment():
@@ -48,6 +58,49 @@ def say(name, value):
 
 
 # Block simulations at the corner
+
+def content_key(header, cells, vdd, name, temp):
+    """A digest of the corner's header, the cells' netlist (comment lines left out: the only line
+    that differs between two benches names the bench) and the project's sources."""
+    digest = hashlib.sha256(f"{name} {vdd!r} {temp!r}\n".encode())
+    digest.update(Path(header).read_bytes())
+    for line in Path(cells).read_text().splitlines():
+        if not line.startswith("*"):
+            digest.update(line.encode() + b"\n")
+    for folder in SOURCES:
+        for path in sorted(Path(folder).rglob("*")):
+            if path.is_file() and "__pycache__" not in path.parts:
+                digest.update(str(path).encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def plain(value):
+    """numpy values as JSON's own types."""
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"cannot store {type(value).__name__}")
+
+
+def shared_corner(header, cells, folder, vdd, name, temp):
+    """measure_corner, made once for both benches at the corner (see SHARED)."""
+    runs = SHARED / f"{name}-{content_key(header, cells, vdd, name, temp)}"
+    runs.mkdir(parents=True, exist_ok=True)
+    saved = runs / "extras.json"
+    with open(runs / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if saved.is_file():
+            print(f"slice_bench: block simulations read from {runs}, made by the other bench at "
+                  "this corner", flush=True)
+            extras = json.loads(saved.read_text())
+            corner = Corner.load(runs / "corner.json").check()
+        else:
+            corner, extras = measure_corner(header, cells, runs, vdd, name, temp)
+            saved.write_text(json.dumps(extras, default=plain))
+    (Path(folder) / "block_runs").write_text(f"{runs.resolve()}\n")
+    return corner, extras
+
 
 def measure_corner(header, cells, folder, vdd, name, temp):
     """Every block figure that the model reads, with the termination at the sweep's nearest codes."""
@@ -179,7 +232,7 @@ def train(corner, figures, folder):
 
 
 def blocks(header, cells, folder, vdd, name, temp):
-    corner, extras = measure_corner(header, cells, folder, vdd, name, temp)
+    corner, extras = shared_corner(header, cells, folder, vdd, name, temp)
     print_blocks(corner, extras)
     figures = model_figures(corner)
     print_model(figures)
@@ -195,7 +248,7 @@ def blocks(header, cells, folder, vdd, name, temp):
 
 
 def run_lane(header, cells, folder, vdd, name, temp):
-    corner, extras = measure_corner(header, cells, folder, vdd, name, temp)
+    corner, extras = shared_corner(header, cells, folder, vdd, name, temp)
     figures = model_figures(corner)
     say("latency_word_clocks", figures["latency_word_clocks"])
     codes = train(corner, figures, folder)

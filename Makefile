@@ -27,7 +27,7 @@ pytest: venv
 
 rtl:
 	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/cdr_wire.vvp rtl/*.sv
+	iverilog -g2012 -s moirl_rx -o build/rtl/moirl_rx.vvp rtl/*.sv
 
 signoff: venv
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \

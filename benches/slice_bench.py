@@ -85,7 +85,7 @@ def plain(value):
 
 def shared_corner(header, cells, folder, vdd, name, temp):
     """measure_corner, made once for both benches at the corner (see SHARED)."""
-    runs = SHARED / f"{name}-{content_key(header, cells, vdd, name, temp)}"
+    runs = (SHARED / f"{name}-{content_key(header, cells, vdd, name, temp)}").resolve()
     runs.mkdir(parents=True, exist_ok=True)
     saved = runs / "extras.json"
     with open(runs / "lock", "w") as lock:
@@ -98,7 +98,7 @@ def shared_corner(header, cells, folder, vdd, name, temp):
         else:
             corner, extras = measure_corner(header, cells, runs, vdd, name, temp)
             saved.write_text(json.dumps(extras, default=plain))
-    (Path(folder) / "block_runs").write_text(f"{runs.resolve()}\n")
+    (Path(folder) / "block_runs").write_text(f"{runs}\n")
     return corner, extras
 
 

@@ -24,6 +24,10 @@ CLOCK_WIRES = 16
 # The last samples reach clk250 up to 7 ns after they were taken (d0's q0).
 READ_TAIL = 7.5e-9
 
+# The lane runs at the logic's codes, the clock path's own run at codes 0 and 16: eight clock
+# cycles more than that run's settle time (the lane at ss settled 0.6 ns later than it).
+SETTLE_MARGIN_NS = 8.0
+
 
 class SettleError(measure.MeasureError):
     """The clock path did not settle by the planned time, or left the duty window later."""
@@ -49,12 +53,13 @@ class LaneSetup:
     term_up: int = 32
     term_dn: int = 32
     pi_code: int = 0
-    # The first receiver and PI keep clk_db within 50 +-1 % only from 41 ns on
-    # at tt and from 29 ns at ff, and never at ss.
+    # planned settle time: the bench at a corner takes it from the clock path's own start
+    # from rest at that corner (planned_settle); this default is the longest seen, at ss
     settle: float = 42e-9
     compare_bits: int = 127
-    step_offsets: tuple = (-4, -2, 0, 2, 4)
+    step_offsets: tuple = (-4, -2, 2, 4)
     step_settle: float = 1.5e-9
+    step_bits: int = 16
     start: float = 2e-9
     reset_release: float = 5e-9
     edge: float = 30e-12
@@ -70,24 +75,29 @@ class LaneSetup:
         return self.settle + self.compare_bits * UNIT
 
     def steps(self):
-        """Edge-code steps inside the compare window, each a short settle and then its vote bits.
+        """Edge-code steps after the compare window, each a short settle and then its vote bits.
 
-        The data code holds the logic's code for the whole window, and the edge mixer steps
-        through code + 16 + offset in equal parts of it. A vote depends only on the edge sample's
-        phase and the data bits on either side, which the window checks, so each part's votes are
-        the ones the logic would count at data code + offset.
+        Both codes hold the logic's codes through the compare window. After it the data code
+        still holds, and the edge mixer steps through code + 16 + offset, step_bits bits a step.
+        A vote depends only on the edge sample's phase and the data bits on either side, so each
+        step's votes are the ones the logic would count at data code + offset.
         """
         steps = []
-        part = self.compare_bits * UNIT / len(self.step_offsets)
+        part = self.step_settle + self.step_bits * UNIT
         for index, offset in enumerate(self.step_offsets):
-            change = self.settle + index * part
+            change = self.window_stop + index * part
             code = (self.pi_code + offset) % loop.CODES
             steps.append(Step(offset, code, change, change + self.step_settle, change + part))
         return steps
 
     @property
+    def steps_stop(self):
+        return self.window_stop + len(self.step_offsets) * (self.step_settle
+                                                            + self.step_bits * UNIT)
+
+    @property
     def stop(self):
-        return self.window_stop + READ_TAIL
+        return self.steps_stop + READ_TAIL
 
     @property
     def bits(self):
@@ -103,9 +113,8 @@ class LaneSetup:
         if offsets != sorted(set(offsets)) or offsets[0] >= 0 or offsets[-1] <= 0:
             raise measure.MeasureError(f"code steps {self.step_offsets} must rise, each once, "
                                        "from below the logic's code to above it")
-        part = self.compare_bits * UNIT / len(offsets)
-        if part - self.step_settle < 8 * UNIT:
-            raise measure.MeasureError(f"{len(offsets)} code steps leave under 8 bits each")
+        if self.step_bits < 8:
+            raise measure.MeasureError(f"code steps of {self.step_bits} bits, under 8 each")
         if not Path(self.slice_netlist).is_file():
             raise measure.MeasureError(f"receive slice netlist {self.slice_netlist} is missing")
 
@@ -151,12 +160,19 @@ def code_sources(prefix, schedule, vdd, edge):
 
 
 def code_schedules(setup):
-    """Data and edge code schedules: the data code holds, the edge code steps in the window."""
-    steps = setup.steps()
+    """Data and edge code schedules: the data code holds, the edge code steps after the window."""
     data = [(0.0, setup.pi_code)]
-    edge = [(0.0, loop.edge_code(steps[0].code))]
-    edge += [(step.change, loop.edge_code(step.code)) for step in steps[1:]]
+    edge = [(0.0, loop.edge_code(setup.pi_code))]
+    edge += [(step.change, loop.edge_code(step.code)) for step in setup.steps()]
     return data, edge
+
+
+def planned_settle(clock_settle_ns, margin_ns=SETTLE_MARGIN_NS):
+    """The lane's planned settle time from the clock path's start from rest at the corner."""
+    if clock_settle_ns is None or not math.isfinite(clock_settle_ns) or clock_settle_ns <= 0:
+        raise measure.MeasureError("the clock path did not settle from rest at this corner, "
+                                   "so the lane has no settle time to plan")
+    return math.ceil(clock_settle_ns + margin_ns) * 1e-9
 
 
 def binary_sources(prefix, code, vdd):
@@ -251,7 +267,7 @@ def build_deck(setup, header, cells, folder, channel=None):
         "* PI bias from the bench",
         "ibias vpi ibias 100u",
         "",
-        "* codes as the logic holds them, the edge code stepping inside the compare window",
+        "* codes as the logic holds them, the edge code stepping after the compare window",
     ]
     lines += binary_sources("up", setup.term_up, vdd)
     lines += binary_sources("dn", setup.term_dn, vdd)
@@ -566,14 +582,18 @@ def evaluate(setup, table, clocks=None):
         "energy_clock_wires_pj": 1e12 * per_bit["vck"] / CLOCK_WIRES,
     })
 
-    # votes of each edge-code step, inside the compare window
+    # votes of each edge-code step, after the compare window; the samples must be whole
+    # there too, with no slot missing
     rows = []
     for step in setup.steps():
         begin = int(np.searchsorted(samples.time, step.begin - 1e-12))
         end = int(np.searchsorted(samples.time, step.stop - 1e-12))
-        if end - begin < 8 or begin < first or end > last:
+        if end - begin < 8 or begin < last or end > len(samples.time):
             raise measure.MeasureError(f"code step {step.offset:+d} holds {end - begin} data "
-                                       "samples inside the compare window")
+                                       "samples after the compare window")
+        gaps = np.diff(samples.time[begin:end])
+        if gaps.size and (np.max(gaps) > 1.5 * UNIT or np.min(gaps) < 0.5 * UNIT):
+            raise measure.MeasureError(f"code step {step.offset:+d} has a hole in its samples")
         votes, transitions = votes_of(samples.data[begin:end], samples.edge[begin:end - 1])
         rows.append({"offset": step.offset, "code": step.code, "votes": votes,
                      "transitions": transitions, "bits": end - begin})

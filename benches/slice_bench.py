@@ -1,6 +1,7 @@
 """Command bench for sign-off: the blocks at one corner, the model, the logic on it, and the lane.
 
-Run by signoff from the project root as `python -m benches.slice_bench blocks` or `... lane`, with
+Run by signoff from the project root as `python -m benches.slice_bench blocks`, `... lane` or
+`... pi` (the PI's rows from the corner's phase tables), with
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Figures are printed as
 `name = number`. A simulation that fails exits non-zero, so a figure that could not be made is never
 printed.
@@ -29,9 +30,9 @@ NEWEST_SAMPLE = "d1q2"
 # runs its two halves side by side.
 WORKERS = 4
 
-# The blocks and lane benches at one corner need the same block simulations. The first of the two
+# The blocks, lane and pi benches at one corner need the same block simulations. The first of them
 # to start makes them, under a lock, in a folder named by the content of everything that they
-# depend on; the other waits for it and reads the same files. Another netlist (a planted fault, an
+# depend on; the others wait for it and read the same files. Another netlist (a planted fault, an
 # edited cell) or another source gives another folder, so nothing is ever read across a change.
 SHARED = Path("build/corner_runs")
 SOURCES = ("benches", "blocks", "model", "rtl", "tb", "channel")
@@ -116,13 +117,14 @@ def measure_corner(header, cells, folder, vdd, name, temp):
         except clock_path.NotSettled as failure:
             return failure.figures, False
 
+    # longest first: the clock path, the PI table's halves and the demux timing
     jobs = {
         "clock": clock,
-        "pulse": lambda: pulse.pulse_responses(header, cells, folder / "pulse", vdd, legs, up, dn),
         "table": lambda: pi_table.phase_table(header, cells, folder / "pi_table"),
-        "replica": lambda: replica.replica_tables(header, cells, folder / "replica"),
-        "slicer": lambda: slicer_timing.slicer_timing(header, cells, folder / "slicer", vdd),
         "demux": lambda: demux_timing.demux_timing(header, cells, folder / "demux", vdd),
+        "slicer": lambda: slicer_timing.slicer_timing(header, cells, folder / "slicer", vdd),
+        "pulse": lambda: pulse.pulse_responses(header, cells, folder / "pulse", vdd, legs, up, dn),
+        "replica": lambda: replica.replica_tables(header, cells, folder / "replica"),
         "rtl_ps": lambda: latency.rtl_latency_ps(folder / "latency"),
     }
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -255,9 +257,14 @@ def run_lane(header, cells, folder, vdd, name, temp):
     if codes is None:
         raise SystemExit("slice_bench: the logic found no codes on the model, so the lane cannot run")
 
+    # the lane waits for its clock path by the time that the same path took from rest at this
+    # corner, with a margin; the lane's own settle rule still judges it
+    clock = extras["clock"]
+    settle = lane.planned_settle(clock.get("settle_ns") if extras["clock_settled"] else None)
     setup = lane.LaneSetup(vdd=vdd, legs=corner.drive_legs, term_up=codes["term_up"],
-                           term_dn=codes["term_dn"], pi_code=codes["wire0_code"])
+                           term_dn=codes["term_dn"], pi_code=codes["wire0_code"], settle=settle)
     say("drive_legs", setup.legs)
+    say("clock_path_settle_ns", clock["settle_ns"])
     result = lane.run_lane(setup, header, cells, folder / "lane")
     for key, value in result["figures"].items():
         say(key, value)
@@ -271,14 +278,27 @@ def run_lane(header, cells, folder, vdd, name, temp):
     say("eye_width_error_pct", eye.error_pct(model["width_ui"], result["figures"]["eye_width_ui"]))
 
 
+def pi_rows(header, cells, folder, vdd, name, temp):
+    """The PI's rows from the corner's phase tables of all four outputs (benches/pi.sp walked in
+    two halves), the same tables that the model reads."""
+    corner, extras = shared_corner(header, cells, folder, vdd, name, temp)
+    table = extras["table"]
+    say("monotonic", int(table["monotonic"]))
+    say("step_min_ps", table["worst_step_min_ps"])
+    say("step_max_ps", table["worst_step_max_ps"])
+    for output in OUTPUTS:
+        say(f"{output}_step_min_ps", table["step_min_ps"][output])
+        say(f"{output}_step_max_ps", table["step_max_ps"][output])
+        say(f"{output}_duty_pct", table["duty_pct"][output])
+
+
+MODES = {"blocks": blocks, "lane": run_lane, "pi": pi_rows}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("blocks", "lane"):
-        raise SystemExit("usage: python -m benches.slice_bench blocks|lane")
-    arguments = environment()
-    if argv[1] == "blocks":
-        blocks(*arguments)
-    else:
-        run_lane(*arguments)
+    if len(argv) != 2 or argv[1] not in MODES:
+        raise SystemExit(f"usage: python -m benches.slice_bench {'|'.join(MODES)}")
+    MODES[argv[1]](*environment())
 
 
 if __name__ == "__main__":

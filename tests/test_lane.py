@@ -1,3 +1,4 @@
+import math
 import re
 
 import numpy as np
@@ -37,7 +38,7 @@ def clock_wave(time, first, duties, edge=20e-12):
 
 def code_offset_at(setup, t):
     steps = setup.steps()
-    offset = steps[0].offset
+    offset = 0
     for step in steps:
         if t >= step.change:
             offset = step.offset
@@ -139,13 +140,15 @@ def pwl_level(line, at):
 def test_code_pins_follow_the_steps():
     setup = setup_for_tests()
     steps = setup.steps()
-    assert [step.code for step in steps] == [11, 13, 15, 17, 19]
+    assert [step.code for step in steps] == [11, 13, 17, 19]
     data, edge = lane.code_schedules(setup)
     data_lines = lane.code_sources("d", data, VDD, setup.code_edge)
     edge_lines = lane.code_sources("e", edge, VDD, setup.code_edge)
     assert len(data_lines) == len(edge_lines) == 18
-    # the data code holds the logic's code; the edge code steps at code + 16 + offset
-    for when, code in [(0.0, 11), (setup.settle, 11)] + [(s.begin, s.code) for s in steps]:
+    # the data code holds the logic's code; the edge code holds code + 16 through the compare
+    # window and then steps at code + 16 + offset
+    for when, code in ([(0.0, 15), (setup.settle, 15), (setup.window_stop - 1e-12, 15)]
+                       + [(s.begin, s.code) for s in steps]):
         assert [pwl_level(line, when) > VDD / 2 for line in data_lines] == lane.pin_levels(15)
         levels = [pwl_level(line, when) > VDD / 2 for line in edge_lines]
         assert levels == lane.pin_levels((code + 16) % 64), when
@@ -155,22 +158,25 @@ def test_schedule_of_one_run():
     setup = setup_for_tests()
     assert setup.window_stop == pytest.approx(setup.settle + 127 * UNIT)
     steps = setup.steps()
-    assert steps[0].change == pytest.approx(setup.settle)
-    assert steps[-1].stop == pytest.approx(setup.window_stop)
+    assert steps[0].change == pytest.approx(setup.window_stop)
+    assert steps[-1].stop == pytest.approx(setup.steps_stop)
     for before, after in zip(steps, steps[1:]):
         assert after.change == pytest.approx(before.stop)
     for step in steps:
         assert step.begin - step.change == pytest.approx(setup.step_settle)
-        assert step.stop - step.change == pytest.approx(127 * UNIT / 5)
-    assert setup.stop == pytest.approx(setup.window_stop + lane.READ_TAIL)
+        assert step.stop - step.begin == pytest.approx(16 * UNIT)
+    assert setup.steps_stop == pytest.approx(setup.window_stop + 4 * (1.5e-9 + 16 * UNIT))
+    assert setup.stop == pytest.approx(setup.steps_stop + lane.READ_TAIL)
     assert setup.start + (setup.bits - 1) * UNIT >= setup.stop
 
 
 def test_setup_refuses_bad_choices(tmp_path):
     setup_for_tests(step_offsets=(-2, 0, 2)).check()
-    for offsets in ((2, 0, -2), (0, 2, 4), (-4, -2, 0), (-2, -2, 2), tuple(range(-10, 11))):
+    for offsets in ((2, 0, -2), (0, 2, 4), (-4, -2, 0), (-2, -2, 2)):
         with pytest.raises(measure.MeasureError):
             setup_for_tests(step_offsets=offsets).check()
+    with pytest.raises(measure.MeasureError):
+        setup_for_tests(step_bits=7).check()
     with pytest.raises(measure.MeasureError):
         setup_for_tests(settle=6e-9).check()
     with pytest.raises(measure.MeasureError):
@@ -245,7 +251,8 @@ def test_votes_find_the_lane_zero(lane_run):
     assert figures["vote_zero_steps"] == pytest.approx(1.3, abs=0.35)
     assert figures["votes_code_minus_4"] > 0 > figures["votes_code_plus_4"]
     assert figures["votes_code_minus_4"] == figures["transitions_code_minus_4"]
-    assert figures["transitions_code"] > 5
+    assert "votes_code" not in figures
+    assert min(figures[f"transitions_code_{side}_2"] for side in ("minus", "plus")) > 5
 
 
 def test_votes_find_a_zero_below_the_code():
@@ -302,3 +309,12 @@ def test_clock_that_never_settles_fails_the_rule():
 def test_settled_clocks_pass_the_rule(lane_run):
     setup, table, _, _ = lane_run
     lane.judge_settle(setup, lane.clock_report(setup, table))
+
+
+def test_planned_settle_follows_the_clock_path():
+    assert lane.planned_settle(21.1) == pytest.approx(30e-9)
+    assert lane.planned_settle(34.52) == pytest.approx(43e-9)
+    assert lane.planned_settle(19.7, margin_ns=0) == pytest.approx(20e-9)
+    for unsettled in (None, math.nan, 0.0, -3.0):
+        with pytest.raises(measure.MeasureError, match="did not settle"):
+            lane.planned_settle(unsettled)

@@ -1,7 +1,6 @@
 """Command bench for sign-off: the blocks at one corner, the model, the logic on it, and the lane.
 
-Run by signoff from the project root as `python -m benches.slice_bench blocks`, `... lane` or
-`... pi` (the PI's rows from the corner's phase tables), with
+Run by signoff from the project root as `python -m benches.slice_bench blocks` or `... lane`, with
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Figures are printed as
 `name = number`. A simulation that fails exits non-zero, so a figure that could not be made is never
 printed.
@@ -30,9 +29,9 @@ NEWEST_SAMPLE = "d1q2"
 # runs its two halves side by side.
 WORKERS = 4
 
-# The blocks, lane and pi benches at one corner need the same block simulations. The first of them
+# The blocks and lane benches at one corner need the same block simulations. The first of the two
 # to start makes them, under a lock, in a folder named by the content of everything that they
-# depend on; the others wait for it and read the same files. Another netlist (a planted fault, an
+# depend on; the other waits for it and reads the same files. Another netlist (a planted fault, an
 # edited cell) or another source gives another folder, so nothing is ever read across a change.
 SHARED = Path("build/corner_runs")
 SOURCES = ("benches", "blocks", "model", "rtl", "tb", "channel")
@@ -278,21 +277,7 @@ def run_lane(header, cells, folder, vdd, name, temp):
     say("eye_width_error_pct", eye.error_pct(model["width_ui"], result["figures"]["eye_width_ui"]))
 
 
-def pi_rows(header, cells, folder, vdd, name, temp):
-    """The PI's rows from the corner's phase tables of all four outputs (benches/pi.sp walked in
-    two halves), the same tables that the model reads."""
-    corner, extras = shared_corner(header, cells, folder, vdd, name, temp)
-    table = extras["table"]
-    say("monotonic", int(table["monotonic"]))
-    say("step_min_ps", table["worst_step_min_ps"])
-    say("step_max_ps", table["worst_step_max_ps"])
-    for output in OUTPUTS:
-        say(f"{output}_step_min_ps", table["step_min_ps"][output])
-        say(f"{output}_step_max_ps", table["step_max_ps"][output])
-        say(f"{output}_duty_pct", table["duty_pct"][output])
-
-
-MODES = {"blocks": blocks, "lane": run_lane, "pi": pi_rows}
+MODES = {"blocks": blocks, "lane": run_lane}
 
 
 def main(argv):

@@ -63,6 +63,175 @@ Blocks
      - Divides clk_d by 4 and gives the frame enable and rxclk_250. Its reset
        is synchronous, so rstb must stay low for two clk_d edges.
 
+Logic
+-----
+
+moirl_rx is the logic of 16 wires: a wire_rx and a cdr_filter for each wire,
+the shared termination calibration (term_cal), the training sequencer
+(train_seq), the PRBS7 generator, a self-synchronising checker and a lock
+check for each wire, and the register block. Each wire's 250 MHz side runs
+on its own rxclk_250, and everything else runs on the 125 MHz word clock, the
+forwarded clock divided by 8. No logic is timed at 1 GHz.
+
+.. list-table:: moirl_rx ports (wire w owns bits 4w+3..4w of a demux bus and 16w+15..16w of a thermometer bus)
+   :header-rows: 1
+   :widths: 26 8 10 56
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - 125 MHz word clock, common to all wires
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low, released synchronously in each domain
+   * - rxclk_250
+     - in
+     - 16
+     - each wire's 250 MHz clock, its clk_d divided by 4
+   * - demux_d0, demux_d1, demux_e0, demux_e1
+     - in
+     - 64 each
+     - the four demux words of each wire in the transistor bit map, taken on
+       the rising edge of that wire's rxclk_250
+   * - pi_data_therm, pi_edge_therm
+     - out
+     - 256 each
+     - thermometer of each wire's data and edge mixer
+   * - pi_data_si, pi_data_sq, pi_edge_si, pi_edge_sq
+     - out
+     - 16 each
+     - axis signs of each mixer
+   * - term_up, term_dn
+     - out
+     - 6 each
+     - calibrated termination codes, broadcast to every wire
+   * - rep_dn_code, rep_up_code, rep_dn2_code
+     - out
+     - 6 each
+     - codes of the replica halves
+   * - rep_dn_en, rep_up_en, rep_dn2_en
+     - out
+     - 1 each
+     - replica half enables; an unused half is fully off
+   * - cal_sel, cal_swap
+     - out
+     - 1 each
+     - comparator input (0 the pin, 1 the internal node) and input swap
+   * - cal_cmp
+     - in
+     - 1
+     - comparator decision, synchronised inside
+   * - reg_addr, reg_wdata, reg_write
+     - in
+     - 8, 32, 1
+     - register port on the word clock
+   * - reg_rdata
+     - out
+     - 32
+     - registered: the register at the address taken on the previous edge
+   * - train_done, cal_fail
+     - out
+     - 1 each
+     - training has ended; the calibration time-out fired
+   * - lock
+     - out
+     - 16
+     - per-wire lock
+   * - prbs_word
+     - out
+     - 16
+     - the PRBS7 generator's word
+
+At reset every data code is 0 and every edge code 16, the termination codes
+are 32, and the CDRs are held until calibration ends.
+
+.. list-table:: Registers (32 bits, word clock)
+   :header-rows: 1
+   :widths: 12 16 72
+
+   * - Address
+     - Name
+     - Fields (reset value)
+   * - 0x00
+     - CTRL
+     - bit 0 loopback (0), bit 1 cdr_freeze (0), bit 2 retrain, self-clearing
+   * - 0x01
+     - GAINS
+     - [9:0] kp (56), [25:16] ki (43), in cdr_filter's units
+   * - 0x02
+     - CAL_TIMEOUT
+     - [15:0] word clocks (240, 1.92 us)
+   * - 0x03
+     - ACQ_WORDS
+     - [15:0] word clocks of acquisition before the FIFOs are re-centred (360)
+   * - 0x04
+     - LOCK_TIMEOUT
+     - [15:0] word clocks for the lock check (300)
+   * - 0x05
+     - LOCK_RULE
+     - [15:0] error-free words (256), [31:16] least early-plus-late votes over
+       them (1024)
+   * - 0x06
+     - CAL_SETTLE
+     - [7:0] word clocks after each change of code, swap or node (2); a
+       decision takes this plus 3
+   * - 0x08
+     - STATUS
+     - [2:0] state (0 start, 1 calibration, 2 acquisition, 3 re-centring, 4
+       lock check, 5 mission, 6 stopped), bit 4 train_done, bit 5 cal_fail,
+       bit 6 lock_fail, bit 7 any time-out
+   * - 0x09
+     - LOCK
+     - [15:0] per-wire lock, held until retrain
+   * - 0x0A
+     - TERM
+     - [5:0] term_dn, [13:8] term_up (32, 32)
+   * - 0x0B
+     - CAL_TRIPS
+     - trip codes: [5:0] pin straight, [13:8] pin swapped, [21:16] node
+       straight, [29:24] node swapped
+   * - 0x0C
+     - TRAIN_WORDS
+     - [15:0] word clocks from the start of training to train_done
+   * - 0x10 + w
+     - CODE
+     - [5:0] data PI code of wire w
+   * - 0x20 + w
+     - ERRORS
+     - [15:0] checker errors of wire w, saturating, counted in mission only
+       and cleared on entering it or by any write
+   * - 0x30 + w
+     - SLIPS
+     - [7:0] FIFO slips of wire w, saturating, restarted at re-centring with
+       the re-centre's own drop or insert
+   * - 0x40 + w
+     - VOTES
+     - [15:0] early-plus-late votes of wire w over its current clean run,
+       held once the wire locks
+
+Training runs calibration, CDR acquisition, re-centring of the data FIFOs and
+the lock check in turn, each with its time-out, and then mission. Calibration
+finds term_dn with the pull-down replica against the reference resistor on
+its pin, then term_up with the pull-up replica against a second pull-down at
+that code on an internal node, so both steps move 4.5 mV an ohm. Each step is
+a 6-bit successive approximation followed by a walk to the two adjacent codes
+that straddle VDD/2, made once straight and once with the comparator's inputs
+swapped, and the two trip codes are averaged, which cancels the comparator's
+offset. A reference resistor outside the range drives the search to an end
+code and holds it there until the time-out sets cal_fail, and training then
+stops with train_done set. A wire locks when its checker sees 256 error-free
+words in a row and its detector casts at least 1024 early-plus-late votes
+over them, so a wire stuck at 0 or 1 never locks. The checker also counts
+every run of more than 7 equal bits as errors.
+
+In loopback the generator's word replaces every wire's received word at its
+checker while the CDRs keep running. CDR freeze holds every filter.
+
 PI code
 -------
 
@@ -114,19 +283,27 @@ Loop
 ----
 
 The loop updates once per word clock, T = 8 ns, and one PI step is 1/32 UI.
-The latency M from the slicer output to the PI code is measured in the RTL at
-the FIFO's worst fill (5 word clocks) plus one word clock for the demux, so
-M = 6. The gains follow from
+The latency M, in word clocks, runs from the slicer's decision to the PI code
+that it moves, and is kept as a real number: the demux's share in ps from its
+transistor simulation at the corner (the newest sample's clock edge to the
+rxclk_250 edge that captures it) plus the RTL's share in ps from the Icarus
+latency bench at its worst probe (27,994 ps). In the CI run M is 3.977 at tt,
+3.989 at ss and 3.969 at ff, inside the architecture's budget of 4. The gains
+follow from
 
    PM = arctan(2ζF) − F·ωn·(M + 0.5)·T,  F² = 2ζ² + √(1 + 4ζ⁴),
 
-with Kp = 2ζωnT and Ki = (ωnT)², taken at the largest local step of the PI's
-phase table at the corner. The detector's linear gain, about 320 counts per
-UI at 0.02 UI rms of jitter, holds only within 0.025 UI, so the tracking error
-under a 200 ppm ramp comes from a loop simulation with the signed vote count
-and the RTL's integer arithmetic, not from the linear loop. The proportional
-gain feeds a phase accumulator with 12 fractional bits and the integral gain a
-frequency register with 18 fractional bits.
+with Kp = 2ζωnT and Ki = (ωnT)², scaled by the largest local step of the edge
+mixer's table at the corner over the nominal step, so that the margin holds
+50° where the PI's gain is highest. ζ is chosen per corner, from 0.7 to 2.0,
+as the one with the smallest tracking error while the margin holds 50°. The
+detector's linear gain, about 320 counts per UI at 0.02 UI rms of jitter,
+holds only within 0.025 UI, so the tracking error under a 200 ppm ramp comes
+from a loop simulation with the signed vote count and the RTL's integer
+arithmetic, not from the linear loop: the worst of 8 seeds and both ramp
+signs, with the edge samplers' positions taken from the model's eye. The
+proportional gain feeds a phase accumulator with 12 fractional bits and the
+integral gain a frequency register with 18 fractional bits.
 
 Results
 -------

@@ -41,6 +41,53 @@ Icarus and $isunknown on a concatenation
    every bit is known. The benches test for unknowns with an XOR reduction
    compared against 1'bx instead.
 
+The vote tree did not fit a 250 MHz cycle
+   The vote tree, the add of the two halves and the vote-ring write took 6.8
+   to 8.7 ns at ss_100C_1v60 in an estimate with the flow's synthesis, against
+   a 4 ns cycle, because the kit's full adders take 1.0 to 1.2 ns a level
+   there. The ring write and the pointer now move at the capture, and the
+   votes are summed over the next two 250 MHz cycles into a store of each
+   word's count and its pair count with the word before.
+
+The filter did not fit a word clock
+   The ring read, multiply, saturating frequency add, accumulator add and
+   decode took 16 to 31 ns against 8 ns. The filter now holds radix-8 partial
+   products in one register and a carry-save sum with a carry-select decode in
+   the next, with the integral path one word clock behind the proportional
+   one. The model follows bit for bit, and the loop latency rose from 3.46 to
+   3.96 word clocks, inside the budget of 4. The flow's closing of this timing
+   is not done yet.
+
+Freeze one word late
+   With two filter registers the first freeze held the first one, and the
+   cocotb freeze case saw the code move after the freeze write. Freeze now
+   holds the second register.
+
+Trip codes rounded the wrong way
+   Rounding the mean of the straight and swapped trip codes half up left
+   term_up 2 codes off at +-24 mV, because each trip code sits on average half
+   a code above the crossing. Taking half a code off and rounding down gives
+   the exact codes.
+
+Register writes lost after reset
+   Writes in the first word clocks after rst_n rises vanish in the reset
+   synchronisers, so the cocotb bench waits 4 word clocks before it uses the
+   register port.
+
+The plant gave each wire its neighbour's stream
+   The plant's table slots (victim, left, right) did not match its stream
+   indices, so every wire carried its left neighbour's data. The vote-sign
+   case showed it (wire 0 did not move and wire 1 followed wire 0's step). An
+   explicit slot-to-stream map and a test with unequal neighbour amplitudes
+   fixed it.
+
+Slow Icarus runs
+   The cocotb bench first cost about 2 CPU-seconds a simulated microsecond,
+   past its 3-minute budget, and for loops in the RTL's processes ran slowly
+   in Icarus. Vector forms in the RTL, constant slices per slot in the
+   bench's player and a look-up table for the PI decode brought the bench
+   to about 2.5 minutes.
+
 Channel
 -------
 
@@ -121,6 +168,57 @@ Ideal switches in AC fixtures
    fixture read its legs as off. The termination fixtures use conductances set
    by the code pins instead.
 
+Termination replica
+-------------------
+
+Kickback moved the trip in both orientations
+   vref went straight into the comparator's swap while the node passed a
+   select switch, so the slicer's kickback settled differently on its two
+   inputs and moved the trip by 16 to 20 mV both ways. vref now passes a copy
+   of the select, one switch on and one off.
+
+Enable drivers too small
+   With minimum gate drivers, including the one on the 128 um pull-up base
+   switch, the node was 2 mV short 3.8 ns after an enable at ss. Each driver
+   is sized to the switch gate it drives.
+
+The 64 by 64 table was slow
+   Separate operating points cost 145 s at tt. At ff the kit's 0.15 um nfets
+   of 0.75 um and wider took 5 to 10 times the Newton iterations at -40 C.
+   Driver nfets built from 0.42 um fingers, codes stepped in Gray order and
+   device bypass bring the table to 13 to 25 s a corner, and bypass moved no
+   node by more than 0.1 uV.
+
+vref under kickback
+   The slicer's kickback holds vref 0.9 to 1.5 mV above its DC value just
+   before each decision, so the model takes the value the comparator sees in
+   the transient.
+
+Block simulations for the model
+-------------------------------
+
+vref sag in the slicer bench
+   Kickback from four slicers on the real vref_div pulls vref 5.6 mV down in
+   the first nanoseconds at ss, so +-20 mV about VDD/2 was only about 14 mV
+   about vref on later edges, and 8 of 20 samples decided wrongly. The bench
+   centres each judged bit on vref measured at its edge in a first run.
+
+A maximum step of 2 ps
+   tran with a 2 ps step forces a 2 ps maximum step, and the slicer-instant
+   search took 97 s. A 10 ps step moves the instant by 0.5 ps and takes 31 s.
+
+PI table in two halves
+   Walked in two halves side by side, the second half's first code came from
+   the operating point and landed up to 2.2 ps off the whole walk. Each later
+   half now starts one code early and drops that row, and the halves agreed
+   with the whole walk within 0.6 ps on the PI before its output duty loops.
+   With the duty loops, in the sign-off run at tt, the halves and the pi
+   bench's whole walk still agree within 0.12 ps on clk_db and clk_eb, but one
+   code of clk_d (57) and one of clk_e (40) read 4.4 and 6.1 ps apart: the
+   phase read 3 ns after a code change depends on how long the slow loops have
+   run. The rows keep the pi bench's whole walk (smallest step 8.8 ps at tt,
+   where the halves give 11.1 ps), and the model keeps the halves.
+
 Clock receiver
 --------------
 
@@ -146,8 +244,8 @@ Averaging one output misreads duty
    compares out against outb, where that error cancels.
 
 A reworked receiver
-   The next notes are from a rework of the receiver, which is not the one in
-   the lane now (see the last note of this section).
+   The next notes are from the rework of the receiver that the lane now uses,
+   with a loop on each output.
 
 One loop could not hold both duty cycle and skew
    With the real load of sixteen PI inputs, the output drivers' rise and fall
@@ -186,16 +284,15 @@ Skew at ss and -40 C
    step.
 
 The reworked receiver stalled the PI at ss
-   The receiver described above met its duty, skew and start-up budgets at
-   all three corners on its own bench, but in the lane at ss the PI's data
-   mixer at code 0 never toggled clk_d. clk_d sat at the rail for the whole
-   20 ns timing run, while the edge mixer at code 16 ran and both receivers'
-   outputs switched rail to rail. tt and ff were clean. The cause is not
-   found yet. The suspect is the PI's AC-coupled CML-to-CMOS converter, whose
-   weak latch can hold a static input state when the clocks start from rest.
-   The lane went back to the first receiver, which had carried 127 of 127 bits
-   at every corner, and the reworked one waits for that fix. The stall is on
-   the pending list.
+   With the reworked receiver, the PI's data mixer at code 0 never toggled
+   clk_d at ss in the lane, while the edge mixer ran. The cause was a false
+   operating point: ngspice met a singular matrix at the edge mixer's summing
+   node, and its gmin stepping settled with about 65 V across one xhigh_po
+   shaper resistor, where that model's body resistance is negative. The state
+   held through the transient and pinned the I input at -0.45 V. The shaper and
+   the receiver now use high_po resistors sized to the same value at tt, and
+   the operating point is normal. The converter's own xhigh_po feedback
+   resistors stay, because high_po there moved the ss steps by about 6 ps.
 
 Slicer, demultiplexers and divider
 ----------------------------------
@@ -275,12 +372,83 @@ Steps too uneven for the loop
    7.4 % duty error at ff, so that variant was not taken. The converter needs
    a higher-gain differential first stage. The tracking row stays open.
 
+Output duty through the converter
+   The PI's outputs held 51.2 to 51.4 % of duty at ss in the lane, outside the
+   50 +-1 % that the lane's settle rule asks of clk_d and clk_db. A trim that
+   moved both edges of an output moved the phase table while the loop
+   settled, and a trim on the converter's second stage wound up to a rail
+   at the operating point. Each output's falling edge now passes a stage whose
+   pull-up is starved by its own duty loop, so only the falling edge moves.
+
+The output's average misreads its duty
+   Each PI output's average reads 0.5 to 0.9 % below its duty at the 50 %
+   crossing, because the slicer's clocked tail loads the upper part of each
+   edge more than the lower part. The loops' reference sits 0.5 % below
+   mid-supply.
+
+Fast duty loops wound up at start
+   Fast loops wound up in the first nanoseconds, while the receiver was still
+   settling, and then rang. A 4 to 6 uA weak-inversion tail on each loop's
+   amplifier limits the wind-up.
+
+The PI bench read the phase while it still moved
+   The PI bench read each code 1 ns after its change, but at a quadrant
+   boundary the phase moves for about 2 ns more while the axis that changed
+   sign settles, so the largest step depended on the PI's absolute delay. The
+   bench now waits 20 ns for the loops, holds each code 3 ns and reads it 2 ns
+   after the change.
+
+Judging all four outputs
+   Judged on clk_d alone the first PI's largest step at ss was 29.3 ps. Judged
+   on all four outputs it is 31.3 ps (clk_eb).
+
 PWL alter with a shell variable
    In ngspice 45, `alter @v$pin[pwl] = vec` is ignored without a message when
    it holds a shell variable. `alter v$pin pwl = vec` works.
 
 Lane
 ----
+
+clk_db settles last
+   In the first lane clk_d held 50 +-1 % from 12.6 ns at tt, but clk_db
+   drifted to 51.4 % and stayed inside only from 41.1 ns, and at ss neither
+   did. The lane's planned settle time became 42 ns, and the PI's duty loops
+   brought ss inside.
+
+A cycle cut by a code step
+   The first code step cut the last window cycle of clk_db to 52.9 %, and the
+   settle rule failed at every corner. Only cycles that end inside the window
+   are judged.
+
+The reader's tail
+   The last capture's newest slots wait for a capture that the run does not
+   hold, so every run showed a gap at its end. The reader stops at the last
+   slot covered without a hole.
+
+Swapped edge clocks passed the vote sign by chance
+   With the edge code stepped inside the compare window each step held about
+   22 bits, and a lane whose edge samples fall at random could show the right
+   sign at both ends. The sign now needs three votes in four at each end.
+
+An edge-code step moved the data clock
+   With the edge code stepped inside the compare window, the lane at tt failed
+   its settle rule at 93 ns: the step from edge code 15 to 17 crosses a
+   quadrant, the edge mixer's axis sign switches, and clk_db's next cycle had
+   48.66 % duty (clk_d 50.98 %), back inside 50 +-1 % within two cycles. The
+   first PI's input load depends on the code, so the edge mixer's switch
+   reaches the data mixer through the shared clock inputs; the PI's second
+   version has a code-independent input load. The lane now compares its 127
+   bits at the logic's codes with both codes held and steps the edge code
+   after the window, as the plan has it, at 16 bits a step. Its planned settle
+   time is the clock path's own start from rest at the corner plus eight
+   cycles, in place of a fixed 42 ns.
+
+Pulses alone misplace long runs
+   Superposing single pulses overshot the pad's high level by up to 91 mV at
+   tt inside runs of 1s, because the driver's falling edge is 11 ps late and
+   shaped differently from its rising edge. A pair-overlap response, taken off
+   once for each pair of 1s, brings the rebuilt PRBS run within 14 mV, and the
+   worst eye is found by dynamic programming over the bit sequence.
 
 The lane ran at 13 s a bit
    The first transistor lane stepped at the 2 ps print step and factored its
@@ -289,3 +457,19 @@ The lane ran at 13 s a bit
    (the solver's error control still cuts it at the edges) halved the time
    points. The run is now about 4 s a bit (11 minutes for the 156-bit run at
    tt in CI, with the other benches sharing the machine).
+
+Sign-off run
+------------
+
+Simulations killed for memory
+   The first whole sign-off run with the model at every corner ended with
+   ngspice killed by the kernel for lack of memory: six clock-path simulations
+   of 1.6 GB each were running at once, with the PI tables and pulse runs
+   beside them, on a machine of 23 GB. The kit's continuous models give every
+   transistor instance its own copy of the model bins, about 1.5 MB a device
+   (one demux4 alone holds 163 MB), and the blocks and lane benches each made
+   the same block simulations at every corner. The two benches now share one
+   set of block simulations a corner, made by the first of them under a lock in
+   a folder named by the content of the netlists, the corner's header and the
+   project's sources, and the lane keeps only its probes instead of every node
+   (it grew past 2 GB within 30 s before).

@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work, from the requirements and the plan
 alone. Each case below was worked through with the plan's own numbers, and the
 plan was changed to the fix given. No requirement was eased. A second reading
-of the plan later added cases C1 to C5. "Not built
-yet" means the part that carries the fix, or the run that covers it, does not
-exist yet. It then stands in signoff/pending.
+of the plan later added cases C1 to C5. The first lane, built as the plan
+stood, was then read as built (cases D1 to D17), and the plan's second version
+was read once more (cases P1 to P5). "Not built yet" means the part that
+carries the fix, or the run that covers it, does not exist yet. It then stands
+in signoff/pending.
 
 First review
 ------------
@@ -29,10 +31,11 @@ First review
      - serious
      - Latency held to 6 word clocks: votes are formed before the FIFO and the
        PI decode sits in the filter's output register. Gains come from the
-       delay-aware phase margin and are checked by the signed-vote loop.
-     - The blocks bench measures the latency in the RTL (Icarus) and prints
-       phase_margin_deg and tracking_error_ui from the signed-vote loop. The
-       cocotb ramp case is not built yet.
+       delay-aware phase margin and are checked by the signed-vote loop. The
+       budget later became 4 word clocks (D9, P1).
+     - The blocks bench measures the latency (RTL in Icarus, demux in
+       transistors) and prints phase_margin_deg and tracking_error_ui from the
+       signed-vote loop; the cocotb ramp case tracks 200 ppm for 82 us.
    * - R2
      - The integral gain is about 4e-5 PI steps per vote count, 0.16 LSB of a
        12-bit fraction. Rounded to 0 the loop is first order and slips under
@@ -60,7 +63,8 @@ First review
      - The checker counts runs of more than 7 equal bits as errors, the
        generator starts from a non-zero seed, and lock needs a minimum vote
        count.
-     - Not built yet (checker, training sequencer and their cocotb cases).
+     - cocotb cases stuck_wires (a wire at 0 and one at 1 refused, the others
+       locked) and loopback (from reset, the generator's words checked).
    * - R5
      - The 250 MHz stage follows the data while the word clock follows the
        forwarded clock. Under a lasting 200 ppm ramp the 4-word FIFO gains a
@@ -70,8 +74,9 @@ First review
      - The FIFO is re-centred at the end of acquisition and slips a whole word
        at either end, slips are counted, and the latency is measured at the
        worst fill.
-     - Latency at the worst fill is measured by the Icarus bench. The long
-       ramp case in cocotb is not built yet.
+     - Latency at the worst fill is measured by the Icarus bench. The cocotb
+       ramp case runs 200 ppm of both signs for 82 us and checks that slips
+       are counted and every wire stays locked.
    * - R6
      - One comparator trips both halves of the termination, so its offset
        (3 sigma about 24 mV) moves the termination centre by twice that, past
@@ -80,8 +85,10 @@ First review
      - Each calibration decision is made twice with the comparator's inputs
        swapped and the two codes are averaged. The step at the low-resistance
        end is held to 1.7 %.
-     - Slicer offset over 20 mismatch samples (row slicer_offset). The
-       calibration logic and replica are not built yet.
+     - term_cal in the logic, term_replica in transistors, and the cocotb
+       calibration_range case at +-24 mV of offset. The replica's step at the
+       trip code is 1.58 %, 1.17 % and 1.80 % at tt, ss and ff (blocks
+       bench), over the 1.7 % budget at ff, which stands in signoff/pending.
    * - R7
      - Eight 400 ohm legs give 50 ohm only with all on. At ss (+20 % poly,
        125 C) the driver is about 62 ohm and the pad swing drops by about
@@ -122,8 +129,9 @@ Second review
        takes the reference's place, and each unused replica half turns off
        fully, base leg included. The model's comparator decisions come from
        transistor runs of the replica with the reference resistor.
-     - Not built yet (term_replica, term_cal). The rule is part of their
-       description in the datasheet.
+     - term_replica and its tables at every corner (blocks bench), whose
+       comparator decisions are checked against its node voltages in both
+       orientations; the cocotb calibration_range case.
    * - C2
      - rxdiv launches the frame enable on clk_d and the clk_e demux has only
        250 ps to retime it, less than a flop's clock-to-output plus setup at
@@ -136,10 +144,10 @@ Second review
      - No row judges the transistor edge samples. Swapped edge clocks would
        leave every row passing while the real CDR could not lock.
      - serious
-     - Short lane runs a few PI steps either side of the lane's code, with the
-       edge and data words voted by the detector's rule, must give votes of
-       the right sign.
-     - Not built yet. It stands in signoff/pending.
+     - The lane steps the edge code a few PI steps either side of the logic's
+       code, and the edge samples, voted by the detector's rule, must give
+       votes of the right sign.
+     - Rows vote_sign and vote_zero of the lane bench (D14).
    * - C4
      - The gains assume a uniform 15.6 ps PI step, but the loop gain follows
        the local step, which may reach 30 ps. At 20 ps the margin of the
@@ -149,8 +157,8 @@ Second review
        gains are chosen for its largest local step, and the margin and the
        tracking error are reported with that table. The loop model shows that
        the largest step must stay under about 19 ps for 0.15 UI of tracking,
-       well inside the 30 ps that the PI rows allow, and the present PI misses
-       it (tracking_error is pending).
+       well inside the 30 ps that the PI rows allow. The margin is now held at
+       the edge mixer's largest step (D12).
      - blocks bench at every corner (phase_margin_deg, tracking_error_ui,
        loop_step_ratio).
    * - C5
@@ -162,3 +170,193 @@ Second review
        extraction, and the pi deck and the lane on its extracted netlist.
      - Not built yet. The PI rows measure the schematic and stand in
        signoff/pending until the layout exists.
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The PI rows judged only clk_d's rising edge. The edge mixer stepped by
+       30.9 ps at ss (63 to 0) and clk_db by up to 32 ps, so the step row was
+       reported met where it was missed.
+     - serious
+     - The pi bench judges the rising edges of clk_d, clk_db, clk_e and clk_eb
+       with the wrap, and prints each output's steps and duty.
+     - pi bench at every corner; tests/test_pi_table.py. pi_step_max at ss is
+       pending with its true figure.
+   * - D2
+     - The PI's phase is set by 11 kohm shaping resistors into 20 to 40 fF,
+       part of it code-dependent gate load, and an AC-coupled converter. With
+       the shaper and summing wire estimates raised from 10 to 20 fF the ss
+       table is no longer monotonic.
+     - serious
+     - The PI's second version (code-independent input load, drawn shaping
+       capacitors, loads near 1 kohm, DC-coupled limiting stage, converter
+       without a latch).
+     - Not built yet (pi_layout and the PI rows in signoff/pending).
+   * - D3
+     - At ss the unit tail has 0.215 V across it against 0.186 V of saturation
+       voltage, and the conducting pair device is in triode.
+     - serious
+     - The PI's second version, with 50 mV to spare on tail and pair at ss.
+     - Not built yet.
+   * - D4
+     - The clock receiver's duty error reaches the samplers (clk_d at 48.2 %
+       at ss and 52.7 % at ff), which the PI bench hides because it is fed by
+       ideal clocks.
+     - serious
+     - Duty and skew held at the PI's outputs.
+     - The blocks bench measures the four outputs' duty through the real
+       clock path at every corner, and the lane holds clk_d and clk_db to
+       50 +-1 %. The PI bench's own source is still ideal.
+   * - D5
+     - The lane picked its codes and compared bits while the clock path still
+       settled, and at ss, -40 C, 1.71 V the lane's clock path never started.
+     - serious
+     - The lane waits until clk_d and clk_db hold 50 +-1 % with no missing
+       edge, by a planned time, before it compares bits or counts energy, and
+       fails otherwise.
+     - lane bench at every corner (settle figures); tests/test_lane.py and
+       tests/test_measure.py. The cold crossing stays listed.
+   * - D6
+     - The termination, return loss, eye and PRBS rows were met at codes from
+       a resistance sweep, not from the logic, and the sweep calibrated the DC
+       V/I of each half while the pad's incremental resistance differs.
+     - moderate
+     - These rows carry the codes that the logic finds on the model, and the
+       termination is the incremental resistance at the pad.
+     - blocks and lane benches at every corner (term_up_code, term_dn_code,
+       lane_pi_code from the logic's run).
+   * - D7
+     - The slicer bench took its reference from 50 ohm and never resolved
+       right after a full-swing bit, and the offset's sigma hid its mean.
+     - minor
+     - The reference comes from vref_div, a full-swing bit precedes the
+       20 mV ones, and each sample's offset is printed.
+     - slicer bench (slicer_resolve at ss, slicer_offset over 20 samples).
+   * - D8
+     - The loop latency was rounded up twice and the demux's share was
+       asserted, not measured.
+     - serious
+     - M is a real number: the RTL's share from the latency bench's worst
+       probe in ps, the demux's share from its transistor bench in ps.
+     - blocks bench (demux_latency_ps, rtl_latency_ps,
+       latency_word_clocks); tests/test_rtl_latency.py.
+   * - D9
+     - At a latency of 6 word clocks no damping brought ss under 0.15 UI of
+       tracking error.
+     - serious
+     - The votes cross on their own ring with its own Gray pointer, so M is
+       at most 4, and the damping is chosen per corner from the tracking
+       simulation while the margin holds 50 degrees.
+     - blocks bench (phase_margin_deg, tracking_error_ui, loop_zeta).
+   * - D10
+     - The tracking figure was one seed and one ramp sign.
+     - moderate
+     - Worst of 8 seeds and both signs.
+     - tests/test_loop.py; blocks bench.
+   * - D11
+     - The tracking simulation had random jitter only.
+     - moderate
+     - Edge positions drawn from the model's eye (ISI and crosstalk) plus
+       0.02 UI rms of random jitter.
+     - tests/test_loop.py; blocks bench.
+   * - D12
+     - The loop's step ratio came from the data mixer's table, while the edge
+       mixer places the samplers that vote.
+     - moderate
+     - Step ratio and tracking from the edge mixer's table.
+     - tests/test_loop.py; blocks bench (loop_step_ratio).
+   * - D13
+     - Re-centring at a fill of 2 skipped a word without counting a slip, and
+       the slip counter also counted start-up drops.
+     - moderate
+     - The counter is cleared at re-centring, and a re-centre that drops a
+       word counts it.
+     - tests/test_rtl_wire.py; cocotb ramp case.
+   * - D14
+     - Nothing tied the lane's edge samples to the logic's vote sign.
+     - serious
+     - After its compare window the lane steps the edge code around the
+       logic's code, votes the edge samples by the logic's rule, and finds its
+       own vote zero.
+     - Rows vote_sign and vote_zero of the lane bench; tests/test_lane.py
+       fails a lane whose clk_e and clk_eb are swapped.
+   * - D15
+     - A missing pad_esd or slicer was replaced by a stand-in in the
+       termination bench.
+     - moderate
+     - A missing block is an error.
+     - tests/test_term.py.
+   * - D16
+     - The pending list lacked the 16-wire top, the word clock divider and the
+       PI's mismatch.
+     - moderate
+     - Each listed until built. The 16-wire top (moirl_rx) is built.
+     - signoff/pending (word_clock_divider, pi_mismatch).
+   * - D17
+     - The test of the delay formula against the discrete-time loop left out
+       latencies 1, 3 and 5, and its claim was wider than what held.
+     - moderate
+     - The test covers M = 1 to 8 and real latencies, and the README states
+       where the 3 degree claim holds, with the misses kept.
+     - tests/test_loop.py.
+
+Review of the second plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At a latency of 4 the first PI's ss table still tracked the ramp to
+       0.147 to 0.167 UI, and a vote tree with an add did not fit a quarter
+       word clock at ss_100C_1v60.
+     - serious
+     - The vote sums take their own 250 MHz cycles in the budget, and the
+       second PI's largest step is held to 20 ps.
+     - blocks bench at ss (tracking_error_ui). The second PI is not built yet.
+   * - P2
+     - With the reference on the pin in the second step the slope halves, and
+       a 24 mV comparator offset runs a good part to the end code.
+     - serious
+     - The second step compares the pull-up replica with a second pull-down
+       replica on an internal node, without the reference.
+     - term_replica tables (slopes of both steps at every corner, blocks
+       bench); cocotb calibration_range at +-24 mV at each end.
+   * - P3
+     - The slicer decides 40 to 80 ps after its clock's 50 % point, which the
+       model left out, so the logic locked the model's edge samplers off the
+       transistor crossing.
+     - serious
+     - The slicer's sampling instant is measured at each corner and added in
+       the model, and the lane reports the model's timing error in PI steps.
+     - blocks bench (slicer_instant_ps); row vote_zero.
+   * - P4
+     - Starting from rest and separate short runs would have cost 24 to 31
+       CPU-minutes a corner for the lane.
+     - moderate
+     - One transient a corner: the clock path settles once (planned from the
+       clock path's own start from rest at the corner), then 127 bits at the
+       logic's codes, then the edge-code steps.
+     - lane bench.
+   * - P5
+     - The PI's headroom rule was set at ss 125 C only, and cold the pair's
+       threshold rises by 0.11 to 0.14 V.
+     - moderate
+     - The rule holds at ss -40 C 1.71 V too.
+     - Not built yet (the PI's second version).

@@ -18,12 +18,13 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-# everything CI runs: pytest beside the sign-off run, which keeps the cores busy for longer
+# everything CI runs: pytest beside the sign-off run, at the lowest priority, so that it takes
+# the cores that the sign-off run leaves idle and never slows the benches that it waits for
 test: venv rtl
-	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
+	$(MAKE) --no-print-directory -j2 --output-sync=target PYTEST_NICE="nice -n 19" pytest signoff
 
 pytest: venv
-	$(PYTHON) -m pytest -q
+	$(PYTEST_NICE) $(PYTHON) -m pytest -q
 
 rtl:
 	mkdir -p build/rtl

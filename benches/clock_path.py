@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+import re
+
 import numpy as np
 
 from benches import lane, measure
@@ -24,7 +26,60 @@ MAX_STEP_PS = 20.0
 PROBES = ("irx", "xrx.ck_i") + OUTPUTS
 
 
-def build_deck(header, cells, vdd, legs, term_up, term_dn, run_ns=RUN_NS):
+# The clock path's own run keeps every clock load of the lane: the slicers, the divider and, of
+# each demux, its clock buffer, the only device on the demux's clock pin. The demuxes' flops and
+# words, which load no clock, are left out; they hold 40 % of the slice's devices.
+DEMUX_LINE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)"
+                        r"\s+(\S+)\s+(\S+)\s+demux4\s*$", re.I)
+SLICE_NAME = "rx_slice_clock"
+
+
+def demux_clock_buffer(demux_text):
+    """The demux's instance lines that sit on its clock: xckn on clk and xckp on ckn."""
+    body = re.search(r"^\.subckt demux4 d clk fin q0 q1 q2 q3 fout vdd vss\s*$(.*?)^\.ends",
+                     demux_text, re.M | re.S | re.I)
+    if not body:
+        raise SimulationError("demux4's subcircuit, with its ports in the lane's order, is missing")
+    lines = {}
+    for line in body.group(1).splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].lower() in ("xckn", "xckp"):
+            lines[words[0].lower()] = words
+    if set(lines) != {"xckn", "xckp"} or lines["xckn"][2] != "clk" or lines["xckp"][2] != "ckn":
+        raise SimulationError("demux4's clock buffer (xckn on clk, xckp on ckn) is not found")
+    return lines["xckn"], lines["xckp"]
+
+
+def clock_slice(slice_text, demux_text):
+    """rx_slice with each demux cut down to its clock buffer, as subcircuit rx_slice_clock."""
+    xckn, xckp = demux_clock_buffer(demux_text)
+    out, cut = [], 0
+    for line in slice_text.splitlines():
+        if re.match(r"^\.subckt\s+rx_slice\s", line, re.I):
+            line = re.sub(r"rx_slice", SLICE_NAME, line, count=1)
+        elif re.match(r"^\.ends\b", line, re.I):
+            line = f".ends {SLICE_NAME}"
+        match = DEMUX_LINE.match(line)
+        if match:
+            name, clk, fout, vdd, vss = match.group(1, 3, 9, 10, 11)
+            words = match.group(5, 6, 7, 8)
+            pins = {"clk": clk, "ckn": f"{name}_ckn", "ckp": f"{name}_ckp", "vdd": vdd, "vss": vss}
+            for buffer in (xckn, xckp):
+                nets = " ".join(pins[net] for net in buffer[1:5])
+                out.append(f"{name}_{buffer[0]} {nets} {' '.join(buffer[5:])}")
+            # the nets that the demux drove, held so that the operating point has them
+            for net in (*words, fout):
+                out.append(f"r{name}_{net} {net} {vss} 1e6")
+            cut += 1
+            continue
+        out.append(line)
+    if cut != 4:
+        raise SimulationError(f"rx_slice holds {cut} demux4 instances where the lane has 4")
+    return "\n".join(out) + "\n"
+
+
+def build_deck(header, cells, vdd, legs, term_up, term_dn, run_ns=RUN_NS, slice_netlist=None,
+               slice_name="rx_slice"):
     setup = lane.LaneSetup(vdd=vdd, legs=legs, term_up=term_up, term_dn=term_dn)
     unit = PERIOD_PS / 2 * 1e-12
     bits = int(run_ns * 1e-9 / unit) + 2
@@ -33,7 +88,7 @@ def build_deck(header, cells, vdd, legs, term_up, term_dn, run_ns=RUN_NS):
     lines = [
         "Forwarded clock path from rest",
         include_lines(header, cells, ROOT / "channel" / "channel.sp",
-                      ROOT / "blocks" / "rx_slice.sp"),
+                      slice_netlist or ROOT / "blocks" / "rx_slice.sp"),
         "",
         "* supplies ramp up from rest",
         f"vrx vrx 0 {ramp}",
@@ -78,7 +133,7 @@ def build_deck(header, cells, vdd, legs, term_up, term_dn, run_ns=RUN_NS):
     lines += [
         "",
         f"xrx drx irx qrx ibias {up} {dn} {dcode} {ecode} rstb {words} clk250",
-        "+ vref clk_d clk_db clk_e clk_eb vrx vpi vck 0 rx_slice",
+        f"+ vref clk_d clk_db clk_e clk_eb vrx vpi vck 0 {slice_name}",
         "",
         ".options klu bypass=1",
         f".tran {MAX_STEP_PS}p {run_ns}n 0 {MAX_STEP_PS}p",
@@ -198,9 +253,14 @@ def clock_delays(header, cells, folder, vdd, legs, term_up, term_dn):
     works out.
     """
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     output = folder / "clock_path.txt"
     output.unlink(missing_ok=True)
-    run_ngspice(build_deck(header, cells, vdd, legs, term_up, term_dn), folder, "clock_path")
+    netlist = folder / f"{SLICE_NAME}.sp"
+    netlist.write_text(clock_slice((ROOT / "blocks" / "rx_slice.sp").read_text(),
+                                   (ROOT / "blocks" / "demux4.sp").read_text()))
+    run_ngspice(build_deck(header, cells, vdd, legs, term_up, term_dn, slice_netlist=netlist,
+                           slice_name=SLICE_NAME), folder, "clock_path")
     time, waves = read_waves(output, [f"v({p})" for p in PROBES])
     return analyse(time, waves, vdd)
 

@@ -207,6 +207,18 @@ A maximum step of 2 ps
    tran with a 2 ps step forces a 2 ps maximum step, and the slicer-instant
    search took 97 s. A 10 ps step moves the instant by 0.5 ps and takes 31 s.
 
+The clock path's run was the longest wait
+   The clock path from rest (46 ns of the lane's own slice) took 3.6 minutes
+   alone and up to 6 under load, longer than every other block simulation, so
+   the lane and every planted fault that moves a block waited for it. The
+   demuxes' flops hold 40 % of the slice's devices and load no clock: each
+   demux's clock pin drives only its clock buffer. The clock path now runs on
+   the slice with each demux cut to that buffer, taken from demux4's own
+   netlist, and the nets that the demux drove held by 1 Mohm. On the same
+   deck at tt the four outputs' delays moved by at most 0.04 ps, their duty by
+   0.02 % and the settle time by under 0.1 ps, and the run took 2.3 minutes
+   against 3.6 (two runs side by side, outside CI).
+
 PI table in two halves
    Walked in two halves side by side, the second half's first code came from
    the operating point and landed up to 2.2 ps off the whole walk. Each later

@@ -190,8 +190,9 @@ Review of the first lane
      - serious
      - The pi bench judges the rising edges of clk_d, clk_db, clk_e and clk_eb
        with the wrap, and prints each output's steps and duty.
-     - pi bench at every corner; tests/test_pi_table.py. pi_step_max at ss is
-       pending with its true figure.
+     - pi bench at every corner; tests/test_pi_table.py. Judged on all four
+       outputs, pi_step_max at ss is 30.0 ps, at the limit, with the rows
+       still pending under pi_layout.
    * - D2
      - The PI's phase is set by 11 kohm shaping resistors into 20 to 40 fF,
        part of it code-dependent gate load, and an AC-coupled converter. With

@@ -139,3 +139,49 @@ def test_short_table_fails():
     tables["clk_db"] = tables["clk_db"][:63]
     with pytest.raises(SimulationError):
         clock_path.rising_tables(delays, tables)
+
+
+# The clock path's own slice: every clock load of the lane, the demuxes cut to their clock buffer
+
+ROOT = clock_path.ROOT
+
+
+def slice_texts():
+    return (ROOT / "blocks" / "rx_slice.sp").read_text(), (ROOT / "blocks" / "demux4.sp").read_text()
+
+
+def test_clock_slice_keeps_each_demux_clock_buffer():
+    text = clock_path.clock_slice(*slice_texts())
+    assert re.search(r"^\.subckt rx_slice_clock dpad ipad qpad ibias", text, re.M)
+    assert not re.search(r"\sdemux4\s*$", text, re.M)
+    for name, clock in (("xmd0", "clk_d"), ("xme1", "clk_eb"), ("xmd1", "clk_db"), ("xme0", "clk_e")):
+        assert re.search(rf"^{name}_xckn {name}_ckn {clock} vrx vss demux4_inverter wn=1 wp=2$",
+                         text, re.M)
+        assert re.search(rf"^{name}_xckp {name}_ckp {name}_ckn vrx vss demux4_inverter wn=2 wp=4$",
+                         text, re.M)
+    # the rest of the slice is the lane's own, line for line
+    for keep in ("xsd0 dpad vref clk_d  d0 d0b vrx vss slicer", "xdiv clk_d rstb frame clk250 vrx vss rxdiv",
+                 "xirx ipad ck_i ck_ib vck vss clk_rx", "xpidummy ck_i ck_ib ck_q ck_qb"):
+        assert keep in text
+    # every net that a demux drove is held
+    for net in ("d0q0", "e1q3", "fen1", "fen4"):
+        assert re.search(rf"^r\S+ {net} vss 1e6$", text, re.M)
+
+
+def test_clock_slice_follows_the_demux_buffer_sizes():
+    slice_text, demux_text = slice_texts()
+    resized = demux_text.replace("xckn ckn clk vdd vss demux4_inverter wn=1 wp=2",
+                                 "xckn ckn clk vdd vss demux4_inverter wn=3 wp=6")
+    text = clock_path.clock_slice(slice_text, resized)
+    assert "xmd0_xckn xmd0_ckn clk_d vrx vss demux4_inverter wn=3 wp=6" in text
+
+
+def test_clock_slice_refuses_a_missing_or_changed_demux():
+    slice_text, demux_text = slice_texts()
+    with pytest.raises(SimulationError, match="demux4's subcircuit"):
+        clock_path.clock_slice(slice_text, "* no demux here\n")
+    with pytest.raises(SimulationError, match="clock buffer"):
+        clock_path.clock_slice(slice_text, demux_text.replace("xckn ckn clk", "xckn ckn fin"))
+    fewer = "\n".join(line for line in slice_text.splitlines() if not line.startswith("xme0"))
+    with pytest.raises(SimulationError, match="3 demux4 instances"):
+        clock_path.clock_slice(fewer, demux_text)

@@ -21,7 +21,9 @@ FIRST_EDGE_NS = 2.0
 RUN_NS = 46.0
 RESET_NS = 6.0
 AVERAGED_CYCLES = 8
-MAX_STEP_PS = 20.0
+# At 20 ps the solver's steps left the PI outputs' edges jittering by +-1.5 ps from cycle to cycle
+# at ff and biased them by 2.4 ps; at 10 ps both are under 0.05 ps.
+MAX_STEP_PS = 10.0
 
 PROBES = ("irx", "xrx.ck_i") + OUTPUTS
 

@@ -24,9 +24,10 @@ CLOCK_WIRES = 16
 # The last samples reach clk250 up to 7 ns after they were taken (d0's q0).
 READ_TAIL = 7.5e-9
 
-# The lane runs at the logic's codes, the clock path's own run at codes 0 and 16: eight clock
-# cycles more than that run's settle time (the lane at ss settled 0.6 ns later than it).
-SETTLE_MARGIN_NS = 8.0
+# The lane runs at the logic's codes, the clock path's own run at codes 0 and 16, so the lane may
+# settle later than that run: by 0.6 ns at ss and by 5.8 ns at ff in the first runs. Twelve clock
+# cycles more than that run's settle time.
+SETTLE_MARGIN_NS = 12.0
 
 
 class SettleError(measure.MeasureError):

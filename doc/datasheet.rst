@@ -308,54 +308,36 @@ integral gain a frequency register with 18 fractional bits.
 Results
 -------
 
-Every row of the specification, with its figure at each corner and its status,
-is in the results table of the README. The eye at the receive pad at typical,
-from the same CI lane run (127 bits of PRBS7, both neighbours switching), is
-doc/plots/eye_tt.png, and the channel's loss, crosstalk and
-pulse response are doc/plots/channel_loss.png.
+Every row of the specification, with its figure at each corner, its source
+(model, schematic or extracted layout) and its status, is in the results table
+of the README. Every figure here comes from the same run: @RUNNAME@. No block
+is drawn yet, so the transistor figures are from the schematic with estimated
+wire loads, and the model's figures come from block simulations made in that
+run at the same corner. The eye at the receive pad at typical, from the lane
+of that run (127 bits of PRBS7 at the logic's codes, both neighbours
+switching), is doc/plots/eye_tt.png, made from that lane's waveforms by
+benches/eye_plot.py; the channel's loss, crosstalk and pulse response are
+doc/plots/channel_loss.png, made by benches/channel.py.
 
-.. list-table:: Block figures that are not rows (blocks bench in the same CI run, schematic)
+.. list-table:: Block and model figures that are not rows (blocks and lane benches of that run)
    :header-rows: 1
 
    * - Figure
+     - Source
      - tt
      - ss
      - ff
-   * - driver legs on
-     - 8
-     - 10
-     - 7
-   * - driver impedance, worse half (ohm)
-     - 50.4
-     - 47.2
-     - 46.1
-   * - termination codes, up and down
-     - 33, 32
-     - 45, 47
-     - 22, 20
-   * - VREF against VDD/2 (mV)
-     - 0.02
-     - 2.99
-     - 3.25
-   * - PI steps in the blocks' phase table (ps)
-     - 13.5 to 21.9
-     - 9.8 to 29.3
-     - 9.2 to 20.4
-   * - loop gains kp, ki (register LSBs)
-     - 25, 13
-     - 18, 10
-     - 26, 14
-
+@BLOCKROWS@
 The area of the drawn PI is not known yet, because the PI is not drawn.
 
 Energy at tt
 ------------
 
-Energy per bit at tt_025C_1v80, from the lane's supplies over 64 clock cycles
-of PRBS7 with 2 Gb/s on the wire (the lane run of `signoff run
-signoff/moirl.toml` in CI, which `make lane` repeats). The clock wires'
-drivers, terminations and receivers, and the fifteen dummy PI inputs, are
-shared by 16 data wires and counted as one sixteenth.
+Energy per bit at tt_025C_1v80, from the lane's supplies over its 127-bit
+compare window, with 2 Gb/s on the wire (the lane of the same run, which
+`make lane` repeats). The clock wires' drivers, terminations and receivers,
+and the fifteen dummy PI inputs, are shared by 16 data wires and counted as
+one sixteenth.
 
 .. list-table::
    :header-rows: 1
@@ -363,25 +345,26 @@ shared by 16 data wires and counted as one sixteenth.
    * - Supply group
      - pJ/bit
    * - data driver and predriver
-     - 3.80
+     - @E_TX@
    * - termination, VREF, slicers, demuxes and divider
-     - 9.27
+     - @E_RX@
    * - PI with its bias
-     - 1.54
+     - @E_PI@
    * - clock wires over 16
-     - 1.84
+     - @E_CK@
    * - total, against at most 40
-     - 16.46
+     - @E_TOT@
 
 Not built yet
 -------------
 
 These parts of the specification do not exist yet, and each stands in
-signoff/pending: the termination replica and its calibration logic (a second
-pull-down replica at the step-one code takes the reference resistor's place
-in the second step, and every unused replica half turns off fully, base leg
-included), the training sequencer, the PRBS7 generator and checker, the
-register block, the cocotb bench around the model with its out-of-range
-reference case, the Icarus reset test, the OpenROAD flow, the model's
-peak-distortion eye, budgets and bathtub, the drawn PI with its analog
-configuration, and three of the four planted faults.
+signoff/pending: the OpenROAD flow of moirl_rx and its slack and route rows,
+the drawn PI with its analog configuration (DRC, LVS, extraction) and the
+lane on its extracted netlist, the PI's second version and its mismatch
+sweep, the bathtub at 1e-12 and the stretch row's figure, the word-clock
+divider, the lane's clock path at the crossings of the specification's ranges,
+and the planted fault in the layout. Three of the four planted faults exist:
+the slicer's swapped inputs (caught by slicer_resolve), a reversed vote sign
+in the logic (caught by the rtl bench) and bit 5 of the termination weighted
+as two units (caught by training_time at ss, where calibration times out).

@@ -219,6 +219,19 @@ The clock path's run was the longest wait
    0.02 % and the settle time by under 0.1 ps, and the run took 2.3 minutes
    against 3.6 (two runs side by side, outside CI).
 
+The clock path's edges jittered at ff
+   The first sign-off run with the cut slice failed at ff: clk_d "still moved"
+   by 3.0 ps over the last 8 cycles (the whole slice had shown 1.7 ps there
+   and passed). The delays did not drift; they jittered by +-1.5 ps from cycle
+   to cycle about a flat mean, because the solver's 20 ps steps cut the fast
+   ff edges unevenly. At a 10 ps maximum step the spread over 8 cycles is
+   0.02 ps at ff and 0.00 at tt, every delay moves by 2.4 to 2.7 ps (the bias
+   of the 20 ps step), the ff settle time reads 13.7 ns against 15.7, and the
+   cut slice at 10 ps still runs in 2.7 to 2.9 minutes against 3.6 to 4.2 for
+   the whole slice at 20 ps. The lane's planned settle margin went from 8 to
+   12 clock cycles, since the lane at ff had settled 5.8 ns after the clock
+   path's own run.
+
 PI table in two halves
    Walked in two halves side by side, the second half's first code came from
    the operating point and landed up to 2.2 ps off the whole walk. Each later

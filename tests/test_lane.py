@@ -312,8 +312,8 @@ def test_settled_clocks_pass_the_rule(lane_run):
 
 
 def test_planned_settle_follows_the_clock_path():
-    assert lane.planned_settle(21.1) == pytest.approx(30e-9)
-    assert lane.planned_settle(34.52) == pytest.approx(43e-9)
+    assert lane.planned_settle(21.1) == pytest.approx(34e-9)
+    assert lane.planned_settle(34.52) == pytest.approx(47e-9)
     assert lane.planned_settle(19.7, margin_ns=0) == pytest.approx(20e-9)
     for unsettled in (None, math.nan, 0.0, -3.0):
         with pytest.raises(measure.MeasureError, match="did not settle"):

@@ -310,8 +310,9 @@ Results
 
 Every row of the specification, with its figure at each corner, its source
 (model, schematic or extracted layout) and its status, is in the results table
-of the README. Every figure here comes from the same run: @RUNNAME@. No block
-is drawn yet, so the transistor figures are from the schematic with estimated
+of the README. Every figure here comes from the same run: the CI run of
+commit ffcb118 on 2026-12-20 (``HOME=$(mktemp -d) CI=true bash .ci/run`` in a
+fresh clone). No block is drawn yet, so the transistor figures are from the schematic with estimated
 wire loads, and the model's figures come from block simulations made in that
 run at the same corner. The eye at the receive pad at typical, from the lane
 of that run (127 bits of PRBS7 at the logic's codes, both neighbours
@@ -327,7 +328,112 @@ doc/plots/channel_loss.png, made by benches/channel.py.
      - tt
      - ss
      - ff
-@BLOCKROWS@
+   * - driver legs on
+     - schematic
+     - 8
+     - 10
+     - 7
+   * - driver impedance, worse half (ohm)
+     - schematic
+     - 50.4
+     - 47.2
+     - 46.1
+   * - termination codes up, down
+     - logic on the model
+     - 32, 31
+     - 44, 46
+     - 21, 20
+   * - PI code of the lane's wire
+     - logic on the model
+     - 62
+     - 4
+     - 50
+   * - pad's idle level against VREF at those codes (mV)
+     - schematic
+     - 1.09
+     - 2.89
+     - 4.29
+   * - replica trip step, pull-down and pull-up (% of R)
+     - schematic
+     - 1.57, 1.36
+     - 1.17, 1.19
+     - 1.80, 1.54
+   * - demux latency (ps)
+     - schematic
+     - 3820
+     - 3916
+     - 3757
+   * - RTL latency (ps)
+     - logic
+     - 27994
+     - 27994
+     - 27994
+   * - loop latency M (word clocks)
+     - schematic and logic
+     - 3.977
+     - 3.989
+     - 3.969
+   * - edge mixer's largest step over the nominal
+     - schematic
+     - 1.337
+     - 1.928
+     - 1.248
+   * - damping, kp, ki (register LSBs)
+     - model
+     - 1.96, 43, 25
+     - 1.42, 27, 27
+     - 1.38, 41, 43
+   * - locked dither, worst of 8 seeds (UI)
+     - model
+     - 0.038
+     - 0.050
+     - 0.027
+   * - peak-distortion eye, height (mV) and width (UI)
+     - model
+     - 574, 0.969
+     - 567, 0.978
+     - 638, 0.981
+   * - voltage budget margin (mV)
+     - model
+     - 373
+     - 369
+     - 438
+   * - timing budget margin (UI)
+     - model
+     - 0.483
+     - 0.402
+     - 0.531
+   * - slicer decision after its clock's 50 % point (ps)
+     - schematic
+     - 52.4
+     - 78.9
+     - 31.9
+   * - PI steps in the model's table, halves (ps)
+     - schematic
+     - 11.1 to 21.1
+     - 8.4 to 30.1
+     - 10.5 to 19.7
+   * - clock path settled from rest, own run (ns)
+     - schematic
+     - 21.1
+     - 34.5
+     - 13.7
+   * - lane: planned and actual settle (ns)
+     - schematic
+     - 34, 19.1
+     - 47, 35.1
+     - 26, 21.5
+   * - lane: edge votes at code -4 and +4
+     - schematic
+     - +8, -5
+     - +9, -7
+     - +8, -8
+   * - lane: energy (pJ/bit)
+     - schematic
+     - 16.71
+     - 15.36
+     - 18.51
+
 The area of the drawn PI is not known yet, because the PI is not drawn.
 
 Energy at tt
@@ -345,15 +451,15 @@ one sixteenth.
    * - Supply group
      - pJ/bit
    * - data driver and predriver
-     - @E_TX@
+     - 3.94
    * - termination, VREF, slicers, demuxes and divider
-     - @E_RX@
+     - 9.00
    * - PI with its bias
-     - @E_PI@
+     - 1.93
    * - clock wires over 16
-     - @E_CK@
+     - 1.84
    * - total, against at most 40
-     - @E_TOT@
+     - 16.71
 
 Not built yet
 -------------

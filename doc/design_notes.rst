@@ -480,8 +480,11 @@ The lane ran at 13 s a bit
    11,000-equation matrix with the default sparse solver. KLU cut the factor
    and solve time from 93 s to 4 s on a 6 ns probe, and a 25 ps maximum step
    (the solver's error control still cuts it at the edges) halved the time
-   points. The run is now about 4 s a bit (11 minutes for the 156-bit run at
-   tt in CI, with the other benches sharing the machine).
+   points. The run was then about 4 s a bit (11 minutes for the 156-bit run at
+   tt in CI, with the other benches sharing the machine). With the duty loops
+   in the PI and the clock path started from rest, the transient of the CI run
+   of ffcb118 took 867 CPU-seconds at tt (143 ns), 824 at ss (156 ns) and 995
+   at ff (135 ns), about 3 s a bit.
 
 Sign-off run
 ------------
@@ -497,4 +500,16 @@ Simulations killed for memory
    set of block simulations a corner, made by the first of them under a lock in
    a folder named by the content of the netlists, the corner's header and the
    project's sources, and the lane keeps only its probes instead of every node
-   (it grew past 2 GB within 30 s before).
+   (it grew past 2 GB within 30 s before). The CI run of ffcb118 used at most
+   10.5 GB.
+
+Sign-off past 30 minutes
+   With the lane's code steps after its compare window, the whole CI run took
+   34 minutes: 24 for the benches at the corners, where the lane at ff (16
+   minutes of transient) waits for the block simulations (7 minutes, the
+   clock path the longest), and 10 for the planted faults, where the
+   termination fault runs the blocks bench at two corners and then the third.
+   Cutting the clock path's slice (above), stepping it at 10 ps and running
+   pytest at the lowest priority beside the sign-off run brought the CI run of
+   ffcb118 to 29.9 minutes on 8 cores (23.3 for the benches, 5.9 for the
+   faults) and 177 CPU-minutes.

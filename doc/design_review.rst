@@ -330,7 +330,8 @@ Review of the second plan
      - serious
      - The vote sums take their own 250 MHz cycles in the budget, and the
        second PI's largest step is held to 20 ps.
-     - blocks bench at ss (tracking_error_ui). The second PI is not built yet.
+     - blocks bench at ss (tracking_error_ui): 0.128 UI with the first PI
+       in the CI run of ffcb118. The second PI is not built yet.
    * - P2
      - With the reference on the pin in the second step the slope halves, and
        a 24 mV comparator offset runs a good part to the end code.

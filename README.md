@@ -24,8 +24,9 @@ bench sources. The logic and the model are 16 wires wide.
 ## Results
 
 Every row of the specification, with the figure that judges it at tt_025C_1v80, ss_125C_1v71 and
-ff_n40C_1v89, all from one run: `make test` in a fresh clone of commit @COMMIT@ (run @RUN@, which
-runs `signoff run signoff/moirl.toml` as CI does). No block is drawn yet, so every transistor figure
+ff_n40C_1v89, all from one run: the CI run of commit ffcb118 on 2026-12-20,
+`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (29.9 minutes on 8 cores, 177 CPU-minutes;
+`make test` runs `signoff run signoff/moirl.toml`). No block is drawn yet, so every transistor figure
 is from the schematic with estimated wire loads. The model's figures come from block simulations made
 in the same run at the same corner, and the lane and the blocks bench run at the termination and PI
 codes that the logic (moirl_rx in Icarus) found on that corner's model. Pending rows stand in
@@ -36,24 +37,24 @@ lane carries 127 bits of PRBS7, which proves no error rate.
 |---|---|---|---|---|---|---|
 | termination | blocks.term_ohm (schematic, logic's codes) | 45 to 55 ohm | 52.1 | 52.3 | 51.8 | met |
 | return loss, 50 MHz to 2 GHz | blocks.return_loss_db (schematic, logic's codes) | at least 15 dB | 20.2 | 19.7 | 20.8 | met |
-| eye height at the pad | lane.eye_height_mv (schematic) | at least 300 mV | @EH_TT@ | @EH_SS@ | @EH_FF@ | met |
-| eye width at the pad | lane.eye_width_ui (schematic) | at least 0.65 UI | @EW_TT@ | @EW_SS@ | @EW_FF@ | met |
-| PRBS7 at typical | lane.bits_correct (schematic) | 127 of 127 | @B_TT@ | | | met |
-| PRBS7 at every corner | lane.bits_correct (schematic) | 127 of 127 | @B_TT@ | @B_SS@ | @B_FF@ | met |
-| energy | lane.energy_pj_per_bit (schematic) | at most 40 pJ/bit | @E_TT@ | | | met |
-| model eye height against the lane | lane.eye_height_error_pct (model against schematic) | at most 20 % | @HE_TT@ | @HE_SS@ | @HE_FF@ | met |
-| model eye width against the lane | lane.eye_width_error_pct (model against schematic) | at most 20 % | @WE_TT@ | @WE_SS@ | @WE_FF@ | met |
+| eye height at the pad | lane.eye_height_mv (schematic) | at least 300 mV | 577 | 577 | 638 | met |
+| eye width at the pad | lane.eye_width_ui (schematic) | at least 0.65 UI | 0.964 | 0.974 | 0.978 | met |
+| PRBS7 at typical | lane.bits_correct (schematic) | 127 of 127 | 127 | | | met |
+| PRBS7 at every corner | lane.bits_correct (schematic) | 127 of 127 | 127 | 127 | 127 | met |
+| energy | lane.energy_pj_per_bit (schematic) | at most 40 pJ/bit | 16.71 | | | met |
+| model eye height against the lane | lane.eye_height_error_pct (model against schematic) | at most 20 % | 0.30 | 0.15 | 0.10 | met |
+| model eye width against the lane | lane.eye_width_error_pct (model against schematic) | at most 20 % | 0.50 | 0.36 | 0.50 | met |
 | PI monotonic | pi.monotonic (schematic) | 1 | 1 | 1 | 1 | met on the schematic, pending on the layout (pi_layout) |
 | PI smallest step | pi.step_min_ps (schematic) | at least 6 ps | 8.8 | 8.4 | 10.5 | met on the schematic, pending on the layout (pi_layout) |
 | PI largest step | pi.step_max_ps (schematic) | at most 30 ps | 21.9 | 30.0 | 19.9 | met on the schematic with nothing to spare at ss, pending on the layout (pi_layout) |
-| slicer resolution, 20 mV | slicer.resolve_ps (schematic) | at most 350 ps at ss | | @SR_SS@ | | met |
-| slicer offset, 20 samples | slicer.offset_mv (schematic) | reported (stretch) | @SO_TT@ | | | sigma of 20 samples, stretch |
-| loop phase margin at the measured latency | blocks.phase_margin_deg (model) | at least 50 deg | 50.0 | 50.2 | 50.1 | met |
+| slicer resolution, 20 mV | slicer.resolve_ps (schematic) | at most 350 ps at ss | | 313 | | met |
+| slicer offset, 20 samples | slicer.offset_mv (schematic) | reported (stretch) | 7.38 | | | sigma of 20 samples, stretch |
+| loop phase margin at the measured latency | blocks.phase_margin_deg (model) | at least 50 deg | 50.3 | 50.2 | 50.4 | met |
 | training time | blocks.training_us (logic on the model) | at most 10 us | 6.28 | 6.28 | 6.28 | met |
-| tracking, 200 ppm ramp | blocks.tracking_error_ui (model) | at most 0.15 UI | 0.082 | 0.128 | 0.076 | met |
+| tracking, 200 ppm ramp | blocks.tracking_error_ui (model) | at most 0.15 UI | 0.082 | 0.128 | 0.079 | met |
 | timing margin at 1e-12 | blocks.timing_margin_ui (model estimate) | at least 0.3 UI (stretch) | | | | bathtub not built (stretch), pending |
-| logic bench failures | rtl.failures (logic on the model) | 0 | @RF@ | | | met |
-| logic bench cases | rtl.cases (logic on the model) | at least 6 | @RC@ | | | met |
+| logic bench failures | rtl.failures (logic on the model) | 0 | 0 | | | met |
+| logic bench cases | rtl.cases (logic on the model) | at least 6 | 9 | | | met |
 | setup slack | flow.setup_slack_ns | at least 0 ns | | | | pending: no flow yet |
 | hold slack | flow.hold_slack_ns | at least 0 ns | | | | pending: no flow yet |
 | route violations | flow.route_violations | 0 | | | | pending: no flow yet |
@@ -62,15 +63,15 @@ The project adds its own rows, for cases found in the design review:
 
 | Row | Figure (source) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| demux bit map, 20 mV and 450 mV | demux.bits_wrong (schematic) | 0 of 160 | @DB_TT@ | @DB_SS@ | @DB_FF@ | met |
-| lane's vote zero from the logic's code | lane.vote_zero_steps (schematic against the model's code) | -4 to 4 PI steps | @VZ_TT@ | @VZ_SS@ | @VZ_FF@ | met |
-| lane's vote sign four codes either side | lane.vote_sign_ok (schematic) | 1 | @VS_TT@ | @VS_SS@ | @VS_FF@ | met |
-| clock receiver duty cycle | clkpath.duty_pct (schematic) | 49 to 51 % | @CD_TT@ | @CD_SS@ | @CD_FF@ | met |
-| clock receiver skew | clkpath.skew_ps (schematic) | at most 5 ps | @CS_TT@ | @CS_SS@ | @CS_FF@ | met |
-| clock receiver start-up | clkpath.startup_ns (schematic) | at most 20 ns | @CU_TT@ | @CU_SS@ | @CU_FF@ | met |
+| demux bit map, 20 mV and 450 mV | demux.bits_wrong (schematic) | 0 of 160 | 0 | 0 | 0 | met |
+| lane's vote zero from the logic's code | lane.vote_zero_steps (schematic against the model's code) | -4 to 4 PI steps | +0.00 | +1.00 | +0.00 | met |
+| lane's vote sign four codes either side | lane.vote_sign_ok (schematic) | 1 | 1 | 1 | 1 | met |
+| clock receiver duty cycle | clkpath.duty_pct (schematic) | 49 to 51 % | 50.15 | 50.15 | 49.69 | met |
+| clock receiver skew | clkpath.skew_ps (schematic) | at most 5 ps | 1.15 | 3.86 | 4.43 | met |
+| clock receiver start-up | clkpath.startup_ns (schematic) | at most 20 ns | 14.1 | 17.8 | 10.0 | met |
 
 The codes that the logic found on each corner's model, in the same run: termination up and down 32 and
-31 at tt, 44 and 46 at ss, 21 and 20 at ff, and the PI code of the lane's wire 61, 4 and 50. The loop
+31 at tt, 44 and 46 at ss, 21 and 20 at ff, and the PI code of the lane's wire 62, 4 and 50. The loop
 latency M measured there is 3.977, 3.989 and 3.969 word clocks.
 
 pytest keeps two listed misses, marked as expected failures: below ωnT = 1/(5M) the delay-aware formula
@@ -91,7 +92,7 @@ Both commands set up what they need (a Python virtual environment in .venv).
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the lane bench at tt_025C_1v80 through `signoff sim`: the block simulations that the model reads, the logic trained on the model, then the transistor lane at the codes it found, and prints its figures (@LANE_CPU@) |
+| `make lane` | runs the lane bench at tt_025C_1v80 through `signoff sim`: the block simulations that the model reads, the logic trained on the model, then the transistor lane at the codes it found, and prints its figures (26 CPU-minutes in the CI run: 11.5 for the block simulations, 14.8 for the logic's training and the lane's transient) |
 | `make test` | the test command: pytest, the RTL build, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 `make bench BENCH=pi CORNER=ss_125C_1v71` runs any one bench at one corner.

@@ -8,11 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import term
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "channel" / "channel.sp"
 PAD = ROOT / "blocks" / "pad_esd.sp"
 PLOT = ROOT / "doc" / "plots" / "channel_loss.png"
-KIT = Path("/opt/pdk/sky130A/libs.tech/combined")
 
 VDD = 1.8
 BIAS = 0.9
@@ -51,7 +52,11 @@ def kit_lines(process="tt"):
     if process not in CORNER_FILES:
         raise ChannelError(f"unknown process corner {process!r}")
     fet, res, cap, rescap = CORNER_FILES[process]
-    continuous = KIT / "continuous"
+    try:
+        kit = term.kit_root()
+    except term.MeasureError as error:
+        raise ChannelError(str(error)) from error
+    continuous = kit / "continuous"
     lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     names = [
         continuous / f"parameters_fet_{fet}.spice",
@@ -61,10 +66,10 @@ def kit_lines(process="tt"):
     names += [continuous / f"models_{part}.spice"
               for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
     names += [
-        KIT / "corners" / f"{fet}.spice",
-        KIT / "corners" / fet / "specialized_cells.spice",
-        KIT / "rescap" / f"{rescap}.spice",
-        KIT / "rescap" / f"{rescap}__lin.spice",
+        kit / "corners" / f"{fet}.spice",
+        kit / "corners" / fet / "specialized_cells.spice",
+        kit / "rescap" / f"{rescap}.spice",
+        kit / "rescap" / f"{rescap}__lin.spice",
     ]
     return lines + [f".include {name}" for name in names]
 

@@ -173,3 +173,13 @@ def test_ngspice_rc_between_ports(tmp_path):
     value = bench.value_at(freq, data["s21"], corner)
     assert bench.db(value) == pytest.approx(-3.0103, abs=0.01)
     assert np.degrees(np.angle(value)) == pytest.approx(-45.0, abs=0.2)
+
+
+def test_kit_comes_from_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(bench.ChannelError, match="no kit models"):
+        bench.kit_lines("tt")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(bench.ChannelError, match="PDK_ROOT"):
+        bench.kit_lines("tt")

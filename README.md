@@ -93,7 +93,7 @@ Both commands set up what they need (a Python virtual environment in .venv).
 | command | what it does |
 |---|---|
 | `make lane` | runs the lane bench at tt_025C_1v80 through `signoff sim`: the block simulations that the model reads, the logic trained on the model, then the transistor lane at the codes it found, and prints its figures (26 CPU-minutes in the CI run: 11.5 for the block simulations, 14.8 for the logic's training and the lane's transient) |
-| `make test` | the test command: pytest, the RTL build, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | the test command: the RTL build, then pytest (at the lowest priority) beside `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 `make bench BENCH=pi CORNER=ss_125C_1v71` runs any one bench at one corner.
 

@@ -93,8 +93,7 @@ class LaneSetup:
 
     @property
     def steps_stop(self):
-        return self.window_stop + len(self.step_offsets) * (self.step_settle
-                                                            + self.step_bits * UNIT)
+        return self.steps()[-1].stop
 
     @property
     def stop(self):

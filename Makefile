@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest signoff lane bench rtl plots pending clean
+.PHONY: all venv test pytest signoff lane bench rtl layout crossings pi-wires pi-mismatch plots pending clean
 
 all: test
 
@@ -20,7 +20,7 @@ $(VENV)/.done: requirements.txt
 
 # everything CI runs: pytest beside the sign-off run, at the lowest priority, so that it takes
 # the cores that the sign-off run leaves idle and never slows the benches that it waits for
-test: venv rtl
+test: venv rtl layout
 	$(MAKE) --no-print-directory -j2 --output-sync=target PYTEST_NICE="nice -n 19" pytest signoff
 
 pytest: venv
@@ -30,9 +30,23 @@ rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -s moirl_rx -o build/rtl/moirl_rx.vvp rtl/*.sv
 
+# the PI's layout, drawn by its script with the klayout module of $(PYTHON_EXE)
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it names the Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/pi.py
+
+# the other configurations run beside moirl.toml, each into its own log, printed after it
+OTHER_CONFIGS := $(filter-out signoff/moirl.toml,$(SIGNOFF_CONFIGS))
+
 signoff: venv
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@status=0; pids=""; mkdir -p build/logs; \
+	for config in $(OTHER_CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/moirl.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHER_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:
@@ -42,6 +56,20 @@ pending:
 lane: venv
 	signoff sim signoff/moirl.toml lane --corner $(CORNER)
 
+# the lane's clock path from rest at the three corners and at the crossings of the ranges
+crossings: venv
+	mkdir -p build
+	$(PYTHON) -m benches.clock_path --crossings --folder build/crossings > build/crossings.txt; \
+	status=$$?; cat build/crossings.txt; exit $$status
+
+# the PI on the schematic with every wire estimate doubled, at the three corners
+pi-wires: venv
+	TMPDIR=/tmp $(PYTHON) -m benches.pi_wires --factor 2
+
+# the PI over 20 mismatch samples at tt, kept out of CI
+pi-mismatch: venv
+	signoff sim benches/pi_mismatch.toml pi --corner tt_025C_1v80 --samples 20 -j 2
+
 # any bench at one corner: make bench BENCH=pi CORNER=ss_125C_1v71
 bench: venv
 	signoff sim signoff/moirl.toml $(BENCH) --corner $(CORNER)
@@ -49,6 +77,7 @@ bench: venv
 # committed plots, each remade by its own run
 plots: venv
 	$(PYTHON) -m benches.channel --plot doc/plots/channel_loss.png
+	$(PYTHON_EXE) layout/pi.py --plot doc/plots/pi_layout.png
 	signoff sim signoff/moirl.toml lane --corner tt_025C_1v80
 	$(PYTHON) -m benches.eye_plot build/signoff/moirl.sim.lane/spec/lane/tt_025C_1v80/lane \
 	  doc/plots/eye_tt.png "tt_025C_1v80, 127 bits, neighbours switching"

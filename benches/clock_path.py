@@ -1,12 +1,16 @@
 """Forwarded clock path from the bench sources to the PI outputs, started from rest."""
 
-from pathlib import Path
-
+import argparse
+import hashlib
 import re
+import resource
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from benches import lane, measure
+from benches import lane, measure, term
 from benches.pi_table import OUTPUTS, SimulationError, include_lines, read_waves, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,7 +29,11 @@ AVERAGED_CYCLES = 8
 # at ff and biased them by 2.4 ps; at 10 ps both are under 0.05 ps.
 MAX_STEP_PS = 10.0
 
-PROBES = ("irx", "xrx.ck_i") + OUTPUTS
+RECEIVER = ("xrx.ck_i", "xrx.ck_ib", "xrx.ck_q", "xrx.ck_qb")
+PROBES = ("irx",) + RECEIVER + OUTPUTS
+
+# clk_db and clk_eb trail clk_d and clk_e by half a period at every code
+PAIRS = (("clk_d", "clk_db"), ("clk_e", "clk_eb"))
 
 
 # The clock path's own run keeps every clock load of the lane: the slicers, the divider and, of
@@ -160,12 +168,16 @@ def code_lines(vdd):
     return lines
 
 
-class NotSettled(SimulationError):
-    """clk_d or clk_db never holds the lane's duty window. The steady state is in figures."""
+class PathFailure(SimulationError):
+    """The run gave no settled figures at the PI's outputs. figures holds what it did give."""
 
     def __init__(self, message, figures):
         super().__init__(message)
         self.figures = figures
+
+
+class NotSettled(PathFailure):
+    """clk_d or clk_db never holds the lane's duty window. The steady state is in figures."""
 
 
 def first_after(edges, times, name):
@@ -177,16 +189,30 @@ def first_after(edges, times, name):
 
 
 def analyse(time, waves, vdd):
-    """Delays and duties at the end of the run, then the settle time by the lane's rule."""
-    half = vdd / 2
-    cycles = {name: measure.clock_cycles(time, waves[f"v({name})"], half) for name in OUTPUTS}
+    """Delays and duties at the end of the run, then the settle time by the lane's rule.
 
+    A run whose PI outputs give no settled delays raises PathFailure, which still carries the
+    receivers' own figures.
+    """
     # the last cycles of the run, which must have stopped moving
     period = PERIOD_PS * 1e-12
     sources = FIRST_EDGE_NS * 1e-9 + period * np.arange(int(time[-1] / period) + 1)
     sources = sources[sources + 3 * period <= time[-1]][-AVERAGED_CYCLES:]
     if sources.size < AVERAGED_CYCLES:
         raise SimulationError(f"the run holds only {sources.size} whole cycles")
+    receiver = receiver_figures(time, waves, vdd, sources)
+    try:
+        return pi_figures(time, waves, vdd, sources, receiver)
+    except PathFailure:
+        raise
+    except SimulationError as failure:
+        raise PathFailure(str(failure), {"receiver": receiver}) from failure
+
+
+def pi_figures(time, waves, vdd, sources, receiver):
+    half = vdd / 2
+    period = PERIOD_PS * 1e-12
+    cycles = {name: measure.clock_cycles(time, waves[f"v({name})"], half) for name in OUTPUTS}
 
     # Each stage (driver and channel, clk_rx, PI at code 0) passes a rising edge
     # as a rising edge in less than a period, so the stage delays add up to the
@@ -228,19 +254,55 @@ def analyse(time, waves, vdd):
         "pi_ps": float(np.mean(at_output - at_receiver) * 1e12),
     }
 
-    # settle by the lane's rule on clk_d and clk_db
-    problems = []
-    for name in ("clk_d", "clk_db"):
-        found = measure.settle_time(cycles[name], time[-1], period)
-        if found["time"] is None:
-            problems.append(f"{name}: {found['reason']}")
-        else:
-            figures[f"settle_{name}_ns"] = found["time"] * 1e9
+    # the receiver's budget, held at the PI's outputs
+    figures["duty_worst_pct"] = max(duty.values(), key=lambda value: abs(value - 50))
+    figures["skew_pair_ps"] = {late: rising[late] - rising[early] - PERIOD_PS / 2
+                               for early, late in PAIRS}
+    figures["skew_ps"] = max(abs(value) for value in figures["skew_pair_ps"].values())
+    figures["receiver"] = receiver
+
+    # start-up of every output and settle of clk_d and clk_db, both by the lane's rule
+    found = {name: measure.settle_time(cycles[name], time[-1], period) for name in OUTPUTS}
+    for name in OUTPUTS:
+        if found[name]["time"] is not None:
+            figures[f"settle_{name}_ns"] = found[name]["time"] * 1e9
+    late = [f"{name}: {found[name]['reason']}" for name in OUTPUTS if found[name]["time"] is None]
+    if late:
+        figures["startup_reason"] = "; ".join(late)
+    else:
+        figures["startup_ns"] = max(found[name]["time"] for name in OUTPUTS) * 1e9
+    problems = [f"{name}: {found[name]['reason']}" for name in lane.DATA_CLOCKS
+                if found[name]["time"] is None]
     if problems:
         raise NotSettled("the clock path never holds 50 +- 1 % duty: " + "; ".join(problems),
                          figures)
     figures["settle_ns"] = max(figures["settle_clk_d_ns"], figures["settle_clk_db_ns"])
     return figures
+
+
+def receiver_figures(time, waves, vdd, sources):
+    """Duty, start-up and skew of the I and Q receivers' outputs, or None where a clock stops."""
+    period = PERIOD_PS * 1e-12
+    result = {}
+    for node in RECEIVER:
+        name = node.split(".")[-1]
+        cycles = measure.clock_cycles(time, waves[f"v({node})"], vdd / 2)
+        chosen = cycles["rise"] >= sources[0]
+        values = cycles["duty"][chosen]
+        steady = values.size >= AVERAGED_CYCLES // 2 and np.all(np.isfinite(values))
+        result[f"{name}_duty_pct"] = float(np.mean(values)) if steady else None
+        found = measure.settle_time(cycles, time[-1], period)
+        result[f"{name}_startup_ns"] = None if found["time"] is None else found["time"] * 1e9
+        result[f"{name}_rise"] = cycles["rise"][chosen]
+    for early, late in (("ck_i", "ck_ib"), ("ck_q", "ck_qb")):
+        first, second = result.pop(f"{early}_rise"), result.pop(f"{late}_rise")
+        skew = None
+        if first.size >= 2 and second.size >= 2:
+            index = np.searchsorted(second, first[:-1])
+            if np.all(index < second.size):
+                skew = float(np.mean(second[index] - first[:-1]) * 1e12 - PERIOD_PS / 2)
+        result[f"{late}_skew_ps"] = skew
+    return result
 
 
 def clock_delays(header, cells, folder, vdd, legs, term_up, term_dn):
@@ -253,6 +315,12 @@ def clock_delays(header, cells, folder, vdd, legs, term_up, term_dn):
     raised and carries the other figures. The model places a code by
     rising(code) = rising_ps + table(code) - table(0), which rising_tables
     works out.
+
+    The clock receiver's budget is read at the PI's outputs: duty_worst_pct
+    is the duty farthest from 50 % of the four, skew_ps the worse of clk_db
+    against clk_d + 500 ps and clk_eb against clk_e + 500 ps, and startup_ns
+    the latest of the four outputs' settle times by the lane's rule (absent,
+    with startup_reason, when one never settles).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -280,3 +348,170 @@ def rising_tables(delays, tables):
             raise SimulationError(f"the {name} table is not 64 finite phases")
         result[name] = [delays[name] + phase - table[0] for phase in table]
     return result
+
+
+# Operating points from rest, the sign-off corners and the crossings of the specification's ranges
+
+# name: process, temperature, supply, resistor and capacitor corner (the nearest corner's)
+POINTS = {
+    "tt_025C_1v80": ("tt", 25, 1.80, "typical"),
+    "ss_125C_1v71": ("ss", 125, 1.71, "high"),
+    "ff_n40C_1v89": ("ff", -40, 1.89, "low"),
+    "ss_n40C_1v71": ("ss", -40, 1.71, "high"),
+    "ff_125C_1v71": ("ff", 125, 1.71, "low"),
+}
+PARAMETERS = {"typical": "nom", "high": "high", "low": "low"}
+LANE_CELLS = ("tx_sst", "pad_esd", "rx_term", "vref_div", "clk_rx", "pi_input", "pi", "slicer",
+              "demux4", "rxdiv")
+
+
+def point_header(name):
+    """The kit's models at an operating point, as benches/term.py's kit_header writes a corner."""
+    process, temp, vdd, rescap = POINTS[name]
+    kit = term.kit_root()
+    lines = [f"* {name}"]
+    lines += [f".param {p}=1" for p in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    lines += [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0"]
+    for part in (f"parameters_fet_{process}", f"parameters_res_{PARAMETERS[rescap]}",
+                 f"parameters_cap_{PARAMETERS[rescap]}", "models_global", "models_fet",
+                 "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
+        lines.append(f".include {kit}/continuous/{part}.spice")
+    lines.append(f".include {kit}/corners/{process}.spice")
+    lines.append(f".include {kit}/corners/{process}/specialized_cells.spice")
+    lines.append(f".include {kit}/rescap/res_{rescap}__cap_{rescap}.spice")
+    lines.append(f".include {kit}/rescap/res_{rescap}__cap_{rescap}__lin.spice")
+    lines.append(f".temp {temp}")
+    lines.append(f".param vdd={vdd}")
+    return "\n".join(lines) + "\n"
+
+
+def gather_cells(folder):
+    """The lane's blocks in one file, read once so that every point of a table runs the same
+    netlists, and a digest of clk_rx and pi as they were read."""
+    texts = {}
+    for cell in LANE_CELLS:
+        path = ROOT / "blocks" / f"{cell}.sp"
+        if not path.is_file():
+            raise SimulationError(f"block {cell} is missing ({path})")
+        texts[cell] = path.read_text()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "cells.sp"
+    cells.write_text("\n".join(texts.values()))
+    digests = {cell: hashlib.sha256(texts[cell].encode()).hexdigest()[:12]
+               for cell in ("clk_rx", "pi")}
+    return cells, digests
+
+
+def run_point(name, folder, cells):
+    """The clock path from rest at one operating point, with its leg count and termination
+    codes found there as the blocks bench finds them. Never raises: a failed run is a row."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    row = {"name": name}
+    try:
+        header = folder / "header.spice"
+        header.write_text(point_header(name))
+        vdd = POINTS[name][2]
+        legs, _ = term.legs_for_corner(header, cells, folder / "driver")
+        sweep = term.term_sweep(header, cells, folder / "term_sweep")
+        row.update(legs=legs, term_up=sweep["up_code"], term_dn=sweep["dn_code"])
+        try:
+            row["figures"] = clock_delays(header, cells, folder / "clock_path", vdd, legs,
+                                          sweep["up_code"], sweep["dn_code"])
+        except PathFailure as failure:
+            row["figures"] = failure.figures
+            row["failure"] = str(failure)
+    except (SimulationError, term.MeasureError, OSError) as failure:
+        row["failure"] = str(failure)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    row["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return row
+
+
+def judge(row):
+    """The receiver's budget at the PI's outputs: duty 50 +- 1 %, skew 5 ps, start-up 20 ns."""
+    figures = row.get("figures")
+    if not figures or "duty_worst_pct" not in figures:
+        return "no figures"
+    misses = []
+    if abs(figures["duty_worst_pct"] - 50) > 1:
+        misses.append("duty")
+    if figures["skew_ps"] > 5:
+        misses.append("skew")
+    if figures.get("startup_ns") is None or figures["startup_ns"] > 20:
+        misses.append("start-up")
+    return ", ".join(misses) + " missed" if misses else "met"
+
+
+def number(value, digits):
+    return "-" if value is None else f"{value:.{digits}f}"
+
+
+def worst_of(values, key=abs):
+    found = [value for value in values if value is not None]
+    return max(found, key=key) if len(found) == len(values) else None
+
+
+def table(rows):
+    """The rows as a fixed-width text table, one operating point a line, and the failures.
+
+    The rx columns read the receivers' own outputs (ck_i, ck_ib, ck_q and ck_qb): the duty
+    farthest from 50 %, the worse of ck_ib's and ck_qb's skew against half a period, and the
+    latest start-up."""
+    head = (f"{'point':<14}{'settle':>8}{'start-up':>10}{'clk_d':>8}{'clk_db':>8}{'clk_e':>8}"
+            f"{'clk_eb':>8}{'db skew':>9}{'eb skew':>9}{'rx duty':>9}{'rx skew':>9}"
+            f"{'rx up':>7}{'CPU':>6}  budget")
+    units = (f"{'':<14}{'ns':>8}{'ns':>10}{'%':>8}{'%':>8}{'%':>8}{'%':>8}{'ps':>9}{'ps':>9}"
+             f"{'%':>9}{'ps':>9}{'ns':>7}{'min':>6}")
+    lines = [head, units]
+    for row in rows:
+        figures = row.get("figures") or {}
+        duty = figures.get("duty_pct", {})
+        skew = figures.get("skew_pair_ps", {})
+        receiver = figures.get("receiver", {})
+        nodes = [node.split(".")[-1] for node in RECEIVER]
+        rx_duty = worst_of([receiver.get(f"{node}_duty_pct") for node in nodes],
+                           key=lambda value: abs(value - 50))
+        rx_skew = worst_of([receiver.get(f"{node}_skew_ps") for node in ("ck_ib", "ck_qb")])
+        rx_up = worst_of([receiver.get(f"{node}_startup_ns") for node in nodes], key=float)
+        lines.append(
+            f"{row['name']:<14}{number(figures.get('settle_ns'), 1):>8}"
+            f"{number(figures.get('startup_ns'), 1):>10}"
+            + "".join(f"{number(duty.get(name), 2):>8}" for name in OUTPUTS)
+            + f"{number(skew.get('clk_db'), 2):>9}{number(skew.get('clk_eb'), 2):>9}"
+            f"{number(rx_duty, 2):>9}{number(rx_skew, 2):>9}{number(rx_up, 1):>7}"
+            f"{row['cpu_s'] / 60:>6.1f}  {judge(row)}")
+    for row in rows:
+        if "failure" in row:
+            lines.append(f"{row['name']}: {row['failure']}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The lane's clock path from rest at the sign-off "
+                                     "corners and at the crossings of the specification's ranges")
+    parser.add_argument("--crossings", action="store_true",
+                        help="run every operating point and print one table")
+    parser.add_argument("--point", action="append", choices=sorted(POINTS),
+                        help="run only this operating point (repeatable)")
+    parser.add_argument("--folder", default="build/crossings", help="run folder")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2),
+                        help="ngspice runs at once, each about 1.6 GB")
+    args = parser.parse_args(argv)
+    if not (args.crossings or args.point):
+        parser.error("give --crossings or --point")
+    names = args.point or list(POINTS)
+    folder = Path(args.folder).resolve()
+    cells, digests = gather_cells(folder)
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        rows = list(pool.map(run_point, names, [folder] * len(names), [cells] * len(names)))
+    read = ", ".join(f"{cell}.sp {value}" for cell, value in digests.items())
+    print(f"clock path from rest at data code 0 and edge code 16 ({read})")
+    print(table(rows))
+    return 0 if all(judge(row) == "met" for row in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -319,6 +319,31 @@ The reworked receiver stalled the PI at ss
    the operating point is normal. The converter's own xhigh_po feedback
    resistors stay, because high_po there moved the ss steps by about 6 ps.
 
+Skew at ss -40 C came from the trims
+   At ss, -40 C, 1.71 V the receiver's two loops settled at 1.16 V and
+   0.73 V, so one trim ran on its NMOS leg and the other on its PMOS leg, and
+   outb came 8 to 11 ps late in the lane's clock path. An lvt NMOS in the
+   transmission gate made it worse, and keepers of 1/2.67 um on the splitter
+   latched it. Keepers across c2 and d2 of 1.25/3.34 um bring it to 3.6 ps;
+   1.5/4 um made the loops ring and the start-up 22 ns.
+
+Output keepers pulled the duty low
+   With 1.5/4.2 um output keepers both outputs settled at 49.75 % at ss -40 C
+   (skew 7.1 ps on the clkpath deck). At 1/2.8 um they sit at 49.9 to 50.1 %.
+
+The receiver's skew does not reach the PI's outputs
+   The mixers take I and Ib as a pair, so the receiver's skew moves both
+   crossings together and only the difference between I's and Ib's duty
+   reaches the PI's output. Receiver skews from -2.9 to +3.6 ps left the
+   PI's output skew at -3.4 to -5.0 ps. Start-up at the PI's outputs follows
+   the PI's own duty loops.
+
+The PI did not start at ss -40 C
+   In the lane's clock path from rest the receivers started at ss, -40 C,
+   1.71 V, but neither the first PI nor an unfinished copy of the second gave
+   an edge on any output in 44 ns. The finished second PI has not been run
+   there yet.
+
 Slicer, demultiplexers and divider
 ----------------------------------
 
@@ -430,6 +455,90 @@ Judging all four outputs
 PWL alter with a shell variable
    In ngspice 45, `alter @v$pin[pwl] = vec` is ignored without a message when
    it holds a shell variable. `alter v$pin pwl = vec` works.
+
+The second PI: sign select ahead of a slow shaper
+   With the sign select ahead of the RC shaper, every quadrant change left the
+   flipped axis settling for several nanoseconds. The select now follows the
+   shaper.
+
+The second PI: shared shapers coupled the mixers
+   With one pair of shapers for both mixers, a sign change in one mixer kicked
+   the shared shaped nets by 3.4 mV and moved the other mixer's output by 12 ps
+   for about 2 ns. Each mixer now has its own shapers.
+
+The second PI: triangle shaping against start-up
+   A 2 ns shaping time constant needed about 11 ns to settle within 1 mV. It
+   is now 0.7 ns, with a divider to each rail setting the pairs' common mode.
+
+The second PI: a limiting stage without gain
+   A 2 um pair at 200 uA gave a gain of 1.2, and the converter's delay then
+   followed the code by 7 to 9 ps. Three stages with 8 um pairs fixed it.
+
+The second PI: a five-transistor converter
+   The converter swung only down to its tail node, recovered slowly, and its
+   delay followed the code by 8 ps. A mirrored rail-to-rail stage, one for
+   each output, replaced it.
+
+The second PI: the duty trim fought the rising edge
+   The starved pull-up of the falling-edge trim fought the pull-down during
+   the rising edge. Widening the pull-down from 0.7 to 4 um, and reading each
+   code 2 ns after its change, removed it.
+
+The second PI: a one-sided trim
+   The trim can only lengthen the high time. The inverter between the
+   converter and the trim at n 1 um and p 4 um parked the outputs at 53 to
+   54 %. At 2 um and 2 um it is 45.5 % before the loop. The loop's tail went
+   from 6 to 24 uA.
+
+The second PI: the solver's step pattern
+   At a 20 ps maximum time step the step errors repeated every quadrant. At
+   10 ps they stay under about 1 ps.
+
+The second PI: tail margin at ss
+   The largest unit's tail (11 eighths) had 23 mV of saturation margin at
+   125 C. The pairs' common mode is now about 60 mV higher, which gives 66 mV
+   at ss 125 C and 134 mV at ss -40 C.
+
+The second PI: steps over a quadrant
+   With equal units the steps ran from about 10 to 19 ps. Weighted units (in
+   eighths of 25 uA: 11 9 8 8 7 7 7 7 7 7 7 7 8 8 9 11) leave a slope from
+   about 17 to 12 ps within each quadrant, because the RC-shaped clocks are not
+   symmetric in time and the decode reverses the unit order every other
+   quadrant.
+
+The second PI's duty at ss in the lane
+   With the duty loops' reference 1 % below mid-supply, clk_d held 50.9 to
+   51.13 % at ss in the lane, and the lane's settle rule failed at 74 ns. The
+   pi bench gave a mean of 49.8, 50.6 and 50.0 % at tt, ss and ff, so the gap
+   between an output's average and its duty at the crossing moves with the
+   corner. The reference now sits 1.2 % below mid-supply, between the two.
+
+Drawing the PI
+   The layout script met a series of rule slips, each mended in the script:
+   a MIM's top-plate contact too near the plate (the top plate now leaves on
+   met4 and drops to met3 1.34 um clear), too little met3 and met4 around via3,
+   npc spacing between neighbouring resistor heads (one npc over each run of
+   resistors), a spine too near a riser of its own net, latch-up with taps
+   every 20 um (now every 10 um), spine vias under a MIM's bottom plate that
+   shorted outputs to vdd, overlapping vias where pins met from above and
+   below, and notches between via landings on narrow met2 tracks. Magic flags
+   a res_high_po bar shorter than 0.51 um, so the duty loops' source resistors
+   went from 0.5 to 0.52 um. A net that sat on a diffusion track in one row and
+   a channel track in the next was left open, so such nets stay in the
+   channel. The first routing of the clocks had 136 fF on ia against 62 fF on
+   qa; with the shapers and selects at each mixer's top edge and the clock
+   spines on the centre line, the branches agree within about 4 um.
+
+The extracted PI does not run
+   On its C-only extraction the PI's outputs sit at 0 to 1 % duty and the
+   table is not monotonic, while the same extraction without its wiring
+   capacitance gives steps of 11.6 to 18.7 ps at tt, and with its capacitance
+   to vdd and vss only, 10.6 to 20.7 ps. The drawn nets carry 76 to 111 fF on
+   the shaped clocks, 68 to 83 fF on the summing nodes, 98 fF on vref and
+   678 fF on ibias, about half of it to other signal nets, against wire
+   estimates of 2 to 20 fF. Removing the coupling of any one group of nets
+   (ibias and vref, the duty loops, the rail-to-rail nets) did not restore it.
+   This stays open: the PI rows judge the schematic.
 
 Lane
 ----

@@ -26,13 +26,20 @@ xterm pad vss vss vss vss vss vdd vss vss vss vss vss vdd vdd vss rx_term
 
 xdut pad out outb vddrx vss clk_rx
 
-* PI load: the input stages of all sixteen wires' PIs
-* The receiver's outputs see only the first inverter of each stage, so sixteen
-* copies of pi_input load them as the real PIs do, without the mixers behind.
-* q and qb sit at the rails.
-xload out outb vss vdd load_ia load_iab load_qa load_qab vdd vss pi_input m=16
+* PI load, the real PI and fifteen dummy input stages
+* Both mixers sit at code 0 (all units on the I axis), so the PI's own input
+* stage switches as in the lane with q and qb parked at the rails.
+ibias vdd bias dc 100u
+xpi out outb vss vdd bias
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ clk_d clk_db clk_e clk_eb vdd vss pi
+xdummy out outb vss vdd dum_ia dum_iab dum_qa dum_qab vdd vss pi_input m=15
 cw_out out vss 150f $ wire estimate
 cw_outb outb vss 150f $ wire estimate
+
+* KLU: the PI's mixers make the matrix large and sparse
+.options klu
 
 .control
 set num_threads=1

@@ -361,28 +361,14 @@ POINTS = {
     "ff_125C_1v71": ("ff", 125, 1.71, "low"),
 }
 PARAMETERS = {"typical": "nom", "high": "high", "low": "low"}
-LANE_CELLS = ("tx_sst", "pad_esd", "rx_term", "vref_div", "clk_rx", "pi_input", "pi", "slicer",
-              "demux4", "rxdiv")
+LANE_CELLS = ("tx_sst", "pad_esd", "rx_term", "vref_div", "clk_rx", "pi", "slicer", "demux4",
+              "rxdiv")
 
 
 def point_header(name):
     """The kit's models at an operating point, as benches/term.py's kit_header writes a corner."""
     process, temp, vdd, rescap = POINTS[name]
-    kit = term.kit_root()
-    lines = [f"* {name}"]
-    lines += [f".param {p}=1" for p in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    lines += [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0"]
-    for part in (f"parameters_fet_{process}", f"parameters_res_{PARAMETERS[rescap]}",
-                 f"parameters_cap_{PARAMETERS[rescap]}", "models_global", "models_fet",
-                 "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
-        lines.append(f".include {kit}/continuous/{part}.spice")
-    lines.append(f".include {kit}/corners/{process}.spice")
-    lines.append(f".include {kit}/corners/{process}/specialized_cells.spice")
-    lines.append(f".include {kit}/rescap/res_{rescap}__cap_{rescap}.spice")
-    lines.append(f".include {kit}/rescap/res_{rescap}__cap_{rescap}__lin.spice")
-    lines.append(f".temp {temp}")
-    lines.append(f".param vdd={vdd}")
-    return "\n".join(lines) + "\n"
+    return term.models_header(name, process, temp, vdd, PARAMETERS[rescap], rescap)
 
 
 def gather_cells(folder):

@@ -12,7 +12,7 @@ from benches.pi_table import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "blocks" / "pi.sp"
-FRONT_END = ("pi_input", "clk_rx", "pad_esd", "rx_term")
+FRONT_END = ("clk_rx", "pad_esd", "rx_term")
 CORNERS = ("tt", "ss", "ff")
 STEP_MAX_PS = 20.0
 

@@ -335,7 +335,11 @@ def kit_root():
 
 
 def kit_header(corner):
-    name, process, temp, vdd, res, rescap = CORNERS[corner]
+    return models_header(*CORNERS[corner])
+
+
+def models_header(name, process, temp, vdd, res, rescap):
+    """The kit's models for a process, temperature and supply, with R and C at res and rescap."""
     kit = kit_root()
     lines = [f"* {name}"]
     lines += [f".param {p}=1" for p in ("corner_factor", "process_mc_factor", "mismatch_factor")]

@@ -532,13 +532,25 @@ Drawing the PI
 The extracted PI does not run
    On its C-only extraction the PI's outputs sit at 0 to 1 % duty and the
    table is not monotonic, while the same extraction without its wiring
-   capacitance gives steps of 11.6 to 18.7 ps at tt, and with its capacitance
-   to vdd and vss only, 10.6 to 20.7 ps. The drawn nets carry 76 to 111 fF on
-   the shaped clocks, 68 to 83 fF on the summing nodes, 98 fF on vref and
-   678 fF on ibias, about half of it to other signal nets, against wire
-   estimates of 2 to 20 fF. Removing the coupling of any one group of nets
-   (ibias and vref, the duty loops, the rail-to-rail nets) did not restore it.
-   This stays open: the PI rows judge the schematic.
+   capacitance gives steps of 11.6 to 18.7 ps at tt. The drawn nets carry 85
+   to 111 fF on the shaped clocks, 68 to 83 fF on the summing nodes and 15 to
+   29 fF on the converter's nets, against wire estimates of 5 to 20 fF. At tt
+   the sign select (only its pfet conducts at the 1.36 V common mode) and the
+   1 kohm summing loads lose swing into that load: the summing nodes swing
+   21 mV instead of 93 mV, the limiting stages stop limiting, and the
+   single-ended stages swing only 0.5 to 1.2 V. With slow, partial edges the
+   duty depends much more on the trim, and each duty loop oscillates with a
+   period of about 10 ns, which sticks the outputs high or low for
+   nanoseconds. Keeping only the capacitance to vdd and vss had seemed to
+   pass, but it drops 70 to 80 % of each net's load. With every coupling
+   capacitor tied to ground at both ends the PI fails the same way, so the
+   load, not the coupling, is the cause. A wider select pfet, a smaller
+   shaping capacitor, a fourth limiting stage and larger loop capacitors, alone
+   and together, did not make it hold at tt, and a double track pitch does not
+   lower the load, which comes from crossings over the units. This stays
+   open: the converter and the duty loops need margin for the drawn load, and
+   the layout a compact converter beside the summing nodes. The PI rows judge
+   the schematic.
 
 Lane
 ----

@@ -15,7 +15,6 @@ from parts import Block, Capacitor, Instance, LayoutError, Resistor, Row, Strip,
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "blocks" / "pi.sp"
-INPUT_NETLIST = ROOT / "blocks" / "pi_input.sp"
 OUTPUT = ROOT / "build" / "layout" / "pi.gds"
 
 PORTS = ("i ib q qb ibias " + " ".join(f"dt{k}" for k in range(16)) + " dsi dsq "
@@ -463,8 +462,6 @@ def centred_row(devices, width, right=()):
 def build(output, netlist=NETLIST):
     load_layers()
     subckts = read_netlist(netlist)
-    if "pi_input" not in subckts and INPUT_NETLIST.is_file():
-        subckts.update(read_netlist(INPUT_NETLIST))
     for name in ("pi", "pi_mixer"):
         if name not in subckts:
             raise LayoutError(f"subcircuit {name} is missing from {netlist}")

@@ -105,16 +105,16 @@ def include_lines(header, *files):
 
 # PI phase table
 
-def deck(header, cells, first=0, count=CODES):
-    """The PI testbench with the corner's header and the cells included in front, walking
+def deck(header, cells, first=0, count=CODES, path=DECK):
+    """The PI testbench (path) with the corner's header and the cells included in front, walking
     count codes from first."""
     if not (0 <= first and 0 < count and first + count <= CODES):
         raise ValueError(f"codes {first} to {first + count - 1} are not PI codes")
-    text = DECK.read_text()
+    text = Path(path).read_text()
     for name, value in (("first", first), ("count", count)):
         line = f"set {name} = {0 if name == 'first' else CODES}\n"
         if text.count(line) != 1:
-            raise SimulationError(f"{DECK} has no single line '{line.strip()}'")
+            raise SimulationError(f"{path} has no single line '{line.strip()}'")
         text = text.replace(line, f"set {name} = {value}\n")
     lines = text.split("\n")[1:]
     body = "\n".join(line for line in lines if line.strip().lower() != ".end")

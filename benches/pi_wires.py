@@ -1,4 +1,4 @@
-"""The PI bench on a copy of blocks/pi.sp that carries the estimated wire loads, scaled."""
+"""The second PI's bench on a copy of blocks/pi2.sp that carries the estimated wire loads, scaled."""
 
 import argparse
 import re
@@ -11,7 +11,8 @@ from benches import pi_table, term
 from benches.pi_table import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "blocks" / "pi.sp"
+NETLIST = ROOT / "blocks" / "pi2.sp"
+BENCH = ROOT / "benches" / "pi2.sp"
 FRONT_END = ("clk_rx", "pad_esd", "rx_term")
 CORNERS = ("tt", "ss", "ff")
 STEP_MAX_PS = 20.0
@@ -96,7 +97,7 @@ def run_corner(corner, netlist, folder):
             raise SimulationError(f"block {name} is missing ({path})")
         parts.append(path.read_text())
     cells.write_text("\n".join(parts))
-    text = pi_table.run_ngspice(pi_table.deck(header, cells), folder / corner, "pi")
+    text = pi_table.run_ngspice(pi_table.deck(header, cells, path=BENCH), folder / corner, "pi")
     return pi_table.parse(text)
 
 
@@ -114,7 +115,7 @@ def main(argv=None):
     folder = Path(args.out) / f"x{args.factor:g}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "pi.sp"
-    netlist.write_text(f"* blocks/pi.sp with its wire estimates times {args.factor:g}, "
+    netlist.write_text(f"* blocks/pi2.sp with its wire estimates times {args.factor:g}, "
                        "written by benches/pi_wires.py\n" + with_wires(NETLIST.read_text(), args.factor))
 
     # two ngspice runs at a time

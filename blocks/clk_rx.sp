@@ -26,26 +26,19 @@ xk1 c1 d1 vdd vss clk_rx_inv wn=0.5 wp=1.335
 xk2 d1 c1 vdd vss clk_rx_inv wn=0.5 wp=1.335
 
 * predrivers, each trimmed by its own output's loop
-* The keepers across c2 and d2 are a quarter wider than a predriver's main
-* devices, and they now line up the two paths. At ss, -40 C, 1.71 V the two
-* loops settle with their trims at opposite ends, and with 0.42/1.12 keepers
-* that left outb 9 to 11 ps late on out. Keepers of 1.5/4 and wider couple the
-* two loops so much that they ring, and start-up there passes 20 ns.
 xtc c1 c2 ctlb vdd vss clk_rx_trim wn=1 wp=2.67 wtn=2 wtp=5
 xtd d1 d2 ctl vdd vss clk_rx_trim wn=1 wp=2.67 wtn=2 wtp=5
-xk3 c2 d2 vdd vss clk_rx_inv wn=1.25 wp=3.34
-xk4 d2 c2 vdd vss clk_rx_inv wn=1.25 wp=3.34
+xk3 c2 d2 vdd vss clk_rx_inv wn=0.42 wp=1.12
+xk4 d2 c2 vdd vss clk_rx_inv wn=0.42 wp=1.12
 
 * output drivers for about 250 fF each
-* The loops set each output's duty, which a single loop on out against outb
-* cannot do because the drivers' rise and fall delays differ by corner. The
-* keepers on out and outb are a sixth of a driver. At a quarter they slowed
-* both outputs' edges against each other, and at ss, -40 C, 1.71 V both
-* settled near 49.7 %, which put 7 ps between one pair of opposite edges.
+* The keepers on out and outb line up the two paths' mean delay. The loops
+* then set each output's duty, which a single loop on out against outb
+* cannot do because the drivers' rise and fall delays differ by corner.
 xdo d2 out vdd vss clk_rx_inv wn=6 wp=16.8
 xdb c2 outb vdd vss clk_rx_inv wn=6 wp=16.8
-xk5 out outb vdd vss clk_rx_inv wn=1 wp=2.8
-xk6 outb out vdd vss clk_rx_inv wn=1 wp=2.8
+xk5 out outb vdd vss clk_rx_inv wn=1.5 wp=4.2
+xk6 outb out vdd vss clk_rx_inv wn=1.5 wp=4.2
 
 * mid-supply reference and loop bias
 * Every cap of the reference, the averages and the loop nodes is split

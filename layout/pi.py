@@ -1,4 +1,4 @@
-"""Layout of the phase interpolator (blocks/pi.sp), drawn with klayout.db."""
+"""Layout of the phase interpolator's second version (blocks/pi2.sp), drawn with klayout.db."""
 
 import argparse
 import math
@@ -14,7 +14,7 @@ import parts  # noqa: E402
 from parts import Block, Capacitor, Instance, LayoutError, Resistor, Row, Strip, Tap  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "blocks" / "pi.sp"
+NETLIST = ROOT / "blocks" / "pi2.sp"
 OUTPUT = ROOT / "build" / "layout" / "pi.gds"
 
 PORTS = ("i ib q qb ibias " + " ".join(f"dt{k}" for k in range(16)) + " dsi dsq "

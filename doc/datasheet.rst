@@ -49,7 +49,22 @@ Blocks
      - i ib q qb ibias dt0..dt15 dsi dsq et0..et15 esi esq clk_d clk_db
        clk_e clk_eb vdd vss
      - Two current-mode mixers (data and edge), 16 units of 25 uA each, poly
-       loads and CML-to-CMOS stages. ibias takes 100 uA from the bench.
+       loads and CML-to-CMOS stages. ibias takes 100 uA from the bench. This
+       first version (blocks/pi.sp) runs in the lane.
+   * - pi, second version
+     - as pi
+     - The drawn version (blocks/pi2.sp), not yet in the lane. Two
+       current-mode mixers (data and edge), mirror images on one input
+       stage. Each mixer shapes the clocks with a poly RC on a drawn MIM
+       capacitor, selects the axis signs, and sums 16 units whose I and Q
+       pairs both stay biased while cascode switches steer their drain
+       currents to 1 kohm poly loads or to vdd, so the input load does not
+       depend on the code. The unit tails are weighted in eighths of 25 uA
+       (11 9 8 8 7 7 7 7 7 7 7 7 8 8 9 11). Three resistively loaded limiting
+       stages and a mirrored differential-to-single-ended stage for each
+       output make CMOS clocks without a latch or AC coupling, and a slow loop
+       trims each output's falling edge to 50 % duty. ibias takes 100 uA from
+       the bench.
    * - slicer
      - inp inn clk out outb vdd vss
      - StrongARM latch with NMOS inputs and a held output stage. out is high
@@ -310,10 +325,9 @@ Results
 
 Every row of the specification, with its figure at each corner, its source
 (model, schematic or extracted layout) and its status, is in the results table
-of the README. Every figure here comes from the same run: the CI run of
-commit ffcb118 on 2026-12-20 (``HOME=$(mktemp -d) CI=true bash .ci/run`` in a
-fresh clone). No block is drawn yet, so the transistor figures are from the schematic with estimated
-wire loads, and the model's figures come from block simulations made in that
+of the README. Every figure here comes from the same run: the CI run of commit 4a94b7c on 2026-12-20 (``HOME=$(mktemp -d) CI=true bash .ci/run`` in a
+fresh clone). The lane runs the first PI. The transistor figures are from the schematic with
+estimated wire loads, and the model's figures come from block simulations made in that
 run at the same corner. The eye at the receive pad at typical, from the lane
 of that run (127 bits of PRBS7 at the logic's codes, both neighbours
 switching), is doc/plots/eye_tt.png, made from that lane's waveforms by
@@ -434,7 +448,29 @@ doc/plots/channel_loss.png, made by benches/channel.py.
      - 15.36
      - 18.51
 
-The area of the drawn PI is not known yet, because the PI is not drawn.
+Drawn PI
+--------
+
+The PI's second version is drawn by layout/pi.py, a klayout.db script: the units of each mixer
+in a two-row common-centroid array with a dummy unit at each end of each row,
+the data mixer a mirror image of the edge mixer, the clock inputs dropped on
+the centre line between them, and the shaping capacitors as MIM squares. It
+passes the kit's KLayout DRC deck and Magic's rules, and Netgen matches it to
+blocks/pi2.sp (signoff/pi.toml, in the same run). Its bounding box is
+281.8 by 133.7 um, 37 689 um2 against the architecture's budget of
+5000 um2, and the C-only extraction holds 3952 fF of wiring capacitance.
+The extraction does not run: the drawn load on the current-mode nets (68 to
+111 fF against estimates of 5 to 20 fF) cuts the summing nodes' swing to about
+a quarter, the limiting stages stop limiting and the duty loops oscillate.
+On its schematic the second PI is monotonic with steps of 8.9 to 19.1 ps over
+the three corners (benches/pi2.sp, one run a corner outside CI), but in the
+lane at ss its duty loops do not yet hold clk_d inside 50 +-1 %, so the PI
+rows and the lane use the first PI's schematic. The layout below is
+doc/plots/pi_layout.png, made by the script.
+
+.. image:: plots/pi_layout.png
+   :width: 100%
+
 
 Energy at tt
 ------------
@@ -464,13 +500,15 @@ one sixteenth.
 Not built yet
 -------------
 
-These parts of the specification do not exist yet, and each stands in
-signoff/pending: the OpenROAD flow of moirl_rx and its slack and route rows,
-the drawn PI with its analog configuration (DRC, LVS, extraction) and the
-lane on its extracted netlist, the PI's second version and its mismatch
-sweep, the bathtub at 1e-12 and the stretch row's figure, the word-clock
-divider, the lane's clock path at the crossings of the specification's ranges,
-and the planted fault in the layout. Three of the four planted faults exist:
-the slicer's swapped inputs (caught by slicer_resolve), a reversed vote sign
-in the logic (caught by the rtl bench) and bit 5 of the termination weighted
-as two units (caught by training_time at ss, where calibration times out).
+These parts of the specification do not exist yet or do not work yet, and
+each stands in signoff/pending: the OpenROAD flow of moirl_rx and its slack
+and route rows, the second PI in the lane, a layout of it whose extraction
+runs (and with it the PI rows and the lane on the extracted netlist) within
+its area budget, its mismatch sweep (the make target exists and has not been run), the bathtub at
+1e-12 and the stretch row's figure, the word-clock divider, and the second
+PI at the crossings of the specification's ranges. Four planted faults are
+caught: the slicer's swapped inputs (by slicer_resolve), a reversed vote sign
+in the logic (by the rtl bench), bit 5 of the termination weighted as two
+units (by term_reach_dn at ss, where the pull-down half cannot reach 100 ohm),
+and mirrored unit strips in the PI's layout that keep their gates in the old
+order (by LVS in signoff/pi.toml).

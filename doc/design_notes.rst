@@ -507,11 +507,16 @@ The second PI: steps over a quadrant
    quadrant.
 
 The second PI's duty at ss in the lane
-   With the duty loops' reference 1 % below mid-supply, clk_d held 50.9 to
-   51.13 % at ss in the lane, and the lane's settle rule failed at 74 ns. The
-   pi bench gave a mean of 49.8, 50.6 and 50.0 % at tt, ss and ff, so the gap
-   between an output's average and its duty at the crossing moves with the
-   corner. The reference now sits 1.2 % below mid-supply, between the two.
+   With the duty loops' reference 1 % below mid-supply, clk_d held cycles of
+   up to 51.13 % at ss in the lane, and the lane's settle rule failed at
+   74 ns, while at tt its cycles ran from 49.37 to 50.58 %. The pi bench gave
+   a mean of 49.8, 50.6 and 50.0 % at tt, ss and ff, so the gap between an
+   output's average and its duty at the crossing moves with the corner. With
+   the reference at 1.2 % the clock path's own run at ss still moved 2.0 ps
+   over its last 8 cycles, past its steadiness guard. The loops compare each
+   output's average with a fixed fraction of the supply, which cannot follow
+   the corner's edge shapes, so the lane keeps the first PI until the second
+   one's duty loop is redesigned.
 
 Drawing the PI
    The layout script met a series of rule slips, each mended in the script:
@@ -551,6 +556,16 @@ The extracted PI does not run
    open: the converter and the duty loops need margin for the drawn load, and
    the layout a compact converter beside the summing nodes. The PI rows judge
    the schematic.
+
+A separate input-stage cell was written twice
+   With pi_input in a file of its own and listed as a cell, so that the clock
+   path deck could load the receiver with sixteen input stages and no mixers,
+   the sign-off command put pi_input into the PI's netlist as the PI's child
+   and again as a cell of its own, and ngspice stopped at an unknown
+   subcircuit (pi_shaper) of the PI. pi_input stays inside the PI's file, and
+   the clock path deck keeps the real PI as its load, solved with KLU. With
+   the second PI and the receiver with larger keepers, the deck gave the same
+   duty, skew and start-up at tt, ss and ff either way (one run each).
 
 Lane
 ----
@@ -609,6 +624,14 @@ The lane ran at 13 s a bit
 
 Sign-off run
 ------------
+
+The termination fault took seven minutes
+   The planted fault in the termination was caught by training_time, so the
+   faults check ran the blocks bench, with every block simulation, at three
+   corners, for about seven of the run's minutes. A plain DC deck now reads
+   each half of rx_term alone at code 63 (rows term_reach_dn and
+   term_reach_up, at most 100 ohm, so that the calibration can reach its
+   reference), and the fault is caught there at ss in seconds.
 
 Simulations killed for memory
    The first whole sign-off run with the model at every corner ended with

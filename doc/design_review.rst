@@ -168,8 +168,11 @@ Second review
      - serious
      - A configuration of kind analog for the drawn PI, with DRC, LVS and
        extraction, and the pi deck and the lane on its extracted netlist.
-     - Not built yet. The PI rows measure the schematic and stand in
-       signoff/pending until the layout exists.
+     - signoff/pi.toml (kind analog) checks the drawn second PI with DRC, LVS and
+       a C-only extraction, and its pi_alone bench runs the extraction. The
+       extraction does not switch, so moirl.toml has no layout key for the
+       PI yet, and the PI rows judge the schematic under pi_layout in
+       signoff/pending.
 
 Review of the first lane
 ------------------------
@@ -191,8 +194,10 @@ Review of the first lane
      - The pi bench judges the rising edges of clk_d, clk_db, clk_e and clk_eb
        with the wrap, and prints each output's steps and duty.
      - pi bench at every corner; tests/test_pi_table.py. Judged on all four
-       outputs, pi_step_max at ss is 30.0 ps, at the limit, with the rows
-       still pending under pi_layout.
+       outputs, the first PI's pi_step_max at ss is 30.0 ps (CI run of
+       4a94b7c), at the limit, and the second PI's 19.1 ps on its
+       schematic (outside CI), with the rows pending on the layout under
+       pi_layout.
    * - D2
      - The PI's phase is set by 11 kohm shaping resistors into 20 to 40 fF,
        part of it code-dependent gate load, and an AC-coupled converter. With
@@ -202,13 +207,25 @@ Review of the first lane
      - The PI's second version (code-independent input load, drawn shaping
        capacitors, loads near 1 kohm, DC-coupled limiting stage, converter
        without a latch).
-     - Not built yet (pi_layout and the PI rows in signoff/pending).
+     - The second PI (blocks/pi2.sp) on its schematic: its bench fed by the
+       clock receiver (benches/pi2.sp), one signoff sim run a corner outside
+       CI, is monotonic with steps of 8.9 to 19.1 ps over tt, ss and ff. It
+       is not in the lane yet, because its duty loops do not hold clk_d
+       inside 50 +-1 % at ss there (pi_layout in signoff/pending). With
+       every wire estimate doubled (make pi-wires, one run a corner outside
+       CI) the largest step is 19.80 ps at tt but 24.76 ps at ss, over the
+       20 ps held, and the drawn PI's extraction (signoff/pi.toml) does not
+       switch at all. Both stand in signoff/pending (pi_wires, pi_layout).
    * - D3
      - At ss the unit tail has 0.215 V across it against 0.186 V of saturation
        voltage, and the conducting pair device is in triode.
      - serious
      - The PI's second version, with 50 mV to spare on tail and pair at ss.
-     - Not built yet.
+     - An operating-point run of the second PI's largest unit (11 eighths)
+       and first limiting stage at ss 125 C 1.71 V: 66 mV on the tail and
+       135 mV on the conducting pair (one run, outside CI, before the last
+       change of the duty loops' reference, which does not bias the units).
+       The lane still runs the first PI.
    * - D4
      - The clock receiver's duty error reaches the samplers (clk_d at 48.2 %
        at ss and 52.7 % at ff), which the PI bench hides because it is fed by
@@ -217,7 +234,13 @@ Review of the first lane
      - Duty and skew held at the PI's outputs.
      - The blocks bench measures the four outputs' duty through the real
        clock path at every corner, and the lane holds clk_d and clk_db to
-       50 +-1 %. The PI bench's own source is still ideal.
+       50 +-1 %. The clock rows still judge the receiver's
+       outputs, and start-up at the PI's outputs (the lane's own clock path,
+       21.1, 34.5 and 13.7 ns at tt, ss and ff in the CI run of 4a94b7c) is over the
+       20 ns budget at tt and ss, which stands in signoff/pending
+       (clock_pi_outputs). The pi bench of the second PI is fed by the
+       clock receiver through the pad and the termination; the first PI's
+       pi bench keeps its ideal sources.
    * - D5
      - The lane picked its codes and compared bits while the clock path still
        settled, and at ss, -40 C, 1.71 V the lane's clock path never started.
@@ -226,7 +249,11 @@ Review of the first lane
        edge, by a planned time, before it compares bits or counts energy, and
        fails otherwise.
      - lane bench at every corner (settle figures); tests/test_lane.py and
-       tests/test_measure.py. The cold crossing stays listed.
+       tests/test_measure.py. make crossings runs the lane's clock path from
+       rest at ss -40 C 1.71 V and ff 125 C 1.71 V: the mended receiver
+       starts at both, but neither the first PI nor an unfinished copy of the
+       second gave an output edge at the cold crossing. The finished second
+       PI has not been run there (clk_rx_cold_ss in signoff/pending).
    * - D6
      - The termination, return loss, eye and PRBS rows were met at codes from
        a resistance sweep, not from the logic, and the sweep calibrated the DC
@@ -330,8 +357,10 @@ Review of the second plan
      - serious
      - The vote sums take their own 250 MHz cycles in the budget, and the
        second PI's largest step is held to 20 ps.
-     - blocks bench at ss (tracking_error_ui): 0.128 UI with the first PI
-       in the CI run of ffcb118. The second PI is not built yet.
+     - blocks bench at ss (tracking_error_ui): 0.128 UI with the first
+       PI in the CI run of 4a94b7c. The second PI, whose largest step is
+       19.1 ps at ss on its schematic, is not in the lane yet, so its
+       tracking figure is not measured.
    * - P2
      - With the reference on the pin in the second step the slope halves, and
        a 24 mV comparator offset runs a good part to the end code.
@@ -361,4 +390,7 @@ Review of the second plan
        threshold rises by 0.11 to 0.14 V.
      - moderate
      - The rule holds at ss -40 C 1.71 V too.
-     - Not built yet (the PI's second version).
+     - An operating-point run of the second PI at ss -40 C 1.71 V (a header
+       of the ss models at that point): 134 mV on the largest unit's tail and
+       222 mV on the conducting pair, 437 and 676 mV on the first limiting
+       stage's tail and pair (one run, outside CI).

@@ -24,10 +24,13 @@ bench sources. The logic and the model are 16 wires wide.
 ## Results
 
 Every row of the specification, with the figure that judges it at tt_025C_1v80, ss_125C_1v71 and
-ff_n40C_1v89, all from one run: the CI run of commit ffcb118 on 2026-12-20,
-`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (29.9 minutes on 8 cores, 177 CPU-minutes;
-`make test` runs `signoff run signoff/moirl.toml`). No block is drawn yet, so every transistor figure
-is from the schematic with estimated wire loads. The model's figures come from block simulations made
+ff_n40C_1v89, all from one run: the CI run of commit 4a94b7c on 2026-12-20,
+`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (25.6 minutes on 8 cores, 148 CPU-minutes sampled from /proc;
+`make test` runs `signoff run` on signoff/moirl.toml and, beside it, signoff/pi.toml). The lane and
+the PI rows run the first PI (blocks/pi.sp). The PI's second version (blocks/pi2.sp) is drawn and passes
+DRC, LVS and extraction, but its extracted netlist does not run and its schematic does not yet settle in
+the lane at ss (see the drawn PI below), so every transistor figure is from the schematic with estimated
+wire loads. The model's figures come from block simulations made
 in the same run at the same corner, and the lane and the blocks bench run at the termination and PI
 codes that the logic (moirl_rx in Icarus) found on that corner's model. Pending rows stand in
 [signoff/pending](signoff/pending) with their reason, and the verdict of that run is SIGNOFF OPEN. The
@@ -44,9 +47,9 @@ lane carries 127 bits of PRBS7, which proves no error rate.
 | energy | lane.energy_pj_per_bit (schematic) | at most 40 pJ/bit | 16.71 | | | met |
 | model eye height against the lane | lane.eye_height_error_pct (model against schematic) | at most 20 % | 0.30 | 0.15 | 0.10 | met |
 | model eye width against the lane | lane.eye_width_error_pct (model against schematic) | at most 20 % | 0.50 | 0.36 | 0.50 | met |
-| PI monotonic | pi.monotonic (schematic) | 1 | 1 | 1 | 1 | met on the schematic, pending on the layout (pi_layout) |
-| PI smallest step | pi.step_min_ps (schematic) | at least 6 ps | 8.8 | 8.4 | 10.5 | met on the schematic, pending on the layout (pi_layout) |
-| PI largest step | pi.step_max_ps (schematic) | at most 30 ps | 21.9 | 30.0 | 19.9 | met on the schematic with nothing to spare at ss, pending on the layout (pi_layout) |
+| PI monotonic | pi.monotonic (schematic) | 1 | 1 | 1 | 1 | met on the first PI's schematic, pending on the layout (pi_layout) |
+| PI smallest step | pi.step_min_ps (schematic) | at least 6 ps | 8.8 | 8.4 | 10.5 | met on the first PI's schematic, pending on the layout (pi_layout) |
+| PI largest step | pi.step_max_ps (schematic) | at most 30 ps | 21.9 | 30.0 | 19.9 | met on the first PI's schematic, pending on the layout (pi_layout) |
 | slicer resolution, 20 mV | slicer.resolve_ps (schematic) | at most 350 ps at ss | | 313 | | met |
 | slicer offset, 20 samples | slicer.offset_mv (schematic) | reported (stretch) | 7.38 | | | sigma of 20 samples, stretch |
 | loop phase margin at the measured latency | blocks.phase_margin_deg (model) | at least 50 deg | 50.3 | 50.2 | 50.4 | met |
@@ -69,6 +72,40 @@ The project adds its own rows, for cases found in the design review:
 | clock receiver duty cycle | clkpath.duty_pct (schematic) | 49 to 51 % | 50.15 | 50.15 | 49.69 | met |
 | clock receiver skew | clkpath.skew_ps (schematic) | at most 5 ps | 1.15 | 3.86 | 4.43 | met |
 | clock receiver start-up | clkpath.startup_ns (schematic) | at most 20 ns | 14.1 | 17.8 | 10.0 | met |
+| termination's pull-down half at code 63 | term_reach.dn_ohm (schematic) | at most 100 ohm | 70.1 | 86.9 | 57.6 | met |
+| termination's pull-up half at code 63 | term_reach.up_ohm (schematic) | at most 100 ohm | 77.2 | 88.8 | 66.4 | met |
+
+### The drawn PI
+
+The PI's second version (blocks/pi2.sp) keeps both pairs of every unit biased and steers only their drain
+currents, so its input load does not depend on the code, shapes the clocks on drawn MIM capacitors, and
+converts to CMOS through DC-coupled limiting stages without a latch. On its schematic, fed by the clock
+receiver (benches/pi2.sp, one `signoff sim` run a corner outside CI), it is monotonic at every corner with
+steps of 8.9 to 19.1 ps over the three corners, against the first PI's 30.0 ps at ss. In the lane at ss
+its duty loops do not yet hold clk_d inside 50 +-1 %, so the lane keeps the first PI. It is drawn by
+layout/pi.py, a klayout.db script that places and wires every kit
+device from the kit's layers (doc/plots/pi_layout.png, made by the script). signoff/pi.toml (kind
+analog) signs the drawing off with the kit's KLayout DRC deck and Magic, an LVS match by Netgen and a
+C-only extraction. In the same CI run:
+
+| Check or row | Figure | Limit | Status |
+|---|---|---|---|
+| DRC, KLayout deck and Magic | no violation | no error | met |
+| LVS against blocks/pi2.sp | 772 devices and 47 ports match | match | met |
+| extraction (C only) | wiring 3952 fF | | met |
+| area | 37 689 um2 | at most 5000 um2 (the architecture's budget) | missed, pending (pi:spec:area) |
+| duty of the extracted PI alone, codes 0 and 16 | no edge on any output | 49 to 51 % | missed, pending (pi:spec:duty) |
+| planted layout fault (mirrored unit strips with their gates in the old order) | caught by LVS | caught | met |
+
+The extraction puts 85 to 111 fF on the shaped clocks, 68 to 83 fF on the summing nodes and 15 to 29 fF
+on the converter's nets, against wire estimates of 5 to 20 fF. Under that load the summing nodes swing
+about 21 mV instead of 93 mV at tt, the limiting stages stop limiting, the duty loops oscillate, and the
+outputs stop switching. Tying every coupling capacitor to ground fails the same way, so the load, not the
+coupling, is the cause. The converter and its duty loops need margin for the drawn load, and the layout a
+compact converter beside the summing nodes, before moirl.toml can take the PI's layout key. Until then
+the PI rows judge the first PI's schematic. On the second PI's schematic with every wire estimate doubled (`make pi-wires`, one run a corner
+outside CI, before the last change of its duty reference) the largest step is 19.80 ps at tt but 24.76 ps
+at ss, over the architecture's 20 ps.
 
 The codes that the logic found on each corner's model, in the same run: termination up and down 32 and
 31 at tt, 44 and 46 at ss, 21 and 20 at ff, and the PI code of the lane's wire 62, 4 and 50. The loop
@@ -88,12 +125,16 @@ failed is listed in signoff/pending, which CI prints.
 
 ## Use
 
-Both commands set up what they need (a Python virtual environment in .venv).
+The commands set up what they need (a Python virtual environment in .venv).
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the lane bench at tt_025C_1v80 through `signoff sim`: the block simulations that the model reads, the logic trained on the model, then the transistor lane at the codes it found, and prints its figures (26 CPU-minutes in the CI run: 11.5 for the block simulations, 14.8 for the logic's training and the lane's transient) |
-| `make test` | the test command: the RTL build, then pytest (at the lowest priority) beside `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make lane` | runs the lane bench at tt_025C_1v80 through `signoff sim`: the block simulations that the model reads, the logic trained on the model, then the transistor lane at the codes it found, and prints its figures (24.5 CPU-minutes in the CI run: 9.8 for the block simulations, 14.7 for the logic's training and the lane's transient) |
+| `make test` | the test command: the RTL build and the PI's layout, then pytest (at the lowest priority) beside `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws the second PI into build/layout/pi.gds with layout/pi.py (needs `$PYTHON_EXE`, a Python with the klayout module) |
+| `make crossings` | the lane's clock path from rest at the three corners and at ss -40 C 1.71 V and ff 125 C 1.71 V, with a table of settle time, duty and skew at the PI's outputs |
+| `make pi-wires` | the second PI's bench on its schematic with every wire estimate doubled, at the three corners |
+| `make pi-mismatch` | the second PI's bench over 20 mismatch samples at tt |
 
 `make bench BENCH=pi CORNER=ss_125C_1v71` runs any one bench at one corner.
 
@@ -106,9 +147,10 @@ Both commands set up what they need (a Python virtual environment in .venv).
 | benches/ | ngspice decks, the lane, blocks and rtl command benches, and the measurement code |
 | model/ | the model: a corner's block figures, the eye by superposition and peak distortion, the budgets, the loop (phase margin, gains, signed-vote tracking) and the logic's plant |
 | rtl/, tb/ | moirl_rx, the 16-wire logic, in SystemVerilog; its Icarus benches and the cocotb bench around the model |
-| signoff/ | the configuration, the copied limits and the pending list |
+| layout/ | the second PI's layout script (pi.py) and its device cells (parts.py) |
+| signoff/ | the configurations (moirl.toml for the slice, pi.toml for the drawn PI), the copied limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
 | tests/ | pytest, with tests/cases/ for inputs the project writes |
 
 The tools used are ngspice 45, Icarus Verilog, Python 3 with numpy, scipy, matplotlib, pytest and cocotb,
-and `signoff`.
+the klayout Python module, Magic and Netgen (through `signoff`), and `signoff`.

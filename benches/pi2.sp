@@ -105,16 +105,18 @@ cw_clk_eb clk_eb 0 30f $ wire estimate
 .control
 * code first + k holds from start + k hold (the first from time 0) and is read after
 * settle; a bench may walk part of the codes, so that two runs share the table.
-* The start lets the receivers and the PI's duty loops settle from rest, and each
-* code is read 2 ns after its change. A quadrant change moves the outputs' duty
-* by up to 1 %, and the rising edges move by a few ps while the duty loops take
-* that up. Read after 1.5 ns, one step at ff fell from 13 ps to 0.
+* The start lets the receivers and the PI's duty loops settle from rest: about
+* 40 ns at tt on the extraction, where a 36 ns start left clk_d's first two
+* steps at 1.5 and 31.1 ps. Each code is read 2 ns after its change. A quadrant
+* change moves the outputs' duty by up to 1 %, and the rising edges move by a
+* few ps while the duty loops take that up. Read after 1.5 ns, one step at ff
+* fell from 13 ps to 0.
 * A 10 ps maximum time step holds the solver's error in each edge under about
 * 1 ps. At 20 ps the steps read up to 3 ps off in a pattern that repeats every
 * quadrant.
 set first = 0
 set count = 64
-set start = 36n
+set start = 48n
 set hold = 3n
 set settle = 2n
 

@@ -3,7 +3,9 @@
 * The quadrature clocks come from 50 ohm sources with 50 ps edges through
 * inverters of the clock receiver's output size, so this deck needs no block
 * but the PI and runs on its extraction. The supplies ramp in 1 ns while the
-* clocks already run. Data code 0 and edge code 16.
+* clocks already run. Data code 0 and edge code 16. The duty loops settle in
+* about 40 ns from rest at tt and more slowly at ss, so the last ten cycles of
+* 80 ns are read.
 
 vsup vdd 0 pwl(0 0 1n {vdd})
 vpi vdd_pi 0 pwl(0 0 1n {vdd})
@@ -58,13 +60,13 @@ cw_clk_eb clk_eb 0 30f $ wire estimate
 .control
 set num_threads=1
 save v(vdd) v(clk_d) v(clk_db) v(clk_e) v(clk_eb) vpi#branch
-tran 2p 30n 0 10p
+tran 2p 80n 0 10p
 
 * the last ten cycles: a missing edge leaves a measure at -1 and fails the row
 let supply = v(vdd)
 let level = supply[length(supply) - 1]
 let half = level/2
-let from = 19.95n
+let from = 69.95n
 let failed = 0
 let duty_worst_pct = 50
 let period_worst_pct = 0
@@ -89,7 +91,7 @@ foreach out d db e eb
   echo "duty_pct_clk_$out = $&duty"
 end
 let duty_worst_pct = duty_worst_pct*(failed eq 0)
-meas tran i_pi avg vpi#branch from=20n to=30n
+meas tran i_pi avg vpi#branch from=70n to=80n
 let power_mw = -1e3*i_pi*level
 echo "measures_failed = $&failed"
 echo "duty_worst_pct = $&duty_worst_pct"

@@ -18,12 +18,12 @@ CORNERS = ("tt", "ss", "ff")
 STEP_MAX_PS = 20.0
 
 # Estimated wire loads of the schematic, in fF to vss, one row a net. The summing
-# nodes and the select outputs run along all sixteen units of a mixer, and ia to
+# nodes, the axis buses and the shaped clocks run along all sixteen units of a mixer, and ia to
 # qab reach both mixers.
 WIRES = (
     ("pi", "ia", 20), ("pi", "iab", 20), ("pi", "qa", 20), ("pi", "qab", 20),
     ("pi", "ibias", 20), ("pi", "vref", 20),
-    ("pi_mixer", "sia", 10), ("pi_mixer", "siab", 10), ("pi_mixer", "sqa", 10), ("pi_mixer", "sqab", 10),
+    ("pi_mixer", "ibp", 20), ("pi_mixer", "ibn", 20), ("pi_mixer", "qbp", 20), ("pi_mixer", "qbn", 20),
     ("pi_mixer", "ip", 20), ("pi_mixer", "in", 20), ("pi_mixer", "qp", 20), ("pi_mixer", "qn", 20),
     ("pi_mixer", "outp", 20), ("pi_mixer", "outn", 20),
     ("pi_cmos", "mp", 5), ("pi_cmos", "mn", 5), ("pi_cmos", "kp", 5), ("pi_cmos", "kn", 5),

@@ -456,17 +456,17 @@ in a two-row common-centroid array with a dummy unit at each end of each row,
 the data mixer a mirror image of the edge mixer, the clock inputs dropped on
 the centre line between them, and the shaping capacitors as MIM squares. It
 passes the kit's KLayout DRC deck and Magic's rules, and Netgen matches it to
-blocks/pi2.sp (signoff/pi.toml, in the same run). Its bounding box is
-281.8 by 133.7 um, 37 689 um2 against the architecture's budget of
-5000 um2, and the C-only extraction holds 3952 fF of wiring capacitance.
-The extraction does not run: the drawn load on the current-mode nets (68 to
-111 fF against estimates of 5 to 20 fF) cuts the summing nodes' swing to about
-a quarter, the limiting stages stop limiting and the duty loops oscillate.
-On its schematic the second PI is monotonic with steps of 8.9 to 19.1 ps over
-the three corners (benches/pi2.sp, one run a corner outside CI), but in the
-lane at ss its duty loops do not yet hold clk_d inside 50 +-1 %, so the PI
-rows and the lane use the first PI's schematic. The layout below is
-doc/plots/pi_layout.png, made by the script.
+blocks/pi2.sp (811 devices; one signoff run of signoff/pi.toml on
+2026-12-21, which CI repeats). Its bounding box is 40 251 um2 against the
+architecture's budget of 5000 um2, and the C-only extraction holds
+4838 fF of wiring capacitance. The extracted PI alone holds its four
+outputs' duty within 49.03 to 50.20 % at tt, ss and ff (row duty of
+signoff/pi.toml) and draws 16.8 (tt), 14.9 (ss) and 19.0 (ff) mW there. Walked over its 64 codes
+by the PI bench, fed by the clock receiver (one run a corner outside CI, on
+the netlist of `signoff extract`), it gives a monotonic table with steps of 0.10 to 27.30 ps (the smallest under the 6 ps of pi_step_min) at tt, a table that is not monotonic (steps of -14.20 to 34.09 ps)
+at ss and a monotonic table with steps of 4.80 to 22.80 ps (again under 6 ps) at ff, so the PI rows and the lane still use the
+first PI's schematic. The layout below is doc/plots/pi_layout.png, made by
+the script.
 
 .. image:: plots/pi_layout.png
    :width: 100%

@@ -552,10 +552,88 @@ The extracted PI does not run
    load, not the coupling, is the cause. A wider select pfet, a smaller
    shaping capacitor, a fourth limiting stage and larger loop capacitors, alone
    and together, did not make it hold at tt, and a double track pitch does not
-   lower the load, which comes from crossings over the units. This stays
-   open: the converter and the duty loops need margin for the drawn load, and
-   the layout a compact converter beside the summing nodes. The PI rows judge
-   the schematic.
+   lower the load, which comes from crossings over the units. The notes that
+   follow find the causes one at a time on the schematic with scaled wire
+   estimates and on the extraction itself.
+
+The extracted PI: the sign select in the clock path
+   With the select's transmission gates between the shapers and the pair
+   gates, the drawn load on the pair gates (80 to 120 fF) sat behind a few
+   kohm. Putting the select ahead of the shapers, on the rail-to-rail clocks,
+   let that load simply add to the shaping capacitor (steps of 11.5 to
+   18.1 ps at tt with every wire estimate times 5 on the pair gates alone),
+   but a sign change then kicked the flipped axis's shaped nets by 64 mV, the
+   summing nodes by 12 mV and the duty loops out of lock for 10 ns: the steps
+   at codes 16 and 17 read -36 and +61 ps (one run of codes 14 to 17 at tt,
+   estimates times 5 on the clock inputs). The sign is now set on the drain
+   side: each axis's units hand their current to a bus of that axis, and a
+   crossing of four wide switches puts the bus onto the summing nodes straight
+   or crossed. The shaped clocks are never switched, and an axis changes sign
+   only where all its units dump their current, so the crossing carries none.
+
+The extracted PI: the axis buses' pole
+   A bus's only path to the summing nodes is its crossing switches, whose
+   transconductance falls with the axis's current. With every estimate on the
+   buses times 5 the last unit of each quadrant moved the phase by 0.3 ps and
+   the first by 22 ps (codes 0 to 19 at tt, outside CI). A standing current of
+   two units' worth on each bus keeps the switches fast: steps 7.2 to 20.9 ps
+   in a run of the same codes.
+
+The extracted PI: duty loops with a slow mirror pole
+   With every converter net's estimate times 5, the duty loops with a 24 uA
+   tail, 0.5 kohm degeneration and 4 um by 1 um mirror devices rang from code
+   to code (duties from 43 to 55 %, steps from 1 to 31 ps at tt). The mirror's
+   pole near 140 MHz sat close to the loop's crossover. The loop now has a
+   12 uA tail, 4 kohm degeneration, 1 um by 0.5 um mirror devices, larger
+   integrating capacitors and averaging resistors of half the length. It no
+   longer rings from code to code; from rest it overshoots once and settles
+   in about 40 ns at tt on the extraction, with a slow tail at ss (one run
+   from rest at each), so the pi_alone bench reads the last ten cycles of
+   80 ns instead of 30.
+
+The extracted PI: the converter's output node
+   The single-ended stage gave its output node as much current as one side of
+   its pair, and the node carries the buffer's gates and its wire (10 to
+   30 fF drawn), so its edges took most of a half period. The mirrors now
+   give twice the side's current.
+
+The extracted PI: code wires kick the shaped clocks
+   On the extraction of the PI with all of the above, a code change still
+   made the outputs lose an edge and threw the duty loops off for about 15 ns
+   (duty of clk_d 5.5 % two nanoseconds after code 1, at tt). The code wires
+   cross the shaped clock nets, and not alike on both nets of a pair: dt0
+   couples 6.1 fF into one and 1.3 fF into the other. Over the shaper's node
+   (2.7 kohm, about 0.33 pF with its wire) that kicks the net by about 30 mV,
+   while the shaped clock swung only about 50 mV. The shaper now passes three
+   tenths of the swing instead of a sixth, from a quarter of the resistance
+   (about 0.66 kohm seen from the node) and four times the capacitance
+   (20 um MIM squares), with about the same time constant, and the input
+   stage's second inverters are four times as wide to drive it. At half that
+   change (half the resistance, twice the capacitance) the extraction at tt
+   kept every edge through a code change and its table had steps of -13.2 to
+   33.4 ps, and at the full change it was monotonic at tt with steps of 3.72
+   to 26.30 ps, but at ss still not (-11.8 to 47.1 ps; one run a corner
+   outside CI). The kick is now about a tenth of the swing; what is left
+   moves the duty by a few % for a few ns after a code change, most at ss.
+
+The second PI: pair headroom behind two switches
+   With the drain-side sign each pair's drain sits below its unit's switch
+   and the axis's crossing, and the shaped clocks swing twice as far. At
+   ss 125 C 1.71 V the largest unit's pair then fell 31 mV short of
+   saturation at its least instant (tail 68 mV to spare; least of vds - vdsat
+   over four cycles at code 0 in the PI bench, one run). Pairs of 1 um, unit
+   switches of 2 um and crossing switches of 16 um give 75 mV on the pair and
+   151 mV on the tail there, and 140 and 208 mV at ss -40 C 1.71 V.
+
+The second PI: the one-sided trim bottomed out
+   With the 1 um pairs the summing nodes swing further and the converter's
+   own duty of clk_d and clk_e rose past 50 %. The trim can only lengthen the
+   high time, so those two loops sat at their limit and the extracted PI
+   alone gave 51.1 to 51.8 % at tt, ss and ff (one signoff run of
+   signoff/pi.toml). The inverters between the converter and the trim went
+   from n 2 um and p 2 um to n 3 um and p 1.5 um, which starts every output
+   below 50 %; the loops then hold 49.03 to 50.20 % (the row's worst is
+   49.03 % at ff, close to its limit).
 
 A separate input-stage cell was written twice
    With pi_input in a file of its own and listed as a cell, so that the clock

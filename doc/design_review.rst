@@ -207,25 +207,25 @@ Review of the first lane
      - The PI's second version (code-independent input load, drawn shaping
        capacitors, loads near 1 kohm, DC-coupled limiting stage, converter
        without a latch).
-     - The second PI (blocks/pi2.sp) on its schematic: its bench fed by the
-       clock receiver (benches/pi2.sp), one signoff sim run a corner outside
-       CI, is monotonic with steps of 8.9 to 19.1 ps over tt, ss and ff. It
-       is not in the lane yet, because its duty loops do not hold clk_d
-       inside 50 +-1 % at ss there (pi_layout in signoff/pending). With
-       every wire estimate doubled (make pi-wires, one run a corner outside
-       CI) the largest step is 19.80 ps at tt but 24.76 ps at ss, over the
-       20 ps held, and the drawn PI's extraction (signoff/pi.toml) does not
-       switch at all. Both stand in signoff/pending (pi_wires, pi_layout).
+     - The second PI (blocks/pi2.sp), redesigned for its drawn load: the
+       axis sign is set on the drain side, so the shaped clocks are never
+       switched. On its schematic with every wire estimate doubled (make
+       pi-wires, one run a corner outside CI) it is monotonic at every corner and its largest step is 19.90 ps (at ss), within the 20 ps held. Its drawn
+       layout passes DRC, LVS and extraction, and the extracted PI alone holds
+       its duty at every corner (signoff/pi.toml), but walked over its codes
+       on the extraction (one run a corner outside CI) it gives a monotonic table with steps of 0.10 to 27.30 ps (the smallest under the 6 ps of pi_step_min)
+       at tt, a table that is not monotonic (steps of -14.20 to 34.09 ps) at ss and a monotonic table with steps of 4.80 to 22.80 ps (again under 6 ps) at ff. It is not in the lane
+       yet (pi_layout in signoff/pending).
    * - D3
      - At ss the unit tail has 0.215 V across it against 0.186 V of saturation
        voltage, and the conducting pair device is in triode.
      - serious
      - The PI's second version, with 50 mV to spare on tail and pair at ss.
-     - An operating-point run of the second PI's largest unit (11 eighths)
-       and first limiting stage at ss 125 C 1.71 V: 66 mV on the tail and
-       135 mV on the conducting pair (one run, outside CI, before the last
-       change of the duty loops' reference, which does not bias the units).
-       The lane still runs the first PI.
+     - The second PI's bench at code 0 on its schematic at ss 125 C 1.71 V:
+       the least of vds - vdsat over four cycles is 151 mV on the largest
+       unit's tail and 75 mV on its pair, whose drain sits behind the unit's
+       switch and the axis's crossing (one run, outside CI). The lane still
+       runs the first PI.
    * - D4
      - The clock receiver's duty error reaches the samplers (clk_d at 48.2 %
        at ss and 52.7 % at ff), which the PI bench hides because it is fed by
@@ -390,7 +390,8 @@ Review of the second plan
        threshold rises by 0.11 to 0.14 V.
      - moderate
      - The rule holds at ss -40 C 1.71 V too.
-     - An operating-point run of the second PI at ss -40 C 1.71 V (a header
-       of the ss models at that point): 134 mV on the largest unit's tail and
-       222 mV on the conducting pair, 437 and 676 mV on the first limiting
-       stage's tail and pair (one run, outside CI).
+     - The second PI's bench at code 0 on its schematic at ss -40 C 1.71 V
+       (a header of the ss models at that point): the least of vds - vdsat
+       over four cycles is 208 mV on the largest unit's tail and 140 mV on
+       its pair, and at least 298 mV on the first limiting stage's tail and
+       545 mV on its pair at both ss points (one run each, outside CI).

@@ -395,9 +395,9 @@ def mixer_block(layout, subckts):
     others = [d for d in devices if d not in units]
     unit_array, width = unit_rows(units)
 
-    # The shapers and sign selects take the last rows, at the top edge where the clocks come in,
-    # so that the clock inputs and the shaped clocks stay short and alike.
-    front = [d for d in others if d.name.startswith(("xshape", "xselect"))]
+    # The shapers take the last rows, at the top edge where the clocks come in, so that the
+    # clock inputs and the shaped clocks stay short and alike.
+    front = [d for d in others if d.name.startswith("xshape")]
     rest = [d for d in others if d not in front]
     rows = pack_rows(rest, width) + unit_array + pack_rows(front, width)
 

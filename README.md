@@ -28,8 +28,9 @@ ff_n40C_1v89, all from one run: the CI run of commit 4a94b7c on 2026-12-20,
 `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (25.6 minutes on 8 cores, 148 CPU-minutes sampled from /proc;
 `make test` runs `signoff run` on signoff/moirl.toml and, beside it, signoff/pi.toml). The lane and
 the PI rows run the first PI (blocks/pi.sp). The PI's second version (blocks/pi2.sp) is drawn and passes
-DRC, LVS and extraction, but its extracted netlist does not run and its schematic does not yet settle in
-the lane at ss (see the drawn PI below), so every transistor figure is from the schematic with estimated
+DRC, LVS and extraction, and its extraction meets its duty alone at every corner, but the extraction is
+not yet monotonic at every corner and has not run in the lane (see the drawn PI below), so every
+transistor figure in this table is from the schematic with estimated
 wire loads. The model's figures come from block simulations made
 in the same run at the same corner, and the lane and the blocks bench run at the termination and PI
 codes that the logic (moirl_rx in Icarus) found on that corner's model. Pending rows stand in
@@ -78,34 +79,32 @@ The project adds its own rows, for cases found in the design review:
 ### The drawn PI
 
 The PI's second version (blocks/pi2.sp) keeps both pairs of every unit biased and steers only their drain
-currents, so its input load does not depend on the code, shapes the clocks on drawn MIM capacitors, and
-converts to CMOS through DC-coupled limiting stages without a latch. On its schematic, fed by the clock
-receiver (benches/pi2.sp, one `signoff sim` run a corner outside CI), it is monotonic at every corner with
-steps of 8.9 to 19.1 ps over the three corners, against the first PI's 30.0 ps at ss. In the lane at ss
-its duty loops do not yet hold clk_d inside 50 +-1 %, so the lane keeps the first PI. It is drawn by
-layout/pi.py, a klayout.db script that places and wires every kit
-device from the kit's layers (doc/plots/pi_layout.png, made by the script). signoff/pi.toml (kind
-analog) signs the drawing off with the kit's KLayout DRC deck and Magic, an LVS match by Netgen and a
-C-only extraction. In the same CI run:
+currents onto one bus for each axis; a crossing of four switches on each bus sets the axis's sign, so the
+shaped clocks are never switched and its input load does not depend on the code. It shapes the clocks on
+drawn MIM capacitors behind low-resistance dividers, and converts to CMOS through DC-coupled limiting
+stages without a latch, with a slow duty loop on each output. It is drawn by layout/pi.py, a klayout.db
+script that places and wires every kit device from the kit's layers (doc/plots/pi_layout.png, made by the
+script). signoff/pi.toml (kind analog) signs the drawing off with the kit's KLayout DRC deck and Magic, an
+LVS match by Netgen and a C-only extraction. In one `signoff run signoff/pi.toml` on 2026-12-21 with the
+committed schematic and script (CI repeats it):
 
 | Check or row | Figure | Limit | Status |
 |---|---|---|---|
 | DRC, KLayout deck and Magic | no violation | no error | met |
-| LVS against blocks/pi2.sp | 772 devices and 47 ports match | match | met |
-| extraction (C only) | wiring 3952 fF | | met |
-| area | 37 689 um2 | at most 5000 um2 (the architecture's budget) | missed, pending (pi:spec:area) |
-| duty of the extracted PI alone, codes 0 and 16 | no edge on any output | 49 to 51 % | missed, pending (pi:spec:duty) |
+| LVS against blocks/pi2.sp | 811 devices and 47 ports match | match | met |
+| extraction (C only) | wiring 4838 fF | | met |
+| area | 40 251 um2 | at most 5000 um2 (the architecture's budget) | missed, pending (pi:spec:area) |
+| duty of the extracted PI alone, codes 0 and 16, last ten cycles of 80 ns from rest | 50.20 / 49.71 / 49.03 % at tt / ss / ff (output farthest from 50 %) | 49 to 51 % | met |
 | planted layout fault (mirrored unit strips with their gates in the old order) | caught by LVS | caught | met |
 
-The extraction puts 85 to 111 fF on the shaped clocks, 68 to 83 fF on the summing nodes and 15 to 29 fF
-on the converter's nets, against wire estimates of 5 to 20 fF. Under that load the summing nodes swing
-about 21 mV instead of 93 mV at tt, the limiting stages stop limiting, the duty loops oscillate, and the
-outputs stop switching. Tying every coupling capacitor to ground fails the same way, so the load, not the
-coupling, is the cause. The converter and its duty loops need margin for the drawn load, and the layout a
-compact converter beside the summing nodes, before moirl.toml can take the PI's layout key. Until then
-the PI rows judge the first PI's schematic. On the second PI's schematic with every wire estimate doubled (`make pi-wires`, one run a corner
-outside CI, before the last change of its duty reference) the largest step is 19.80 ps at tt but 24.76 ps
-at ss, over the architecture's 20 ps.
+The PI bench (benches/pi2.sp, fed by the clock receiver, from rest) on the extraction that
+`signoff extract signoff/pi.toml pi` writes, one run a corner outside CI: a monotonic table with steps of 0.10 to 27.30 ps (the smallest under the 6 ps of pi_step_min) at tt, a table that is not monotonic (steps of -14.20 to 34.09 ps) at
+ss and a monotonic table with steps of 4.80 to 22.80 ps (again under 6 ps) at ff. Each run took 24 to 26 CPU-minutes. The code wires cross the shaped clocks
+and the summing nodes with up to 6 fF more on one net of a pair than on the other, and each code change
+moves the outputs' duty by a few % for a few ns, most at ss (doc/design_notes.rst). The lane therefore
+keeps the first PI and moirl.toml has no layout key for the PI yet; the PI rows judge the first PI's
+schematic (pi_layout in signoff/pending). On the second PI's schematic with every wire estimate doubled
+(`make pi-wires`, one run a corner outside CI) the largest step is 19.90 ps (at ss), within the architecture's 20 ps, and it is monotonic at every corner with steps of 7.9 to 19.9 ps.
 
 The codes that the logic found on each corner's model, in the same run: termination up and down 32 and
 31 at tt, 44 and 46 at ss, 21 and 20 at ff, and the PI code of the lane's wire 62, 4 and 50. The loop

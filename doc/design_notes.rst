@@ -735,3 +735,14 @@ Sign-off past 30 minutes
    pytest at the lowest priority beside the sign-off run brought the CI run of
    ffcb118 to 29.9 minutes on 8 cores (23.3 for the benches, 5.9 for the
    faults) and 177 CPU-minutes.
+
+The logic bench timed out beside the extracted PI
+   In the CI run of 980762d the pi_alone bench of signoff/pi.toml, now
+   80 ns on the extracted PI at three corners (about 29 CPU-minutes), ran
+   beside the lane and the block simulations, and the logic bench, which
+   needs 3.4 CPU-minutes, had not finished after its 5 minutes. Its rows had
+   no value and the planted logic fault could catch nothing, so the run
+   failed; it took 31.8 minutes on 8 cores and about 186 CPU-minutes
+   (sampled from /proc). The logic bench now has 10 minutes. This has not
+   been run in CI yet.
+

@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest signoff lane bench rtl layout crossings pi-wires pi-mismatch plots pending clean
+.PHONY: all venv test pytest signoff lane bench rtl layout crossings pi-wires pi-extracted pi-mismatch plots pending clean
 
 all: test
 
@@ -18,13 +18,13 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-# everything CI runs: pytest beside the sign-off run, at the lowest priority, so that it takes
-# the cores that the sign-off run leaves idle and never slows the benches that it waits for
+# everything CI runs: pytest beside the sign-off run, at the same priority. At nice 19 it
+# starved behind eight busy cores, and its channel deck (15 s alone) ran out of its 10 minutes.
 test: venv rtl layout
-	$(MAKE) --no-print-directory -j2 --output-sync=target PYTEST_NICE="nice -n 19" pytest signoff
+	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 pytest: venv
-	$(PYTEST_NICE) $(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q
 
 rtl:
 	mkdir -p build/rtl
@@ -65,6 +65,12 @@ crossings: venv
 # the PI on the schematic with every wire estimate doubled, at the three corners
 pi-wires: venv
 	TMPDIR=/tmp $(PYTHON) -m benches.pi_wires --factor 2
+
+# the PI bench on the drawn PI's extraction at the three corners, kept out of CI (about 25
+# CPU-minutes a corner)
+pi-extracted: venv layout
+	signoff extract signoff/pi.toml pi
+	TMPDIR=/tmp $(PYTHON) -m benches.pi_extracted
 
 # the PI over 20 mismatch samples at tt, kept out of CI
 pi-mismatch: venv

@@ -37,8 +37,33 @@ xterm_q pad_q 0 0 0 0 0 vdd 0 0 0 0 0 vdd vdd 0 rx_term
 xrx_i pad_i i ib vddrx 0 clk_rx
 xrx_q pad_q q qb vddrx 0 clk_rx
 
-* sixteen wires' input stages and the distribution wire
-xdummy i ib q qb dummy_i dummy_ib dummy_q dummy_qb vdd 0 pi_input m=15
+* sixteen wires' input stages and the distribution wire. The fifteen other
+* wires' PIs load the clocks through their input stages: pi_load is the PI's
+* pi_input, device for device (a test holds the two alike), written here
+* because the extracted PI is flat and brings no pi_input.
+.subckt pi_load i ib q qb ia iab qa qab vdd vss
+xn1_i i_n i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp1_i i_n i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_i ia i_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2_i ia i_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+xn1_ib ib_n ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp1_ib ib_n ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_ib iab ib_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2_ib iab ib_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+xn1_q q_n q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp1_q q_n q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_q qa q_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2_q qa q_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+xn1_qb qb_n qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp1_qb qb_n qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_qb qab qb_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2_qb qab qb_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+.ends pi_load
+
+xdummy i ib q qb dummy_i dummy_ib dummy_q dummy_qb vdd 0 pi_load m=15
 cw_i i 0 150f $ wire estimate
 cw_ib ib 0 150f $ wire estimate
 cw_q q 0 150f $ wire estimate
@@ -107,18 +132,25 @@ cw_clk_eb clk_eb 0 30f $ wire estimate
 * settle; a bench may walk part of the codes, so that two runs share the table.
 * The start lets the receivers and the PI's duty loops settle from rest: about
 * 40 ns at tt on the extraction, where a 36 ns start left clk_d's first two
-* steps at 1.5 and 31.1 ps. Each code is read 2 ns after its change. A quadrant
-* change moves the outputs' duty by up to 1 %, and the rising edges move by a
-* few ps while the duty loops take that up. Read after 1.5 ns, one step at ff
-* fell from 13 ps to 0.
+* steps at 1.5 and 31.1 ps, and more slowly at ss, so the static duty of each
+* output at data code 0 and edge code 16 is read over the last ten cycles of
+* an 80 ns start (as the PI alone settles by 70 ns at every corner).
+* Each code is held for one word clock (8 ns), as the loop holds it, and read
+* in its seventh nanosecond. After a code change the outputs' duty moves and
+* the rising edges follow the duty loops for a few ns: on the extraction at ss
+* a phase moved by up to 18 ps within the first nanosecond and drifted by up
+* to 15 ps over the next five, and by under 1 ps after six. Read 2 ns after
+* each change (a 3 ns hold), the extraction's tables were not monotonic while
+* their settled phases were. The phase 1 ns after each change is printed as
+* well (pi_early), for the size of that transient.
 * A 10 ps maximum time step holds the solver's error in each edge under about
 * 1 ps. At 20 ps the steps read up to 3 ps off in a pattern that repeats every
 * quadrant.
 set first = 0
 set count = 64
-set start = 48n
-set hold = 3n
-set settle = 2n
+set start = 80n
+set hold = 8n
+set settle = 6n
 
 save v(level) v(i) v(clk_d) v(clk_db) v(clk_e) v(clk_eb) vpi#branch
 op
@@ -180,6 +212,28 @@ tran 2p $stop 0 10p
 * little moves the PI's input and output together and no step.
 let half = $vd/2
 let failed = 0
+
+* static duty at codes 0 and 16, the last ten cycles before the first change
+let from = $start - 10.05n
+let duty_worst_pct = 50
+foreach out d db e eb
+  let t_rise1 = -1
+  let t_fall1 = -1
+  let t_rise10 = -1
+  meas tran t_rise1 when v(clk_$out)=$&half rise=1 td=$&from
+  meas tran t_fall1 when v(clk_$out)=$&half fall=1 td=t_rise1
+  meas tran t_rise10 when v(clk_$out)=$&half rise=10 td=$&from
+  let failed = failed + (t_rise1 lt 0) + (t_fall1 lt 0) + (t_rise10 lt 0)
+  let period = (t_rise10 - t_rise1)/9
+  let period = period + 1n*(period le 0)
+  let duty = 100*(t_fall1 - t_rise1)/period
+  if abs(duty - 50) gt abs(duty_worst_pct - 50)
+    let duty_worst_pct = duty
+  end
+  echo "duty_static_pct_clk_$out = $&duty"
+end
+let duty_worst_pct = duty_worst_pct*(failed eq 0)
+echo "duty_worst_pct = $&duty_worst_pct"
 * The tables live in phase_d, duty_d and so on. A name built from a shell
 * variable cannot take an index ($out[k] picks a list element), so each table
 * is copied to ph and dc to be indexed.
@@ -218,6 +272,18 @@ while k < $count
   let deb = duty_eb[k]
   let code = $first + k
   echo "pi_table $&code $&pd $&pdb $&pe $&peb $&dd $&ddb $&de $&deb"
+  let early = $start + $hold*k + 1n
+  let t_ref = -1
+  meas tran t_ref when v(i)=$&half rise=1 td=$&early
+  let failed = failed + (t_ref lt 0)
+  foreach out d db e eb
+    let t_rise = -1
+    meas tran t_rise when v(clk_$out)=$&half rise=1 td=$&early
+    let failed = failed + (t_rise lt 0)
+    let x = 1e12*(t_rise - t_ref)
+    let early_$out = x - 1000*floor(x/1000)
+  end
+  echo "pi_early $&code $&early_d $&early_db $&early_e $&early_eb"
   let k = k + 1
 end
 meas tran i_pi avg vpi#branch from=$start to=$stop

@@ -462,10 +462,17 @@ architecture's budget of 5000 um2, and the C-only extraction holds
 4838 fF of wiring capacitance. The extracted PI alone holds its four
 outputs' duty within 49.03 to 50.20 % at tt, ss and ff (row duty of
 signoff/pi.toml) and draws 16.8 (tt), 14.9 (ss) and 19.0 (ff) mW there. Walked over its 64 codes
-by the PI bench, fed by the clock receiver (one run a corner outside CI, on
-the netlist of `signoff extract`), it gives a monotonic table with steps of 0.10 to 27.30 ps (the smallest under the 6 ps of pi_step_min) at tt, a table that is not monotonic (steps of -14.20 to 34.09 ps)
-at ss and a monotonic table with steps of 4.80 to 22.80 ps (again under 6 ps) at ff, so the PI rows and the lane still use the
-first PI's schematic. The layout below is doc/plots/pi_layout.png, made by
+by the PI bench, fed by the clock receiver, each code held for one word clock
+and read in its seventh nanosecond (make pi-extracted, one run a corner
+outside CI on 2026-12-21, on the netlist of `signoff extract`), it gives a
+monotonic table at every corner with steps of 6.00 to 22.70 ps at tt, 4.60
+to 23.40 ps at ss and 5.90 to 20.00 ps at ff: the smallest step, into a new
+quadrant, is under the 6 ps of pi_step_min at ss and ff. A phase is up to
+35.6 ps (ss) off its settled value in the first nanosecond after a code
+change. The PI rows and the lane still use the first PI's schematic. Over 20
+mismatch samples at tt on its schematic (make pi-mismatch, one run outside
+CI) the static duty spreads from 36.0 to 62.2 %, so the converter and its
+duty trim are not yet fit for mismatch. The layout below is doc/plots/pi_layout.png, made by
 the script.
 
 .. image:: plots/pi_layout.png

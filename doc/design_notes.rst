@@ -635,6 +635,94 @@ The second PI: the one-sided trim bottomed out
    below 50 %; the loops then hold 49.03 to 50.20 % (the row's worst is
    49.03 % at ff, close to its limit).
 
+The second PI over mismatch
+   make pi-mismatch (the second PI's bench on its schematic at tt over 20
+   mismatch samples with fixed seeds, each code held 3 ns and read at 2 ns,
+   one run outside CI, about 12 CPU-minutes a sample) gave a static duty of
+   36.0 to 62.2 % at codes 0 and 16 before the walk (sigma 4.1 %; the
+   output farthest from 50 % in each sample), a monotonic table in 1 sample
+   of 20, and steps of -28.5 to 0.1 ps at their smallest and 26.5 to
+   49.6 ps at their largest. Without mismatch the same schematic holds
+   49.5 % at tt. The converter's single-ended stages and the duty loops'
+   differential pairs are small (4 um by 0.15 um and 2 um by 0.5 um), and
+   the trim can only lengthen the high time, over a range that the duty
+   loops already used up once without mismatch (the one-sided trim above),
+   so the likely cause is offsets there that the loops cannot take back; it
+   was not traced further. The converter and the trim need a design for
+   mismatch (larger devices where the offset enters, a trim that works both
+   ways) before the table over mismatch can be judged.
+
+The extracted PI bench read the phase while it settled
+   The PI bench held each code for 3 ns and read its phase 2 ns after the
+   change. A run of the same deck on the extraction at ss with codes 12 to
+   23 held for 8 ns each, clk_d's phase read in every nanosecond (one run
+   outside CI, on the extraction of the quiet-net trial below), shows the
+   outputs still moving: up to 18 ps off in the first nanosecond after a
+   change, and drifts of 10 to 15 ps over the next five (codes 13 and 18),
+   as the duty loops take up the change in duty that each code brings. The
+   phases read in the seventh nanosecond rise by 7.7 to 22.5 ps a code over
+   that stretch, where those read at 2 ns gave 5.6 to 26.6 ps, and the table
+   read at 2 ns was not monotonic. The loop holds a code for at least one
+   word clock (8 ns), so the bench now holds each code for 8 ns and reads it
+   in the seventh nanosecond, and prints the phase 1 ns after each change as
+   well. On the committed layout's extraction (make pi-extracted, one run a
+   corner outside CI, 10 392 CPU-s for the three) the tables are then
+   monotonic at every corner, with steps of 6.00 to 22.70 ps at tt, 4.60 to
+   23.40 ps at ss and 5.90 to 20.00 ps at ff, the smallest at the step into
+   a new quadrant, and a phase is up to 17.2, 35.6 and 13.3 ps off its
+   settled value 1 ns after a change. At about 58 CPU-minutes a corner the
+   run stays out of CI.
+
+The extracted PI: code spines beside the shaped clocks
+   The layout script places every met3 spine at its pins' centroid, so the
+   spines of the unit codes and of the four shaped clocks all stand over the
+   middle of the unit array, one pitch apart, over about 100 um. On the
+   extraction dt0 puts 10.5 fF into ip and 0.4 fF into in, and dt11 13.3 fF
+   into in. A trial made the shaped clocks quiet nets of the mixer: their
+   spines placed first, other spines three pitches (2.1 um) off, and an
+   empty channel lane on either side of a lane holding a quiet net. The
+   largest difference between the two nets of a pair fell to 3.7 fF (dt14
+   into ip), for 4 400 um2 more (two empty lanes: 2.6 fF for 2 300 um2
+   more). Read 2 ns after each change, its extracted table was not
+   monotonic at any corner (steps of -8.0 to 39.7 ps at tt, -8.9 to 39.2 at
+   ss, -2.7 to 35.4 at ff; one run a corner outside CI, 1 950, 1 820 and
+   2 020 CPU-s), in a pattern that repeats in every quadrant and on all four
+   outputs. Held for a word clock and read at the seventh nanosecond (the
+   note above), it is monotonic at ss with steps of 5.50 to 28.70 ps (one run
+   outside CI, 3 368 CPU-s), against 4.60 to 23.40 ps for the committed
+   layout in the same bench. The code coupling is not what bounds the
+   settled steps, so the trial was not kept.
+
+The extracted PI: the converter's halves drawn apart
+   In the same trial the shelf packer, which fills shelves part by part, put
+   the converter's two single-ended stages (xdse and xdseb) on three
+   shelves, one half far from the other. Their nodes differed by up to 9 fF
+   of wiring and every output's duty rose to 51.6 to 51.8 % at the three
+   corners (one run of signoff/pi.toml), past the reach of the one-sided
+   trim. Packing a subcircuit's parts onto one shelf together with its
+   twin's (xdse with xdseb, xloop with xloopb) brought the halves within
+   2 fF and the static duty to 49.8 to 50.7 % (the runs above). The
+   committed layout packs the halves alike (within 2 fF) without it.
+
+The extracted PI: unit tails as single gates
+   The extracted PI's bench takes 23 to 26 CPU-minutes a corner, because the
+   extraction simulates every finger: the unit tails' eight 0.5 um fingers
+   make 1 024 of its 1 572 n devices. Tails drawn as one gate each (3.6 to
+   5.85 um, sized on the kit's model for 7 to 11 eighths, since its current
+   per micron grows with width) cut the devices to 856, but the bench only
+   to about 22 CPU-minutes, since an ngspice run spends much of its time
+   outside the devices (about 46 CPU-seconds of set-up and control section
+   in a 6 ns probe of 74). The wide tails also need a wide bias diode: the
+   kit's 0.5 um devices carry 10 % less per micron than 4 um ones at tt, 22 %
+   less at ss and 20 % more at ff, and with one wide diode for everything
+   the converters, trimmed on the narrow one, held only 46.25 % duty at ss
+   (one run of signoff/pi.toml). A separate units' bias (a narrow copy of
+   the diode's current, a p mirror and a wide diode) kept the converters as
+   they were, but the extraction with it and the quiet nets above was not
+   monotonic at any corner, with its largest errors at the quadrant
+   boundaries (-14 and +34 ps either side of code 16 at tt; one run a
+   corner outside CI). The tails stay as fingers.
+
 A separate input-stage cell was written twice
    With pi_input in a file of its own and listed as a cell, so that the clock
    path deck could load the receiver with sixteen input stages and no mixers,
@@ -745,4 +833,10 @@ The logic bench timed out beside the extracted PI
    failed; it took 31.8 minutes on 8 cores and about 186 CPU-minutes
    (sampled from /proc). The logic bench now has 10 minutes. This has not
    been run in CI yet.
+
+pytest starved at the lowest priority
+   The CI run on record for 980762d failed in pytest as well: the channel
+   deck, 15 seconds alone, had not finished in its 10 minutes, because
+   pytest ran at nice 19 beside eight busy sign-off simulations and got about
+   1.5 % of a core. pytest now runs at the same priority as the sign-off run.
 

@@ -169,10 +169,12 @@ Second review
      - A configuration of kind analog for the drawn PI, with DRC, LVS and
        extraction, and the pi deck and the lane on its extracted netlist.
      - signoff/pi.toml (kind analog) checks the drawn second PI with DRC, LVS and
-       a C-only extraction, and its pi_alone bench runs the extraction. The
-       extraction does not switch, so moirl.toml has no layout key for the
-       PI yet, and the PI rows judge the schematic under pi_layout in
-       signoff/pending.
+       a C-only extraction, and its pi_alone bench runs the extraction and
+       meets its duty row. The PI bench on the extraction (make
+       pi-extracted, outside CI, about 58 CPU-minutes a corner) is
+       monotonic at every corner but its smallest step misses 6 ps at ss and
+       ff, so moirl.toml has no layout key for the PI yet, and the PI rows
+       judge the first PI's schematic under pi_layout in signoff/pending.
 
 Review of the first lane
 ------------------------
@@ -212,10 +214,15 @@ Review of the first lane
        switched. On its schematic with every wire estimate doubled (make
        pi-wires, one run a corner outside CI) it is monotonic at every corner and its largest step is 19.90 ps (at ss), within the 20 ps held. Its drawn
        layout passes DRC, LVS and extraction, and the extracted PI alone holds
-       its duty at every corner (signoff/pi.toml), but walked over its codes
-       on the extraction (one run a corner outside CI) it gives a monotonic table with steps of 0.10 to 27.30 ps (the smallest under the 6 ps of pi_step_min)
-       at tt, a table that is not monotonic (steps of -14.20 to 34.09 ps) at ss and a monotonic table with steps of 4.80 to 22.80 ps (again under 6 ps) at ff. It is not in the lane
-       yet (pi_layout in signoff/pending).
+       its duty at every corner (signoff/pi.toml). Walked over its codes on
+       the extraction, each code held for one word clock (make
+       pi-extracted, one run a corner outside CI on 2026-12-21), it is
+       monotonic at every corner with steps of 6.00 to 22.70 ps at tt, 4.60
+       to 23.40 ps at ss and 5.90 to 20.00 ps at ff, so the smallest step
+       misses 6 ps at ss and ff. Over 20 mismatch samples at tt on its
+       schematic (make pi-mismatch, one run outside CI) its static duty
+       spreads from 36.0 to 62.2 % and one table in 20 is monotonic. It is
+       not in the lane yet (pi_layout and pi_mismatch in signoff/pending).
    * - D3
      - At ss the unit tail has 0.215 V across it against 0.186 V of saturation
        voltage, and the conducting pair device is in triode.

@@ -28,8 +28,9 @@ ff_n40C_1v89, all from one run: the CI run of commit 4a94b7c on 2026-12-20,
 `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (25.6 minutes on 8 cores, 148 CPU-minutes sampled from /proc;
 `make test` runs `signoff run` on signoff/moirl.toml and, beside it, signoff/pi.toml). The lane and
 the PI rows run the first PI (blocks/pi.sp). The PI's second version (blocks/pi2.sp) is drawn and passes
-DRC, LVS and extraction, and its extraction meets its duty alone at every corner, but the extraction is
-not yet monotonic at every corner and has not run in the lane (see the drawn PI below), so every
+DRC, LVS and extraction, and its extraction meets its duty alone at every corner and is monotonic at
+every corner, but its smallest step is under 6 ps at ss and ff and it has not run in the lane (see the
+drawn PI below), so every
 transistor figure in this table is from the schematic with estimated
 wire loads. The model's figures come from block simulations made
 in the same run at the same corner, and the lane and the blocks bench run at the termination and PI
@@ -97,14 +98,24 @@ committed schematic and script (CI repeats it):
 | duty of the extracted PI alone, codes 0 and 16, last ten cycles of 80 ns from rest | 50.20 / 49.71 / 49.03 % at tt / ss / ff (output farthest from 50 %) | 49 to 51 % | met |
 | planted layout fault (mirrored unit strips with their gates in the old order) | caught by LVS | caught | met |
 
-The PI bench (benches/pi2.sp, fed by the clock receiver, from rest) on the extraction that
-`signoff extract signoff/pi.toml pi` writes, one run a corner outside CI: a monotonic table with steps of 0.10 to 27.30 ps (the smallest under the 6 ps of pi_step_min) at tt, a table that is not monotonic (steps of -14.20 to 34.09 ps) at
-ss and a monotonic table with steps of 4.80 to 22.80 ps (again under 6 ps) at ff. Each run took 24 to 26 CPU-minutes. The code wires cross the shaped clocks
-and the summing nodes with up to 6 fF more on one net of a pair than on the other, and each code change
-moves the outputs' duty by a few % for a few ns, most at ss (doc/design_notes.rst). The lane therefore
-keeps the first PI and moirl.toml has no layout key for the PI yet; the PI rows judge the first PI's
-schematic (pi_layout in signoff/pending). On the second PI's schematic with every wire estimate doubled
-(`make pi-wires`, one run a corner outside CI) the largest step is 19.90 ps (at ss), within the architecture's 20 ps, and it is monotonic at every corner with steps of 7.9 to 19.9 ps.
+The PI bench (benches/pi2.sp, fed by the clock receiver, from rest; each code held for one word
+clock, 8 ns, as the loop holds it, and read in its seventh nanosecond) on the extraction that
+`signoff extract signoff/pi.toml pi` writes (`make pi-extracted`, one run a corner outside CI on
+2026-12-21, 10 392 CPU-seconds for the three): a monotonic table at every corner, with steps of
+6.00 to 22.70 ps at tt, 4.60 to 23.40 ps at ss and 5.90 to 20.00 ps at ff. pi_monotonic and
+pi_step_max would be met on the extraction at every corner; pi_step_min is missed at ss and ff, where
+the step into a new quadrant is the smallest. The static duty before the walk is 50.20 / 49.73 /
+49.01 % at tt / ss / ff. In the first nanosecond after a code change a phase is up to 17.2 / 35.6 /
+13.3 ps off the value it settles to (read 2 ns after each change, the tables were not monotonic; see
+doc/design_notes.rst). The lane therefore keeps the first PI and moirl.toml has no layout key for the PI
+yet; the PI rows judge the first PI's schematic (pi_layout in signoff/pending), and at about 58
+CPU-minutes a corner the extracted bench stays out of CI. On the second PI's schematic with every wire
+estimate doubled (`make pi-wires`, one run a corner outside CI, with the bench as it was then: each
+code held 3 ns and read at 2 ns) the largest step is 19.90 ps (at ss) and it is monotonic at every
+corner with steps of 7.9 to 19.9 ps. Over 20 mismatch samples at tt on the schematic (`make
+pi-mismatch`, one run outside CI on 2026-12-21, with the 3 ns hold) the static duty spreads from 36.0
+to 62.2 % and one table in 20 is monotonic: the converter and its duty trim are not yet designed for
+mismatch (pi_mismatch in signoff/pending).
 
 The codes that the logic found on each corner's model, in the same run: termination up and down 32 and
 31 at tt, 44 and 46 at ss, 21 and 20 at ff, and the PI code of the lane's wire 62, 4 and 50. The loop
@@ -129,10 +140,11 @@ The commands set up what they need (a Python virtual environment in .venv).
 | command | what it does |
 |---|---|
 | `make lane` | runs the lane bench at tt_025C_1v80 through `signoff sim`: the block simulations that the model reads, the logic trained on the model, then the transistor lane at the codes it found, and prints its figures (24.5 CPU-minutes in the CI run: 9.8 for the block simulations, 14.7 for the logic's training and the lane's transient) |
-| `make test` | the test command: the RTL build and the PI's layout, then pytest (at the lowest priority) beside `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | the test command: the RTL build and the PI's layout, then pytest beside `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the second PI into build/layout/pi.gds with layout/pi.py (needs `$PYTHON_EXE`, a Python with the klayout module) |
 | `make crossings` | the lane's clock path from rest at the three corners and at ss -40 C 1.71 V and ff 125 C 1.71 V, with a table of settle time, duty and skew at the PI's outputs |
 | `make pi-wires` | the second PI's bench on its schematic with every wire estimate doubled, at the three corners |
+| `make pi-extracted` | the second PI's bench on its extraction at the three corners (about 58 CPU-minutes a corner) |
 | `make pi-mismatch` | the second PI's bench over 20 mismatch samples at tt |
 
 `make bench BENCH=pi CORNER=ss_125C_1v71` runs any one bench at one corner.

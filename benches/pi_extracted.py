@@ -14,7 +14,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from benches import pi_table, pi_wires, term
+from benches import pi_table, pi_wires
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "pi.spice"
@@ -53,10 +53,7 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(pi_wires.CORNERS))
     parser.add_argument("--out", default=str(ROOT / "build" / "pi_extracted"))
     args = parser.parse_args(argv)
-    corners = args.corners.split(",")
-    unknown = [corner for corner in corners if corner not in term.CORNERS]
-    if unknown:
-        parser.error(f"unknown corners: {', '.join(unknown)}")
+    corners = pi_wires.corner_list(parser, args.corners)
     netlist = Path(args.netlist)
     if not netlist.is_file():
         print(f"no extracted netlist at {netlist}: run signoff extract signoff/pi.toml pi", file=sys.stderr)
@@ -78,10 +75,7 @@ def main(argv=None):
         met = (result["monotonic"] and result["worst_step_min_ps"] >= STEP_MIN_PS
                and result["worst_step_max_ps"] <= STEP_MAX_PS)
         passed = passed and met
-        per_output = ", ".join(f"{output} {result['step_max_ps'][output]:.2f}" for output in pi_table.OUTPUTS)
-        lines.append(f"{term.CORNERS[corner][0]}: monotonic {int(result['monotonic'])}, step_min_ps "
-                     f"{result['worst_step_min_ps']:.2f}, step_max_ps {result['worst_step_max_ps']:.2f} "
-                     f"({per_output}), "
+        lines.append(f"{pi_wires.table_line(corner, result)}, "
                      f"static duty {duty:.2f} %, phase 1 ns after a change up to {moved:.1f} ps off its settled "
                      f"value, largest step within the loop's 20 ps: "
                      f"{'yes' if result['worst_step_max_ps'] <= pi_wires.STEP_MAX_PS else 'no'}, "
@@ -89,8 +83,7 @@ def main(argv=None):
     lines.append(f"pi_monotonic, pi_step_min (at least {STEP_MIN_PS:g} ps) and pi_step_max (at most "
                  f"{STEP_MAX_PS:g} ps) on the extraction: {'met' if passed else 'MISSED'} "
                  f"({cpu.ru_utime + cpu.ru_stime:.0f} CPU-s)")
-    (folder / "results.txt").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    pi_wires.report(folder, lines)
     return 0 if passed else 1
 
 

@@ -101,16 +101,35 @@ def run_corner(corner, netlist, folder):
     return pi_table.parse(text)
 
 
+def corner_list(parser, text):
+    """The corners named in text, separated by commas; an unknown one is a usage error."""
+    corners = text.split(",")
+    unknown = [corner for corner in corners if corner not in term.CORNERS]
+    if unknown:
+        parser.error(f"unknown corners: {', '.join(unknown)}")
+    return corners
+
+
+def table_line(corner, result):
+    """One corner's table figures: monotonic, smallest and largest step, and each output's largest."""
+    per_output = ", ".join(f"{output} {result['step_max_ps'][output]:.2f}" for output in pi_table.OUTPUTS)
+    return (f"{term.CORNERS[corner][0]}: monotonic {int(result['monotonic'])}, step_min_ps "
+            f"{result['worst_step_min_ps']:.2f}, step_max_ps {result['worst_step_max_ps']:.2f} ({per_output})")
+
+
+def report(folder, lines):
+    """Write the lines to results.txt in folder and print them."""
+    (folder / "results.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--factor", type=float, default=2.0, help="scale of every wire estimate")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--out", default=str(ROOT / "build" / "pi_wires"))
     args = parser.parse_args(argv)
-    corners = args.corners.split(",")
-    unknown = [corner for corner in corners if corner not in term.CORNERS]
-    if unknown:
-        parser.error(f"unknown corners: {', '.join(unknown)}")
+    corners = corner_list(parser, args.corners)
 
     folder = Path(args.out) / f"x{args.factor:g}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -123,20 +142,12 @@ def main(argv=None):
         done = dict(zip(corners, pool.map(lambda corner: run_corner(corner, netlist, folder), corners)))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    lines = []
-    for corner in corners:
-        name = term.CORNERS[corner][0]
-        result = done[corner]
-        lines.append(f"{name}: monotonic {int(result['monotonic'])}, step_min_ps "
-                     f"{result['worst_step_min_ps']:.2f}, step_max_ps {result['worst_step_max_ps']:.2f}, "
-                     + ", ".join(f"{output} {result['step_max_ps'][output]:.2f}"
-                                 for output in pi_table.OUTPUTS))
+    lines = [table_line(corner, done[corner]) for corner in corners]
     passed, largest, worst = verdict(done)
     lines.append(f"wire factor {args.factor:g}: largest step {largest:.2f} ps at "
                  f"{term.CORNERS[worst][0]} against at most {STEP_MAX_PS:g} ps, "
                  f"{'met' if passed else 'MISSED'} ({cpu.ru_utime + cpu.ru_stime:.0f} CPU-s)")
-    (folder / "results.txt").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    report(folder, lines)
     return 0 if passed else 1
 
 

@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest signoff lane bench rtl layout crossings pi-wires pi-extracted pi-mismatch plots pending clean
+.PHONY: all venv test pytest signoff lane bench rtl layout crossings pi-wires pi-extracted pi-mismatch plots pending gains clean
 
 all: test
 
@@ -72,9 +72,15 @@ pi-extracted: venv layout
 	signoff extract signoff/pi.toml pi
 	TMPDIR=/tmp $(PYTHON) -m benches.pi_extracted
 
-# the PI over 20 mismatch samples at tt, kept out of CI
+# the PI bench over 20 mismatch samples at tt, kept out of CI (about 14 CPU-minutes a sample)
 pi-mismatch: venv
 	signoff sim benches/pi_mismatch.toml pi --corner tt_025C_1v80 --samples 20 -j 2
+
+# the loop's reset gains in rtl/regs.sv, from model/gains_inputs.json. That file is remade from
+# the blocks bench's run folders at the three corners by
+# $(PYTHON) -m model.gains inputs RUN_TT RUN_SS RUN_FF
+gains: venv
+	$(PYTHON) -m model.gains write
 
 # any bench at one corner: make bench BENCH=pi CORNER=ss_125C_1v71
 bench: venv

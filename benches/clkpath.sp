@@ -34,7 +34,7 @@ xpi out outb vss vdd bias
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + clk_d clk_db clk_e clk_eb vdd vss pi
-xdummy out outb vss vdd dum_ia dum_iab dum_qa dum_qab vdd vss pi_input m=15
+xdummy out outb vss vdd vdd vss pi_input m=15
 cw_out out vss 150f $ wire estimate
 cw_outb outb vss 150f $ wire estimate
 

@@ -12,19 +12,15 @@ MODULE = "on_model"
 CASE = "train_on_corner"
 
 
-def train(corner, folder, gains, seed=1):
+def train(corner, folder, seed=1):
     """Run moirl_rx from reset through training against the plant of a measured corner.
 
-    gains is (kp, ki) in cdr_filter's units, written to GAINS as the logic leaves reset. Wire 0 has
-    no skew and stands for the transistor lane's wire; the other 15 spread over +-0.25 UI.
+    The loop runs at its reset gains, as a part does. Wire 0 has no skew and stands for the transistor lane's wire; the other 15 spread over +-0.25 UI.
     Returns a dict with trained, train_us (None when training did not end within 20 us),
     cal_fail, lock (the mask), term_dn, term_up, codes (every wire's PI code at the end),
     wire0_code (the circular mean of wire 0's CODE register over the last 64 word clocks before
     train_done, rounded) and wire0_code_at_done. Raises RunError when the run cannot be made.
     """
-    kp, ki = (int(gain) for gain in gains)
-    if not (0 < kp < 1 << 10 and 0 < ki < 1 << 10):
-        raise ValueError(f"gains {gains} do not fit cdr_filter's 10-bit registers")
     try:
         eye.pulses(corner.check())
     except (CornerError, eye.EyeError) as error:
@@ -38,8 +34,7 @@ def train(corner, folder, gains, seed=1):
     result_path.unlink(missing_ok=True)
 
     runner = build(folder)
-    environment = {"MOIRL_CORNER": str(corner_path), "MOIRL_GAINS": f"{kp},{ki}",
-                   "MOIRL_SEED": str(int(seed)), "MOIRL_RESULT": str(result_path)}
+    environment = {"MOIRL_CORNER": str(corner_path), "MOIRL_SEED": str(int(seed)), "MOIRL_RESULT": str(result_path)}
     results = run(runner, folder, MODULE, environment=environment)
     if not case_results(results, [CASE])[CASE] or not result_path.is_file():
         raise RunError(f"the training run on corner {corner.name} failed; see {folder / (MODULE + '.log')}")
@@ -58,13 +53,12 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", type=Path, help="corner data (default: the nominal corner)")
-    parser.add_argument("--gains", required=True, help="kp,ki in cdr_filter's units")
     parser.add_argument("--folder", type=Path)
     args = parser.parse_args(argv)
     corner = Corner.load(args.corner) if args.corner else nominal_corner()
     folder = args.folder or tempfile.mkdtemp(prefix="moirl_train_")
     try:
-        result = train(corner, folder, [int(gain) for gain in args.gains.split(",")])
+        result = train(corner, folder)
     except RunError as error:
         print(f"training run failed: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,6 @@ import math
 import os
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +16,10 @@ OUTPUTS = ("clk_d", "clk_db", "clk_e", "clk_eb")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAULT = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small"
                    r"|doAnalyses: TRAN", re.M)
-ROW = re.compile(r"^pi_table\s+(.*)$", re.M)
+
+# The settling pass holds each code 3 ns, and codes 0, 16, 32 and 48 long enough for ten cycles
+SETTLE_HOLD_PS = 3000.0
+TEN_CYCLE_CODES = (0, 16, 32, 48)
 
 
 class SimulationError(RuntimeError):
@@ -105,18 +107,9 @@ def include_lines(header, *files):
 
 # PI phase table
 
-def deck(header, cells, first=0, count=CODES, path=DECK):
-    """The PI testbench (path) with the corner's header and the cells included in front, walking
-    count codes from first."""
-    if not (0 <= first and 0 < count and first + count <= CODES):
-        raise ValueError(f"codes {first} to {first + count - 1} are not PI codes")
-    text = Path(path).read_text()
-    for name, value in (("first", first), ("count", count)):
-        line = f"set {name} = {0 if name == 'first' else CODES}\n"
-        if text.count(line) != 1:
-            raise SimulationError(f"{path} has no single line '{line.strip()}'")
-        text = text.replace(line, f"set {name} = {value}\n")
-    lines = text.split("\n")[1:]
+def deck(header, cells, path=DECK):
+    """The PI testbench (path) with the corner's header and the cells included in front."""
+    lines = Path(path).read_text().split("\n")[1:]
     body = "\n".join(line for line in lines if line.strip().lower() != ".end")
     return f"* PI phase table\n{include_lines(header, cells)}\n{body}\n.end\n"
 
@@ -151,47 +144,55 @@ def unwrapped(phases, period=PERIOD_PS):
     return [phases[0] + sum(found[:code]) for code in range(len(phases))]
 
 
-def parse(*texts):
-    """Phase tables, duties and step figures of all four outputs from the testbench's logs,
-    which together must hold every code once."""
-    for text in texts:
-        check_log(text)
-        failed = figures(text, ["measures_failed"])["measures_failed"]
-        if failed != 0:
-            raise SimulationError(f"{failed:g} measures failed")
-    phases = {name: [None] * CODES for name in OUTPUTS}
-    duties = {name: [None] * CODES for name in OUTPUTS}
-    for row in (row for text in texts for row in ROW.findall(text)):
+def rows(text, tag, width, codes=range(CODES)):
+    """The `tag code value ...` rows of a log as {code: values}, each of the codes exactly once with
+    width finite values."""
+    found = {}
+    for row in re.findall(rf"^{tag}\s+(.*)$", text, re.M):
         fields = row.split()
         try:
             code = int(fields[0])
             values = [float(field) for field in fields[1:]]
         except (ValueError, IndexError):
-            raise SimulationError(f"garbled table row: pi_table {row.strip()}") from None
-        if len(values) != 2 * len(OUTPUTS) or not 0 <= code < CODES:
-            raise SimulationError(f"garbled table row: pi_table {row.strip()}")
-        if phases[OUTPUTS[0]][code] is not None:
-            raise SimulationError(f"code {code} is repeated")
+            raise SimulationError(f"garbled row: {tag} {row.strip()}") from None
+        if len(values) != width or code not in codes:
+            raise SimulationError(f"garbled row: {tag} {row.strip()}")
         if not all(math.isfinite(value) for value in values):
-            raise SimulationError(f"code {code} has a value that is not finite")
+            raise SimulationError(f"{tag} row of code {code} has a value that is not finite")
+        if code in found:
+            raise SimulationError(f"{tag} row of code {code} is repeated")
+        found[code] = values
+    missing = [code for code in codes if code not in found]
+    if missing:
+        raise SimulationError(f"the {tag} rows lack {len(missing)} of {len(codes)} codes, "
+                              f"from {missing[0]}")
+    return found
+
+
+def parse(text):
+    """Phase tables, duties and step figures of all four outputs from the testbench's log."""
+    check_log(text)
+    failed = figures(text, ["measures_failed"])["measures_failed"]
+    if failed != 0:
+        raise SimulationError(f"{failed:g} measures failed")
+    phases = {name: [None] * CODES for name in OUTPUTS}
+    duties = {name: [None] * CODES for name in OUTPUTS}
+    for code, values in rows(text, "pi_table", 2 * len(OUTPUTS)).items():
         for index, name in enumerate(OUTPUTS):
             phase, duty = values[index], values[index + len(OUTPUTS)]
             if not 0 <= phase < PERIOD_PS or not 0 < duty < 100:
                 raise SimulationError(f"code {code} of {name}: phase {phase} ps, duty {duty} %")
             phases[name][code] = phase
             duties[name][code] = duty
-    missing = [code for code in range(CODES) if phases[OUTPUTS[0]][code] is None]
-    if missing:
-        raise SimulationError(f"the table lacks {len(missing)} of {CODES} codes, from {missing[0]}")
 
-    result = {"phase_ps": phases, "rising_ps": {}, "duty_pct": {}, "step_min_ps": {},
-              "step_max_ps": {}}
+    result = {"phase_ps": phases, "rising_ps": {}, "duty_pct": {}, "duty_code_pct": duties,
+              "step_min_ps": {}, "step_max_ps": {}}
     monotonic = True
     for name in OUTPUTS:
         steady, smallest, largest = step_stats(phases[name])
         monotonic = monotonic and steady
         result["rising_ps"][name] = unwrapped(phases[name])
-        result["duty_pct"][name] = max(duties[name], key=lambda duty: abs(duty - 50))
+        result["duty_pct"][name] = farthest_from_half(duties[name])
         result["step_min_ps"][name] = smallest
         result["step_max_ps"][name] = largest
     result["monotonic"] = monotonic
@@ -200,43 +201,88 @@ def parse(*texts):
     return result
 
 
-def without_code(text, code):
-    """A log with the table row of one code taken out."""
-    lines = text.split("\n")
-    kept = [line for line in lines if not re.match(rf"pi_table\s+{code}\s", line)]
-    if len(lines) - len(kept) != 1:
-        raise SimulationError(f"the log has no single row for code {code}")
-    return "\n".join(kept)
+def farthest_from_half(duties):
+    return max(duties, key=lambda duty: abs(duty - 50))
 
 
-def phase_table(header, cells, folder, parts=2):
-    """The PI's 64-code tables of all four outputs at the header's corner.
+def settling(text):
+    """Settling and delay after every code change, from the settling pass's rows.
 
-    The codes are walked in parts, each one ngspice run of its own side by side, because the
-    table is the longest simulation that the model waits for.
-
-    Tables are indexed by the data code, and the edge mixer runs at code + 16.
-    rising_ps holds each output's rising edge after the input I clock as one
-    turn, code 0 folded into a period and every later code one step on, and
-    phase_ps holds the same edges folded. duty_pct is each output's duty
-    farthest from 50 % over the codes. The step figures are each output's own
-    and the worst of all four.
+    Each pi_settle row gives, for one code and each output, the distance from the settled phase
+    of the rising edge 1 ns after the step up into the code (in the walk) and after the step
+    down into it (in the settling pass), then the settled phase. settle_ps is the largest of
+    these distances. t_pi_ps is the mean of the pi_delay rows, each the time from a step down to
+    the first rising edge within 2 ps of the settled phase. settled_ps holds each output's
+    settled phase at every code.
     """
-    if CODES % parts:
-        raise ValueError(f"{CODES} codes do not split into {parts} parts")
-    count = CODES // parts
-    folder = Path(folder)
+    settle = rows(text, "pi_settle", 3 * len(OUTPUTS))
+    delays = rows(text, "pi_delay", len(OUTPUTS))
+    count = len(OUTPUTS)
+    settled = {name: [None] * CODES for name in OUTPUTS}
+    distances, times = [], []
+    for code in range(CODES):
+        for index, name in enumerate(OUTPUTS):
+            up, down = settle[code][index], settle[code][index + count]
+            phase, delay = settle[code][index + 2 * count], delays[code][index]
+            if not (abs(up) < PERIOD_PS / 2 and abs(down) < PERIOD_PS / 2
+                    and 0 <= phase < PERIOD_PS and 0 <= delay < SETTLE_HOLD_PS):
+                raise SimulationError(f"code {code} of {name}: {up} and {down} ps from the settled "
+                                      f"phase {phase} ps, delay {delay} ps")
+            settled[name][code] = phase
+            distances += [abs(up), abs(down)]
+            times.append(delay)
+    return {"settle_ps": max(distances), "t_pi_ps": sum(times) / len(times), "settled_ps": settled}
 
-    # Each later part starts one code early and drops that code's row, so that its first code
-    # is reached by one step from the code before, as in a walk of all the codes. Reached from
-    # the operating point instead, it lands up to 2 ps off.
-    def walk(part):
-        first = part * count
-        lead = 1 if first else 0
-        text = run_ngspice(deck(header, cells, first - lead, count + lead),
-                           folder / f"part{part}", "pi_table")
-        return without_code(text, first - 1) if lead else text
 
-    with ThreadPoolExecutor(max_workers=parts) as pool:
-        texts = list(pool.map(walk, range(parts)))
-    return parse(*texts)
+def ten_cycle_duty(text):
+    """Each output's duty over ten whole cycles, the farthest from 50 % of the long holds."""
+    found = rows(text, "pi_ten", len(OUTPUTS), TEN_CYCLE_CODES)
+    result = {}
+    for index, name in enumerate(OUTPUTS):
+        duties = [found[code][index] for code in TEN_CYCLE_CODES]
+        if not all(0 < duty < 100 for duty in duties):
+            raise SimulationError(f"{name}: ten-cycle duty {duties} %")
+        result[name] = farthest_from_half(duties)
+    return result
+
+
+def agree(printed, computed, name, tolerance=0.01):
+    if abs(printed - computed) > tolerance:
+        raise SimulationError(f"the deck prints {name} = {printed:g}, its rows give {computed:g}")
+
+
+def measure(text):
+    """Every figure of the testbench's log, each printed figure checked against its rows."""
+    result = parse(text)
+    result.update(settling(text))
+    result["duty_ten_pct"] = ten_cycle_duty(text)
+    printed = figures(text, ["monotonic", "step_min_ps", "step_max_ps", "duty_pct",
+                             "duty_ten_pct", "settle_ps", "t_pi_ps", "power_mw", "start_drift_ps"])
+    agree(printed["monotonic"], int(result["monotonic"]), "monotonic")
+    agree(printed["step_min_ps"], result["worst_step_min_ps"], "step_min_ps")
+    agree(printed["step_max_ps"], result["worst_step_max_ps"], "step_max_ps")
+    # two outputs can lie equally far from 50 %, so only the distance is compared
+    for name, key in (("duty_pct", "duty_pct"), ("duty_ten_pct", "duty_ten_pct")):
+        worst = farthest_from_half(result[key].values())
+        agree(abs(printed[name] - 50), abs(worst - 50), name)
+    agree(printed["settle_ps"], result["settle_ps"], "settle_ps")
+    agree(printed["t_pi_ps"], result["t_pi_ps"], "t_pi_ps", tolerance=0.1)
+    if not printed["power_mw"] > 0:
+        raise SimulationError(f"power_mw = {printed['power_mw']:g}")
+    result["power_mw"] = printed["power_mw"]
+    result["start_drift_ps"] = printed["start_drift_ps"]
+    return result
+
+
+def phase_table(header, cells, folder):
+    """The PI's 64-code tables of all four outputs at the header's corner, with its settling,
+    delay, duties and power, from one run of the testbench.
+
+    Tables are indexed by the data code, and the edge mixer runs at code + 16. rising_ps holds
+    each output's rising edge after the input I clock as one turn, code 0 folded into a period
+    and every later code one step on, and phase_ps holds the same edges folded. duty_code_pct
+    holds each output's duty at every code, duty_pct the one farthest from 50 %, and
+    duty_ten_pct the farthest from 50 % over ten whole cycles at codes 0, 16, 32 and 48. The
+    step figures are each output's own and the worst of all four.
+    """
+    return measure(run_ngspice(deck(header, cells), folder, "pi"))

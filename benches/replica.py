@@ -11,8 +11,7 @@ import numpy as np
 from benches import term
 from benches.term import MeasureError
 
-CELL = term.ROOT / "blocks" / "term_replica.sp"
-NEEDED = ("slicer", "vref_div", "pad_esd")
+NEEDED = ("term_replica", "slicer", "vref_div", "pad_esd")
 CODES = 64
 REFERENCE_OHM = 100.0
 OFFSET_MV = 24.0
@@ -33,9 +32,7 @@ HALVES = ("dn", "up", "dntwo")
 
 def deck_head(title, header, cells):
     term.require_cells(cells, NEEDED)
-    if not CELL.is_file():
-        raise MeasureError(f"block term_replica is missing ({CELL})")
-    return term.deck_head(title, header, cells) + f".include {CELL}\n"
+    return term.deck_head(title, header, cells)
 
 
 def fixture():

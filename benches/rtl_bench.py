@@ -17,7 +17,8 @@ from model import icarus
 ROOT = Path(__file__).resolve().parent.parent
 COCOTB_DIR = ROOT / "tb" / "cocotb"
 TOP = "tb_moirl"
-CASES = ("reset", "training", "vote_sign", "freeze", "ramp", "calibration_range", "loopback", "stuck_wires")
+CASES = ("reset", "training", "vote_sign", "freeze", "ramp", "calibration_range", "loopback", "loopback_open",
+         "stuck_wires")
 
 
 class RunError(RuntimeError):

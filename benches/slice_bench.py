@@ -6,9 +6,6 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Figures are pr
 printed.
 """
 
-import fcntl
-import hashlib
-import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,23 +15,16 @@ import numpy as np
 
 from benches import (clock_path, demux_timing, lane, logic_on_model, pi_table, pulse, replica,
                      slicer_timing, term)
-from model import budget, eye, latency, loop
+from model import budget, eye, gains, latency, loop
 from model.corner import OUTPUTS, Corner
 
 # The newest sample that a word's votes use is d1 q2 (data bit 15 of the word), so the demux's
 # share of the loop latency runs from clk_db's edge that takes it to the capture at rxclk_250.
 NEWEST_SAMPLE = "d1q2"
 
-# Four block simulations at a time, each one ngspice on one thread but the PI table, which
-# runs its two halves side by side.
-WORKERS = 4
-
-# The blocks and lane benches at one corner need the same block simulations. The first of the two
-# to start makes them, under a lock, in a folder named by the content of everything that they
-# depend on; the other waits for it and reads the same files. Another netlist (a planted fault, an
-# edited cell) or another source gives another folder, so nothing is ever read across a change.
-SHARED = Path("build/corner_runs")
-SOURCES = ("benches", "blocks", "model", "rtl", "tb", "channel")
+# Four block simulations at a time, each one ngspice on one thread. SLICE_BENCH_WORKERS lowers
+# the count on a shared machine.
+WORKERS = int(os.environ.get("SLICE_BENCH_WORKERS", "4"))
 
 
 def environment():
@@ -59,51 +49,13 @@ def say(name, value):
 
 # Block simulations at the corner
 
-def content_key(header, cells, vdd, name, temp):
-    """A digest of the corner's header, the cells' netlist (comment lines left out: the only line
-    that differs between two benches names the bench) and the project's sources."""
-    digest = hashlib.sha256(f"{name} {vdd!r} {temp!r}\n".encode())
-    digest.update(Path(header).read_bytes())
-    for line in Path(cells).read_text().splitlines():
-        if not line.startswith("*"):
-            digest.update(line.encode() + b"\n")
-    for folder in SOURCES:
-        for path in sorted(Path(folder).rglob("*")):
-            if path.is_file() and "__pycache__" not in path.parts:
-                digest.update(str(path).encode() + b"\0" + path.read_bytes())
-    return digest.hexdigest()[:20]
-
-
-def plain(value):
-    """numpy values as JSON's own types."""
-    if isinstance(value, np.ndarray):
-        return value.tolist()
-    if isinstance(value, np.generic):
-        return value.item()
-    raise TypeError(f"cannot store {type(value).__name__}")
-
-
-def shared_corner(header, cells, folder, vdd, name, temp):
-    """measure_corner, made once for both benches at the corner (see SHARED)."""
-    runs = (SHARED / f"{name}-{content_key(header, cells, vdd, name, temp)}").resolve()
-    runs.mkdir(parents=True, exist_ok=True)
-    saved = runs / "extras.json"
-    with open(runs / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if saved.is_file():
-            print(f"slice_bench: block simulations read from {runs}, made by the other bench at "
-                  "this corner", flush=True)
-            extras = json.loads(saved.read_text())
-            corner = Corner.load(runs / "corner.json").check()
-        else:
-            corner, extras = measure_corner(header, cells, runs, vdd, name, temp)
-            saved.write_text(json.dumps(extras, default=plain))
-    (Path(folder) / "block_runs").write_text(f"{runs}\n")
-    return corner, extras
-
-
 def measure_corner(header, cells, folder, vdd, name, temp):
-    """Every block figure that the model reads, with the termination at the sweep's nearest codes."""
+    """Every block figure that the model reads, with the termination at the sweep's nearest codes.
+
+    Each bench makes its own block simulations in its own run folder and reads nothing that
+    another run made.
+    """
+    folder = Path(folder)
     legs, drive = term.legs_for_corner(header, cells, folder / "driver")
     sweep = term.term_sweep(header, cells, folder / "term_sweep")
     up, dn = sweep["up_code"], sweep["dn_code"]
@@ -116,7 +68,7 @@ def measure_corner(header, cells, folder, vdd, name, temp):
         except clock_path.NotSettled as failure:
             return failure.figures, False
 
-    # longest first: the clock path, the PI table's halves and the demux timing
+    # longest first: the clock path, the PI table and the demux timing
     jobs = {
         "clock": clock,
         "table": lambda: pi_table.phase_table(header, cells, folder / "pi_table"),
@@ -145,6 +97,7 @@ def measure_corner(header, cells, folder, vdd, name, temp):
         low_v=pulses["low_v"], high_v=pulses["high_v"], vref_v=pulses["vref_v"],
         clock_rising_ps=rising,
         clock_duty_pct={output: float(table["duty_pct"][output]) for output in OUTPUTS},
+        t_pi_ps=pi_delay_ps(table),
         slicer_instant_ps=done["slicer"]["instant_ps"],
         slicer_resolve_ps=done["slicer"]["resolve_ps"],
         term_up_ohm=sweep["up"], term_dn_ohm=sweep["dn"],
@@ -161,6 +114,18 @@ def measure_corner(header, cells, folder, vdd, name, temp):
     return corner, extras
 
 
+def pi_delay_ps(table):
+    """The PI's mean delay from code to settled phase, from the table's run."""
+    try:
+        value = float(table["t_pi_ps"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise pi_table.SimulationError(
+            f"the PI table gives no delay from code to phase: {error!r}") from None
+    if not 0 < value < loop.WORD_PERIOD_PS:
+        raise pi_table.SimulationError(f"the PI's delay from code to phase of {value} ps")
+    return value
+
+
 def print_blocks(corner, extras):
     say("drive_legs", corner.drive_legs)
     say("drive_ohm", corner.drive_ohm)
@@ -170,6 +135,7 @@ def print_blocks(corner, extras):
     say("pi_table_monotonic", int(table["monotonic"]))
     say("pi_table_step_min_ps", table["worst_step_min_ps"])
     say("pi_table_step_max_ps", table["worst_step_max_ps"])
+    say("pi_delay_ps", corner.t_pi_ps)
     clock = extras["clock"]
     say("clock_settled", int(extras["clock_settled"]))
     if extras["clock_settled"]:
@@ -189,9 +155,8 @@ def print_blocks(corner, extras):
 # The model and the logic on it
 
 def model_figures(corner):
-    word_clocks = loop.latency_word_clocks(corner.demux_latency_ps, corner.rtl_latency_ps)
-    figures = loop.loop_figures(word_clocks, corner)
-    figures["latency_word_clocks"] = word_clocks
+    """The loop at the corner with the logic's reset gains, the eye and the budgets."""
+    figures = loop.corner_loop(corner, gains.reset_gains())
     worst = eye.peak_distortion(corner)
     figures["eye"] = worst
     figures["budget"] = budget.margins(corner, dither_ui=figures["dither_ui"], worst_eye=worst)
@@ -200,8 +165,8 @@ def model_figures(corner):
 
 def print_model(figures):
     say("latency_word_clocks", figures["latency_word_clocks"])
-    for name in ("step_ratio", "zeta", "wnT", "kp", "ki", "phase_margin_ct_deg",
-                 "phase_margin_dt_deg", "dither_ui"):
+    for name in ("delay_word_clocks", "step_ratio", "zeta", "wnT", "kp", "ki",
+                 "phase_margin_ct_deg", "phase_margin_dt_deg", "dither_ui"):
         say(f"loop_{name}", figures[name])
     say("phase_margin_deg", figures["phase_margin_deg"])
     say("tracking_error_ui", figures["tracking_error_ui"])
@@ -211,9 +176,9 @@ def print_model(figures):
     say("timing_budget_margin_ui", figures["budget"]["timing_budget_margin_ui"])
 
 
-def train(corner, figures, folder):
-    """The logic from reset on the corner's model, with the gains the loop model chose."""
-    result = logic_on_model.train(corner, folder / "logic", (figures["kp"], figures["ki"]))
+def train(corner, folder):
+    """The logic from reset on the corner's model, at its reset gains."""
+    result = logic_on_model.train(corner, folder / "logic")
     trained = bool(result["trained"]) and not result["cal_fail"] and result["lock"] == 0xFFFF
     say("training_done", int(trained))
     say("training_cal_fail", int(bool(result["cal_fail"])))
@@ -233,11 +198,11 @@ def train(corner, figures, folder):
 
 
 def blocks(header, cells, folder, vdd, name, temp):
-    corner, extras = shared_corner(header, cells, folder, vdd, name, temp)
+    corner, extras = measure_corner(header, cells, folder, vdd, name, temp)
     print_blocks(corner, extras)
     figures = model_figures(corner)
     print_model(figures)
-    codes = train(corner, figures, folder)
+    codes = train(corner, folder)
     if codes is None:
         return
 
@@ -249,10 +214,9 @@ def blocks(header, cells, folder, vdd, name, temp):
 
 
 def run_lane(header, cells, folder, vdd, name, temp):
-    corner, extras = shared_corner(header, cells, folder, vdd, name, temp)
-    figures = model_figures(corner)
-    say("latency_word_clocks", figures["latency_word_clocks"])
-    codes = train(corner, figures, folder)
+    corner, extras = measure_corner(header, cells, folder, vdd, name, temp)
+    say("latency_word_clocks", loop.latency_word_clocks(corner.demux_latency_ps, corner.rtl_latency_ps))
+    codes = train(corner, folder)
     if codes is None:
         raise SystemExit("slice_bench: the logic found no codes on the model, so the lane cannot run")
 

@@ -23,6 +23,12 @@ xsd1 dpad vref clk_db d1 d1b vrx vss slicer
 xse0 dpad vref clk_e  e0 e0b vrx vss slicer
 xse1 dpad vref clk_eb e1 e1b vrx vss slicer
 
+* the four PI clocks to their slicer, demux and (clk_d) divider, wire estimates
+cw_clk_d clk_d vss 30f
+cw_clk_db clk_db vss 30f
+cw_clk_e clk_e vss 30f
+cw_clk_eb clk_eb vss 30f
+
 * slicer outputs to their demuxes, wire estimates
 cw_d0 d0 vss 5f
 cw_d1 d1 vss 5f
@@ -75,7 +81,7 @@ xpi ck_i ck_ib ck_q ck_qb ibias
 
 * the other fifteen wires' PI inputs on the shared clock, and the distribution
 * wire to sixteen PIs (about 1 mm), as estimates
-xpidummy ck_i ck_ib ck_q ck_qb dum_ia dum_iab dum_qa dum_qab vck vss pi_input m=15
+xpidummy ck_i ck_ib ck_q ck_qb vck vss pi_input m=15
 cw_ck_i  ck_i  vss 150f
 cw_ck_ib ck_ib vss 150f
 cw_ck_q  ck_q  vss 150f

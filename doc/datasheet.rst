@@ -157,10 +157,11 @@ forwarded clock divided by 8. No logic is timed at 1 GHz.
      - out
      - 16
      - per-wire lock
-   * - prbs_word
+   * - tx_word
      - out
      - 16
-     - the PRBS7 generator's word
+     - in loopback the PRBS7 generator's word for the transmit side, bit 0
+       sent first; 0 otherwise
 
 At reset every data code is 0 and every edge code 16, the termination codes
 are 32, and the CDRs are held until calibration ends.
@@ -239,13 +240,35 @@ that straddle VDD/2, made once straight and once with the comparator's inputs
 swapped, and the two trip codes are averaged, which cancels the comparator's
 offset. A reference resistor outside the range drives the search to an end
 code and holds it there until the time-out sets cal_fail, and training then
-stops with train_done set. A wire locks when its checker sees 256 error-free
-words in a row and its detector casts at least 1024 early-plus-late votes
-over them, so a wire stuck at 0 or 1 never locks. The checker also counts
-every run of more than 7 equal bits as errors.
+stops with train_done set.
 
-In loopback the generator's word replaces every wire's received word at its
-checker while the CDRs keep running. CDR freeze holds every filter.
+The calibration range is the span of reference resistors that calibrate at
+either sign of the comparator's 3σ offset (24 mV), so a part with any offset
+up to that finds its codes. It follows from the replica's tables at a corner
+(model.plant.calibration_range). The rtl bench tries references 1 % inside
+each end, which must calibrate, and 1 % outside, which must fail.
+
+.. list-table:: Calibration range at ±24 mV of comparator offset
+   :header-rows: 1
+
+   * - Corner
+     - Lowest (ohm)
+     - Highest (ohm)
+     - Source
+   * - nominal (model.nominal, replica law of rx_term)
+     - 74.34
+     - 166.07
+     - ``python -m benches.rtl_bench``, case calibration_range
+
+A wire locks when its checker sees 256 error-free words in a row and its
+detector casts at least 1024 early-plus-late votes over them, so a wire stuck
+at 0 or 1 never locks. The checker also counts every run of more than 7 equal
+bits as errors.
+
+In loopback the generator's word leaves on tx_word, one word a word clock,
+for a transmitter that the system closes onto the wires. The checkers and the
+lock rule then read the received words as in mission mode, so a wire locks in
+loopback only when its CDR has found the data. CDR freeze holds every filter.
 
 PI code
 -------

@@ -64,7 +64,9 @@ First review
        generator starts from a non-zero seed, and lock needs a minimum vote
        count.
      - cocotb cases stuck_wires (a wire at 0 and one at 1 refused, the others
-       locked) and loopback (from reset, the generator's words checked).
+       locked), loopback (from reset, the generator's words sent on tx_word,
+       closed onto the wires by the bench and checked as received) and
+       loopback_open (tx_word not closed: no wire locks).
    * - R5
      - The 250 MHz stage follows the data while the word clock follows the
        forwarded clock. Under a lasting 200 ppm ramp the 4-word FIFO gains a
@@ -402,3 +404,182 @@ Review of the second plan
        over four cycles is 208 mV on the largest unit's tail and 140 mV on
        its pair, and at least 298 mV on the first limiting stage's tail and
        545 mV on its pair at both ss points (one run each, outside CI).
+
+Review of the drawn PI
+----------------------
+
+The landing that drew the second PI was read as built, with CI run in a fresh
+clone. Its common cause (E13) was the second PI's analog duty loops inside the
+CDR loop, and the fix is the PI's third version, a plain CML interpolator with
+no loop inside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The benches wrote per-corner gains, chosen on each corner's model, while
+       the reset gains (kp 56, ki 43) came from a uniform table. At ss the reset
+       gains left 19.7 degrees of margin.
+     - serious
+     - One gain set, the reset values in regs, chosen at the steepest local
+       step of the three corners' edge tables (model/gains.py). No bench
+       writes gains, and training runs with the reset values.
+     - blocks bench at every corner (phase_margin_deg, tracking_error_ui and
+       training from the gains read out of rtl/regs.sv); tests/test_gains.py
+       holds regs.sv equal to the generator's output.
+   * - E2
+     - The latency stopped at the code register, so the PI's own delay and
+       settling were missing from the margin.
+     - serious
+     - The loop delay is (M + 0.5) T + t_PI, with t_PI the PI's mean delay from
+       the code's change to its settled phase, measured by the PI bench; a PI
+       that settles within 2 ps in 1 ns.
+     - PI bench (t_pi_ps, row pi_settle); blocks bench (loop delay in both
+       margins and in the tracking run); tests/test_loop.py.
+   * - E3
+     - The PI rows read the first PI while its duty loops still moved it, so
+       the ss step sat exactly on the 30 ps limit.
+     - serious
+     - The third PI has no loop. Its bench reads every code 1 ns after the
+       change, with a 10 ps step, and prints how far that edge lies from the
+       settled one.
+     - PI bench (rows pi_monotonic, pi_step_min, pi_step_max, pi_settle).
+   * - E4
+     - No PI bench loaded the PI with its real next stage, and rx_slice.sp had
+       no wire estimate on the four clocks.
+     - serious
+     - The PI bench loads each output with copies of the slicer's, the demux's
+       and (clk_d) the divider's clock devices, and rx_slice.sp carries 30 fF
+       on each clock.
+     - benches/pi.sp; tests/test_pi_next_stage.py holds the copies equal to
+       the blocks.
+   * - E5
+     - The drawn PI's walk on its extraction cost 58 CPU-minutes a corner.
+     - serious
+     - Third PI without loops, walked at 2 ns a code.
+     - PI bench CPU time per corner in the closing CI run (the extraction is
+       drawn and timed with the next layout).
+   * - E6
+     - The blocks and lane benches shared block simulations through a folder
+       keyed by content.
+     - moderate
+     - Each bench makes its own block simulations in its own run folder.
+     - benches/slice_bench.py; tests/test_slice_bench.py.
+   * - E7
+     - The second PI's extraction stepped 22.7 ps at tt and 23.4 ps at ss,
+       over the 20 ps that the loop's tracking plan assumes, and pending did
+       not say so.
+     - moderate
+     - The third PI targets 10 to 20 ps on all four outputs, and a miss is
+       listed with its figure.
+     - PI bench at every corner; signoff/pending.
+   * - E8
+     - The drawn PI's duty took one high time over a nine-cycle mean period.
+     - moderate
+     - Duty of every output at every code of the walk and over ten whole
+       cycles.
+     - PI bench (duty columns of the table, ten-cycle duty at codes 0, 16, 32
+       and 48).
+   * - E9
+     - The README named an older run than the one that landed, and two files
+       gave different CPU times for one walk.
+     - moderate
+     - Every figure names the run that made it.
+     - README and datasheet.
+   * - E10
+     - In loopback the checker read the generator's words, so loopback tested
+       only the generator and the checker.
+     - moderate
+     - The generator's words leave on tx_word, the bench closes them onto the
+       wires, and the checkers and the lock rule read the received words.
+     - cocotb cases loopback and loopback_open; tests/test_rtl_training.py.
+   * - E11
+     - The second PI drew 16.8 mW at tt.
+     - moderate
+     - Third PI budgeted at 8.5 mW (F5).
+     - PI bench (power_mw).
+   * - E12
+     - term_replica was simulated from its file and was not in the sign-off's
+       netlist.
+     - moderate
+     - term_replica is a listed cell, and the replica bench reads it from the
+       netlist that the sign-off writes.
+     - benches/replica.py; tests/test_replica.py (a netlist without it fails).
+   * - E13
+     - The second PI's duty loops, high-impedance shapers and area were the
+       common cause of E2, E3, E5, E7 and E11.
+     - serious
+     - The third PI: CML input buffers, sign multiplexers ahead of them,
+       drain-steered units, one limiter and a converter without loops.
+     - blocks/pi.sp; the PI bench and the lane at every corner.
+   * - E14
+     - The model's calibration search ran its second step one code above
+       term_cal's, the logic bench chose its in-range references with that
+       search, and the range was never stated in ohms.
+     - moderate
+     - The model runs term_cal's search decision for decision, the datasheet
+       states the range in ohms, and the logic bench tries references 1 %
+       inside and outside each stated end at plus and minus 3 sigma of
+       comparator offset.
+     - tests/test_rtl_cal.py (term_cal in Icarus against the model); cocotb
+       case calibration_range; blocks bench (cal_range_low_ohm,
+       cal_range_high_ohm).
+   * - E15
+     - No planted fault moved a row of the model.
+     - moderate
+     - A PI unit whose tail is drawn twice as wide, aimed at phase_margin.
+     - [[fault]] in signoff/moirl.toml, rerunning the blocks bench at the
+       three corners.
+
+Review of the third plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - CML buffers of 2 kohm with only gate and wire load leave the clocks
+       trapezoidal at the pairs, with steps of 4.8 to 66 ps at ff.
+     - serious
+     - A defined rounding time constant with omega tau at least 1.5 at ff
+       -40 C, and degenerated unit pairs.
+     - PI bench at ff (pi_step_min, pi_step_max).
+   * - F2
+     - A standard-threshold steering switch gated at VDD leaves the pair 55 to
+       118 mV short of saturation.
+     - serious
+     - lvt steering switches and a lower buffer common mode.
+     - Headroom runs at ss 125 C and ss -40 C 1.71 V (design notes).
+   * - F3
+     - A unit array kept device for device from the second PI would walk its
+       extraction in 18 to 27 CPU-minutes a corner.
+     - serious
+     - Single-gate unit tails and a 2 ns hold, for a walk budgeted at 6
+       CPU-minutes a corner on the extraction.
+     - PI bench CPU time in the closing CI run.
+   * - F4
+     - A static trim cannot hold the duty of a mirror converter, and the sign
+       multiplexers turn an input duty error into its complement in half the
+       quadrants, which a row judged at two codes does not see.
+     - serious
+     - A converter symmetric by construction, and duty judged on every output
+       at every code.
+     - PI bench (duty at every code).
+   * - F5
+     - The 6 mW budget is short for both pairs of every unit biased, four
+       buffers, converters and drivers.
+     - moderate
+     - Budget 8.5 mW.
+     - PI bench (power_mw) at tt.

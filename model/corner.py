@@ -49,6 +49,10 @@ class Corner:
     clock_rising_ps: dict = field(default_factory=dict)
     clock_duty_pct: dict = field(default_factory=dict)
 
+    # PI: mean delay from the code register's clock edge to the settled phase, from the PI table's
+    # run. It adds to the loop's latency. NaN until measured, and the loop refuses it so.
+    t_pi_ps: float = float("nan")
+
     # slicer: decision instant after the clock's 50 % point, resolution of 20 mV, offset budget
     slicer_instant_ps: float = 0.0
     slicer_resolve_ps: float = 0.0

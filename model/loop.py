@@ -51,6 +51,20 @@ def latency_word_clocks(demux_ps, rtl_ps):
     return (demux_ps + rtl_ps) / WORD_PERIOD_PS
 
 
+def loop_delay(M, t_pi_ps):
+    """Delay in word clocks from a word's last decision to its code's settled phase.
+
+    The latency M ends at the code register. The PI's own delay t_PI from that register's edge to
+    the settled phase comes after it, so the loop sees M + t_PI / T, and the continuous-time
+    formula's lambda is (M + 0.5) T + t_PI.
+    """
+    if not (math.isfinite(M) and M >= 0):
+        raise ValueError(f"latency of {M} word clocks")
+    if not (math.isfinite(t_pi_ps) and 0 < t_pi_ps < WORD_PERIOD_PS):
+        raise ValueError(f"PI delay of {t_pi_ps} ps is not a delay within one word clock")
+    return M + t_pi_ps / WORD_PERIOD_PS
+
+
 # Phase margin
 
 def crossover_ratio(zeta):
@@ -59,7 +73,10 @@ def crossover_ratio(zeta):
 
 
 def phase_margin_ct(zeta, wnT, M):
-    """Phase margin in degrees of the continuous-time loop with effective delay (M + 0.5) T."""
+    """Phase margin in degrees of the continuous-time loop with effective delay (M + 0.5) T.
+
+    M is the whole loop delay in word clocks, the PI's own delay included (loop_delay).
+    """
     F = crossover_ratio(zeta)
     pm = math.atan(2 * zeta * F) - F * wnT * (M + 0.5)
     return math.degrees(pm)
@@ -310,9 +327,10 @@ def tracking_runs(M, gains, tables=None, seeds=SEEDS, signs=(1, -1), edge_offset
     +1 when its edge falls after the edge sampler (clock early) and -1 otherwise. An edge lies at
     the data phase plus a draw from edge_offsets_ui (the eye's crossings) and Gaussian jitter. The
     transition into an odd bit is sampled on clk_e and into an even bit on clk_eb. A code computed
-    from word n's votes reaches the PI M word clocks after the end of word n, part-way through a
-    word when M is not whole. The loop runs settle_words without a ramp, then the data phase moves
-    by sign * ramp_ppm, and the peak is the error of the mean edge-sampler phase over those words.
+    from word n's votes moves the sampling phase M word clocks after the end of word n (the loop
+    delay, PI included), part-way through a word when M is not whole. The loop runs settle_words
+    without a ramp, then the data phase moves by sign * ramp_ppm, and the peak is the error of the
+    mean edge-sampler phase over those words.
     Returns an array indexed [gain pair, seed, sign].
     """
     gains = np.asarray(gains, dtype=np.int64).reshape(-1, 2)
@@ -393,7 +411,7 @@ def tracking_error(M, gains, tables=None, seeds=SEEDS, signs=(1, -1), **options)
     return {"error_ui": error, "seed": seed, "sign": sign}
 
 
-# Loop figures at a corner
+# Gains for a table, and the loop at a corner
 
 def _loop_inputs(source):
     """Edge-mixer tables and edge offsets from a Corner, a dict of tables, or None (uniform)."""
@@ -406,16 +424,27 @@ def _loop_inputs(source):
     raise TypeError(f"loop figures need a Corner, a dict of PI tables or None, not {type(source)}")
 
 
-def loop_figures(M, source=None, zetas=ZETAS, seeds=SEEDS, pm_min_deg=PM_MIN_DEG, **options):
-    """Figures of the loop at latency M for a Corner, its clock_rising_ps tables, or uniform tables.
+def checked_gains(gains):
+    """(kp, ki) as two ints that fit cdr_filter's registers."""
+    try:
+        kp, ki = gains
+    except (TypeError, ValueError):
+        raise ValueError(f"gains {gains!r} are not a pair (kp, ki)") from None
+    limit = 2**GAIN_BITS - 1
+    for value in (kp, ki):
+        if isinstance(value, bool) or int(value) != value or not 0 < value <= limit:
+            raise ValueError(f"gains {gains!r} do not fit the {GAIN_BITS}-bit registers")
+    return int(kp), int(ki)
 
-    The margin is held at the largest local step of the edge mixer (clk_e). For each damping in
-    zetas the largest gains that hold pm_min_deg are found, every one runs the ramp at every seed
-    and sign, and the damping with the smallest worst error is taken. A Corner also gives the edge
-    positions of its eye. The locked dither is the worst peak error of the same runs without a
-    ramp.
+
+def best_gains(M, tables=None, zetas=ZETAS, seeds=SEEDS, pm_min_deg=PM_MIN_DEG, **options):
+    """Register gains that hold pm_min_deg at the largest clk_e step of tables, at loop delay M.
+
+    For each damping in zetas the largest gains that hold the margin are found (choose_gains),
+    every set runs the ramp at every seed and sign on the same tables, and the damping with the
+    smallest worst error is taken, the first of equals. Returns the chosen entry of the scan and
+    the scan itself.
     """
-    tables, offsets = _loop_inputs(source)
     ratio = 1.0 if tables is None else step_ratio_of(tables["clk_e"])
     candidates = []
     for zeta in zetas:
@@ -427,31 +456,63 @@ def loop_figures(M, source=None, zetas=ZETAS, seeds=SEEDS, pm_min_deg=PM_MIN_DEG
         raise ValueError(f"no damping in {zetas} holds {pm_min_deg} deg at M={M}")
 
     gains = [(chosen["kp"], chosen["ki"]) for _, chosen in candidates]
-    peaks = tracking_runs(M, gains, tables, seeds, (1, -1), offsets, **options)
+    peaks = tracking_runs(M, gains, tables, seeds, (1, -1), **options)
     scan = []
     for (zeta, chosen), runs in zip(candidates, peaks):
         error, seed, sign = worst_run(runs, seeds, (1, -1))
-        margin = min(chosen["phase_margin_ct_deg"], chosen["phase_margin_dt_deg"])
-        scan.append({"zeta": zeta, "kp": chosen["kp"], "ki": chosen["ki"], "phase_margin_deg": margin,
+        scan.append({"design_zeta": zeta, "zeta": chosen["zeta"], "wnT": chosen["wnT"],
+                     "kp": chosen["kp"], "ki": chosen["ki"], "step_ratio": ratio,
+                     "phase_margin_ct_deg": chosen["phase_margin_ct_deg"],
+                     "phase_margin_dt_deg": chosen["phase_margin_dt_deg"],
                      "tracking_error_ui": error, "seed": seed, "sign": sign})
     best = min(range(len(scan)), key=lambda k: scan[k]["tracking_error_ui"])
-    zeta, chosen = candidates[best]
-    still = tracking_runs(M, [gains[best]], tables, seeds, (0,), offsets, **options)[0]
+    return scan[best], scan
+
+
+def loop_figures(gains, M, t_pi_ps, source=None, seeds=SEEDS, **options):
+    """Figures of the loop with the register gains (kp, ki) at one corner.
+
+    M is the latency in word clocks and t_pi_ps the PI's delay from code to settled phase; both
+    margins and the tracking run see their sum (loop_delay). source is a Corner, a dict of its
+    clock_rising_ps tables, or None for uniform tables. The local step, and with it the loop gain,
+    is the largest step of the edge mixer's table (clk_e). A Corner also gives the edge positions
+    of its eye. The locked dither is the worst peak error of the same runs without a ramp.
+    """
+    kp, ki = checked_gains(gains)
+    delay = loop_delay(M, t_pi_ps)
+    tables, offsets = _loop_inputs(source)
+    ratio = 1.0 if tables is None else step_ratio_of(tables["clk_e"])
+    zeta, wnT = zeta_from_gains(*open_loop_gains(kp, ki, ratio))
+    pm_ct, pm_dt = margins(kp, ki, delay, ratio)
+    if not (math.isfinite(pm_ct) and math.isfinite(pm_dt)):
+        raise ValueError(f"the loop with gains {kp}, {ki} at a step ratio of {ratio:.3f} "
+                         "has no crossover")
+
+    peaks = tracking_runs(delay, [(kp, ki)], tables, seeds, (1, -1), offsets, **options)[0]
+    error, seed, sign = worst_run(peaks, seeds, (1, -1))
+    still = tracking_runs(delay, [(kp, ki)], tables, seeds, (0,), offsets, **options)[0]
     dither, _, _ = worst_run(still, seeds, (0,))
 
     return {
         "latency_word_clocks": M,
+        "pi_delay_ps": t_pi_ps,
+        "delay_word_clocks": delay,
         "step_ratio": ratio,
-        "zeta": chosen["zeta"],
-        "wnT": chosen["wnT"],
-        "kp": chosen["kp"],
-        "ki": chosen["ki"],
-        "phase_margin_deg": scan[best]["phase_margin_deg"],
-        "phase_margin_ct_deg": chosen["phase_margin_ct_deg"],
-        "phase_margin_dt_deg": chosen["phase_margin_dt_deg"],
-        "tracking_error_ui": scan[best]["tracking_error_ui"],
-        "tracking_seed": scan[best]["seed"],
-        "tracking_sign": scan[best]["sign"],
+        "kp": kp,
+        "ki": ki,
+        "zeta": zeta,
+        "wnT": wnT,
+        "phase_margin_ct_deg": pm_ct,
+        "phase_margin_dt_deg": pm_dt,
+        "phase_margin_deg": min(pm_ct, pm_dt),
+        "tracking_error_ui": error,
+        "tracking_seed": seed,
+        "tracking_sign": sign,
         "dither_ui": dither,
-        "scan": scan,
     }
+
+
+def corner_loop(corner, gains, **options):
+    """loop_figures at a measured corner, with its latency shares and PI delay."""
+    M = latency_word_clocks(corner.demux_latency_ps, corner.rtl_latency_ps)
+    return loop_figures(gains, M, corner.t_pi_ps, corner, **options)

@@ -129,31 +129,156 @@ def comparator(corner, replica, offset_mv):
     return int(node > corner.replica_vref_v + offset)
 
 
-def trip_codes(corner, offset_mv):
-    """Trip codes that a search over the replica would find, straight and swapped, in both steps.
+# Calibration search, decision for decision as rtl/term_cal.sv
 
-    A trip is the first code whose decision says the node has crossed VDD/2 while the code below
-    has not; None when no such code exists. The pin falls as the pull-down code rises and the node
-    rises with the pull-up code. Step two runs at the rounded-up average of step one's trips.
+MID_CODE = 32
+MOST_DECISIONS = 400
+
+
+@dataclass
+class Calibration:
+    """One run of term_cal against a replica.
+
+    decisions holds (step, swap, code, decision) in the order term_cal takes them, step 0 on the
+    pin and step 1 on the node. trips are step one's straight and swapped trip codes and then step
+    two's, None where the search found none. The run starts from reset. A search that cannot find
+    its trip sits on an end code, and term_cal keeps that code when the time-out aborts it.
     """
-    def trip(replica_at, crossed_when):
-        crossed = [comparator(corner, replica_at(code), offset_mv) == crossed_when for code in range(CODES)]
-        return next((code for code in range(1, CODES) if crossed[code] and not crossed[code - 1]), None)
+    decisions: list
+    trips: tuple
+    term_dn: int
+    term_up: int
+    done: bool
 
-    down = [trip(lambda code: Replica(node=0, swap=swap, dn_code=code, dn_enable=1), swap) for swap in (0, 1)]
-    if None in down:
-        return {"dn": tuple(down), "up": (None, None)}
-    middle = (down[0] + down[1] + 1) // 2
-    up = [trip(lambda code: Replica(node=1, swap=swap, up_code=code, dn2_code=middle, up_enable=1,
-                                    dn2_enable=1), 1 - swap) for swap in (0, 1)]
-    return {"dn": tuple(down), "up": tuple(up)}
+
+def _search(corner, offset_mv, step, swap, second, decisions):
+    """One search of term_cal: the trip code, or None, and the code it ends on.
+
+    A 6-bit successive approximation tries result + 2^bit - 1 and keeps the bit where that code
+    has not crossed, then the check walks until two adjacent codes straddle the threshold.
+    """
+    tracking = False
+    code = MID_CODE - 1
+    result = 0
+    bit = 5
+    below_clear = above_crossed = False
+    while len(decisions) < MOST_DECISIONS:
+        if step == 0:
+            replica = Replica(node=0, swap=swap, dn_code=code, dn_enable=1)
+        else:
+            replica = Replica(node=1, swap=swap, up_code=code, dn2_code=second, up_enable=1, dn2_enable=1)
+        decision = comparator(corner, replica, offset_mv)
+        decisions.append((step, swap, code, decision))
+
+        # the pin falls as the pull-down code rises, the node rises with the pull-up code
+        crossed = bool(decision ^ swap ^ (step == 0))
+        if not tracking:
+            if not crossed:
+                result |= 1 << bit
+            if bit == 0:
+                code = result
+                tracking = True
+            else:
+                bit -= 1
+                code = result + (1 << bit) - 1
+            continue
+
+        if crossed:
+            if below_clear:
+                return code, code
+            next_code = max(code - 1, 0)
+        else:
+            if above_crossed:
+                return code + 1, code
+            next_code = min(code + 1, CODES - 1)
+        if next_code == code:
+            return None, code
+        below_clear, above_crossed = not crossed, crossed
+        code = next_code
+    raise PlantError("the calibration search does not end")
+
+
+def calibrate(corner, offset_mv):
+    """term_cal against the corner's replica with a comparator offset.
+
+    Each step averages its two trips as term_cal does, (straight + swapped - 1) // 2, and step two
+    runs with the second pull-down at step one's result.
+    """
+    decisions = []
+    trips = [None] * 4
+    codes = [MID_CODE, MID_CODE]
+    for step in (0, 1):
+        for swap in (0, 1):
+            trip, code = _search(corner, offset_mv, step, swap, codes[0], decisions)
+            if trip is None:
+                codes[step] = code
+                return Calibration(decisions, tuple(trips), codes[0], codes[1], False)
+            trips[2 * step + swap] = trip
+        codes[step] = (trips[2 * step] + trips[2 * step + 1] - 1) // 2
+    return Calibration(decisions, tuple(trips), codes[0], codes[1], True)
+
+
+def replica_down_ohm(corner):
+    """The replica's pull-down half at every code, from its pin against the corner's reference."""
+    pin = np.asarray(corner.replica_pin_v, dtype=float)
+    if pin.shape != (CODES,) or not np.all((pin > 0) & (pin < corner.vdd)):
+        raise PlantError(f"corner {corner.name}: replica pin table is not {CODES} voltages inside the supply")
+    if not corner.reference_ohm > 0:
+        raise PlantError(f"corner {corner.name}: reference of {corner.reference_ohm} ohm")
+    return corner.reference_ohm * pin / (corner.vdd - pin)
 
 
 def reference_corner(corner, reference_ohm):
-    """The corner with another reference resistor on the pin, its replica taken as the term_dn half."""
-    down = np.asarray(corner.term_dn_ohm, dtype=float)
+    """The corner with another reference resistor on the replica's pin."""
+    if not reference_ohm > 0:
+        raise PlantError(f"reference of {reference_ohm} ohm")
+    down = replica_down_ohm(corner)
     pin = corner.vdd * down / (down + reference_ohm)
     return replace(corner, reference_ohm=float(reference_ohm), replica_pin_v=pin.tolist())
+
+
+@dataclass
+class CalibrationRange:
+    """References (ohm) that calibrate at either sign of the comparator offset (mV)."""
+    low_ohm: float
+    high_ohm: float
+    offset_mv: float
+
+
+def calibration_range(corner, offset_mv=None):
+    """Lowest and highest reference that calibrates with the comparator offset at +offset and -offset.
+
+    The offset defaults to the corner's 3 sigma slicer offset. A decision on the pin changes only
+    where the pin at some code meets vref +- offset, so those references cut the axis into
+    stretches that each calibrate or not as a whole. We try one reference inside each stretch and
+    return the ends of the run of good stretches around the corner's own reference.
+    """
+    offset = abs(corner.slicer_offset_3sigma_mv if offset_mv is None else offset_mv)
+    if not np.isfinite(offset):
+        raise PlantError(f"comparator offset of {offset} mV")
+    down = replica_down_ohm(corner)
+    thresholds = corner.replica_vref_v + np.array([offset, -offset]) * 1e-3
+    if not np.all((thresholds > 0) & (thresholds < corner.vdd)):
+        raise PlantError(f"corner {corner.name}: vref +- {offset} mV leaves the supply")
+
+    ends = np.unique((down[:, None] * (corner.vdd - thresholds) / thresholds).ravel())
+    probes = np.concatenate([[0.5 * ends[0]], np.sqrt(ends[:-1] * ends[1:]), [2 * ends[-1]]])
+    good = [all(calibrate(reference_corner(corner, reference), sign * offset).done for sign in (1, -1))
+            for reference in probes]
+
+    home = int(np.searchsorted(ends, corner.reference_ohm))
+    if not good[home]:
+        raise PlantError(f"corner {corner.name}: its own {corner.reference_ohm:g} ohm reference does not "
+                         f"calibrate at +-{offset:g} mV")
+    low = home
+    while good[low - 1]:
+        low -= 1
+    high = home
+    while good[high + 1]:
+        high += 1
+    if low == 0 or high == len(probes) - 1:
+        raise PlantError(f"corner {corner.name}: references beyond the replica's reach calibrate")
+    return CalibrationRange(float(ends[low - 1]), float(ends[high]), float(offset))
 
 
 # PI code

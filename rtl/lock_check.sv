@@ -1,7 +1,8 @@
 // Lock check of one wire. A wire locks once its checker has passed the required number of
 // consecutive words and the early-plus-late votes over them reach the minimum. Every data
-// transition casts exactly one vote, early or late, so we count the transitions of the wire's own
-// words, also in loopback. A run that reaches its length with too few votes starts again.
+// transition casts exactly one vote, early or late, so we count the transitions of the wire's
+// received words, in loopback as in mission. A run that reaches its length with too few votes
+// starts again.
 
 module lock_check (
     input  logic        clk,

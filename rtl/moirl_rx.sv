@@ -1,8 +1,8 @@
 // MOIRL receive logic: 16 wires, each with its own CDR path, PRBS checker and lock check, and
 // the shared termination calibration, training sequencer, PRBS generator and registers. Each
 // wire's 250 MHz stage runs on that wire's rxclk_250 and everything else on the word clock. In
-// loopback the generator's word replaces each wire's word at its checker while the CDRs keep
-// running on the wires.
+// loopback the generator's words leave on tx_word for the transmit side's serialiser, and each
+// wire's checker and lock check judge what comes back on that wire, as in mission.
 
 module moirl_rx #(
     parameter int Wires = 16
@@ -42,7 +42,7 @@ module moirl_rx #(
     output logic                train_done,
     output logic                cal_fail,
     output logic    [Wires-1:0] lock,
-    output logic         [15:0] prbs_word
+    output logic         [15:0] tx_word
 );
 
     // Word-clock reset, released on the word clock
@@ -170,11 +170,19 @@ module moirl_rx #(
         .trips    (cal_trips)
     );
 
+    // Transmit side: one word a word clock, bit 0 first, low while not in loopback
+    logic [15:0] prbs_word;
+
     prbs7_gen generator (
         .clk   (clk),
         .rst_n (rst_word_n),
         .word  (prbs_word)
     );
+
+    always_ff @(posedge clk or negedge rst_word_n) begin
+        if (!rst_word_n) tx_word <= '0;
+        else             tx_word <= loopback ? prbs_word : '0;
+    end
 
     // Wires
     logic        freeze;
@@ -225,8 +233,8 @@ module moirl_rx #(
         prbs7_check prbs_check (
             .clk          (clk),
             .rst_n        (rst_word_n),
-            .word         (loopback ? prbs_word : word_data),
-            .valid        (loopback || word_valid),
+            .word         (word_data),
+            .valid        (word_valid),
             .count_enable (mission),
             .clear        (!mission || clear_errors[w]),
             .checked      (),

@@ -40,7 +40,7 @@ module tb_reset;
     logic                train_done;
     logic                cal_fail;
     logic    [Wires-1:0] lock;
-    logic         [15:0] prbs_word;
+    logic         [15:0] tx_word;
 
     moirl_rx dut (.*);
 
@@ -77,7 +77,7 @@ module tb_reset;
                    || (^rep_dn_en) === 1'bx || (^rep_up_en) === 1'bx || (^rep_dn2_en) === 1'bx
                    || (^cal_sel) === 1'bx || (^cal_swap) === 1'bx
                    || (^reg_rdata) === 1'bx || (^train_done) === 1'bx || (^cal_fail) === 1'bx
-                   || (^lock) === 1'bx || (^prbs_word) === 1'bx;
+                   || (^lock) === 1'bx || (^tx_word) === 1'bx;
     endfunction
 
     task automatic expect_value(input string name, input logic [255:0] got, input logic [255:0] want);
@@ -141,7 +141,7 @@ module tb_reset;
         expect_value("train_done", train_done, 1'b0);
         expect_value("cal_fail", cal_fail, 1'b0);
         expect_value("lock", lock, '0);
-        expect_value("prbs_word", prbs_word, 16'h207f);
+        expect_value("tx_word", tx_word, 16'h0000);
 
         // Out of reset, in calibration, the CDRs held
         @(negedge clk) rst_n = 1'b1;
@@ -149,7 +149,8 @@ module tb_reset;
         #1000;
         expect_codes_at_reset();
         expect_register("CTRL", 8'h00, 32'h0);
-        expect_register("GAINS", 8'h01, {6'd0, 10'd43, 6'd0, 10'd56});
+        // the reset gains are generated into regs, so they are read from there
+        expect_register("GAINS", 8'h01, {6'd0, dut.registers.KiReset, 6'd0, dut.registers.KpReset});
         expect_register("CAL_TIMEOUT", 8'h02, 32'd240);
         expect_register("ACQ_WORDS", 8'h03, 32'd360);
         expect_register("LOCK_TIMEOUT", 8'h04, 32'd300);
@@ -171,7 +172,8 @@ module tb_reset;
         expect_register("unused", 8'h07, 32'h0);
         expect_register("unused", 8'hff, 32'h0);
 
-        // Short acquisition and lock check, then on to the end of training
+        // Short acquisition and lock check in loopback, so the generator's word is on tx_word, then
+        // on to the end of training
         @(negedge clk) begin
             reg_addr  = 8'h03;
             reg_wdata = 32'd16;
@@ -181,7 +183,17 @@ module tb_reset;
             reg_addr  = 8'h04;
             reg_wdata = 32'd32;
         end
+        @(negedge clk) begin
+            reg_addr  = 8'h00;
+            reg_wdata = 32'd1;
+        end
         @(negedge clk) reg_write = 1'b0;
+        repeat (2) @(posedge clk);
+        #1000;
+        if (tx_word == 16'h0000 || (^tx_word) === 1'bx) begin
+            $display("error: tx_word %h in loopback", tx_word);
+            errors = errors + 1;
+        end
         for (int n = 0; n < MostWords && !train_done; n++) @(posedge clk);
         read_register(8'h08, value);
         $display("training ended: STATUS %h, LOCK %h, TERM %0d %0d", value, lock, term_dn, term_up);
@@ -201,7 +213,7 @@ module tb_reset;
         expect_value("term codes", {term_up, term_dn}, {6'd32, 6'd32});
         expect_value("train_done", train_done, 1'b0);
         expect_value("lock", lock, '0);
-        expect_value("prbs_word", prbs_word, 16'h207f);
+        expect_value("tx_word", tx_word, 16'h0000);
 
         if (errors != 0) begin
             $display("reset_test = fail");

@@ -44,7 +44,7 @@ module tb_training;
     logic                train_done;
     logic                cal_fail;
     logic    [Wires-1:0] lock;
-    logic         [15:0] prbs_word;
+    logic         [15:0] tx_word;
 
     moirl_rx dut (.*);
 
@@ -123,6 +123,21 @@ module tb_training;
         end
     end
 
+    // Loopback: tx_word leaves bit 0 first from the word clock edge after the one that took it,
+    // and the case loopback closes it onto every wire in place of the PRBS7 above
+    localparam int SentBits = 4096;
+    logic sent [SentBits];
+    logic closed = 1'b0;
+
+    initial for (int n = 0; n < SentBits; n++) sent[n] = 1'b0;
+
+    always @(posedge clk) begin
+        integer first;
+        first = $rtoi($realtime / UnitInterval) + 16;
+        #1;
+        for (int j = 0; j < 16; j++) sent[(first + j) % SentBits] = tx_word[j];
+    end
+
     function automatic logic sample(input integer w, input real at_ps);
         real    t;
         integer n;
@@ -130,7 +145,8 @@ module tb_training;
         if (w == stuck_high) return 1'b1;
         t = at_ps + phase_ps[w] - skew_ps[w] + (jitter_ps > 0.0 ? $dist_normal(seed, 0, $rtoi(jitter_ps * 100.0)) / 100.0 : 0.0);
         n = $rtoi($floor(t / UnitInterval));
-        sample = prbs[((n % 127) + 127) % 127];
+        if (closed) sample = sent[((n % SentBits) + SentBits) % SentBits];
+        else        sample = prbs[((n % 127) + 127) % 127];
     endfunction
 
     // Demux words for the capture at time capture_ps, in the transistor bit map: each q is taken
@@ -211,7 +227,12 @@ module tb_training;
 
         repeat (3) @(posedge clk);
         #1234 rst_n = 1'b1;
-        if (case_name == "loopback") write_register(8'h00, 32'h1);
+        // The word-clock reset lets go two edges after rst_n, and a write before that is lost
+        if (case_name == "loopback") begin
+            closed = 1'b1;
+            repeat (2) @(posedge clk);
+            write_register(8'h00, 32'h1);
+        end
         wait_for_training(words);
         read_register(8'h08, status);
         read_register(8'h0B, value);

@@ -317,41 +317,129 @@ def test_worst_run_rejects_a_short_or_broken_set():
         loop.worst_run([[0.1, math.nan], [0.1, 0.2]], seeds=[1, 2], signs=[1, -1])
 
 
-# Loop figures
+# Loop delay
 
-def test_loop_figures_uniform():
-    figures = loop.loop_figures(4, **QUICK)
-    assert figures["step_ratio"] == 1.0
-    assert figures["phase_margin_deg"] == pytest.approx(
-        min(figures["phase_margin_ct_deg"], figures["phase_margin_dt_deg"]))
-    assert figures["phase_margin_deg"] >= 50.0
-    assert [row["zeta"] for row in figures["scan"]] == list(loop.ZETAS)
-    best = min(row["tracking_error_ui"] for row in figures["scan"])
-    assert figures["tracking_error_ui"] == best < 0.08
-    assert figures["dither_ui"] == pytest.approx(1 / 32, abs=0.01)
+def test_loop_delay_adds_the_pi_delay_in_word_clocks():
+    assert loop.loop_delay(3.6, 400.0) == pytest.approx(3.65)
+    assert loop.loop_delay(4, 2000.0) == pytest.approx(4.25)
 
 
-def test_loop_figures_take_the_edge_mixer_step():
+@pytest.mark.parametrize("M, t_pi", [(3.6, 0.0), (3.6, -50.0), (3.6, math.nan), (3.6, 8000.0),
+                                     (math.nan, 400.0), (-1.0, 400.0)])
+def test_loop_delay_rejects_a_missing_or_garbled_share(M, t_pi):
+    with pytest.raises(ValueError):
+        loop.loop_delay(M, t_pi)
+
+
+def test_pi_delay_costs_f_wnT_of_margin_in_both_loops():
+    # 2 ns at zeta 1.4 (F = 2.822), wnT 0.04: F wnT / 4 = 0.0282 rad = 1.62 deg less in the
+    # formula, and the discrete loop, which sees the same quarter word, loses about as much
+    zeta, wnT = 1.4, 0.04
+    F = loop.crossover_ratio(zeta)
+    cost = math.degrees(F * wnT * 0.25)
+    assert cost == pytest.approx(1.617, abs=0.001)
+    plain = loop.phase_margin_ct(zeta, wnT, loop.loop_delay(3.6, 1.0))
+    slow = loop.phase_margin_ct(zeta, wnT, loop.loop_delay(3.6, 2001.0))
+    assert plain - slow == pytest.approx(cost, abs=1e-6)
+    Kp, Ki = loop.gains_from_zeta(zeta, wnT)
+    dt_plain = loop.phase_margin_dt(Kp, Ki, loop.loop_delay(3.6, 1.0))
+    dt_slow = loop.phase_margin_dt(Kp, Ki, loop.loop_delay(3.6, 2001.0))
+    assert dt_plain - dt_slow == pytest.approx(cost, abs=0.2)
+
+
+# Gains for a table
+
+def test_best_gains_uniform():
+    chosen, scan = loop.best_gains(4, **QUICK)
+    assert chosen["step_ratio"] == 1.0
+    assert min(chosen["phase_margin_ct_deg"], chosen["phase_margin_dt_deg"]) >= 50.0
+    assert [row["design_zeta"] for row in scan] == list(loop.ZETAS)
+    best = min(row["tracking_error_ui"] for row in scan)
+    assert chosen["tracking_error_ui"] == best < 0.08
+    assert chosen == scan[[row["tracking_error_ui"] for row in scan].index(best)]
+
+
+def test_best_gains_take_the_edge_mixer_step():
     quiet = np.arange(64) * loop.STEP_PS
     rough = _table_with_one_step(30.0, at=33)
-    from_edge = loop.loop_figures(4, {"clk_d": quiet, "clk_e": rough}, zetas=(1.4,), **QUICK)
-    from_data = loop.loop_figures(4, {"clk_d": rough, "clk_e": quiet}, zetas=(1.4,), **QUICK)
+    from_edge, _ = loop.best_gains(4, {"clk_d": quiet, "clk_e": rough}, zetas=(1.4,), **QUICK)
+    from_data, _ = loop.best_gains(4, {"clk_d": rough, "clk_e": quiet}, zetas=(1.4,), **QUICK)
     assert from_edge["step_ratio"] == pytest.approx(30.0 / loop.STEP_PS)
     assert from_data["step_ratio"] == pytest.approx(1.0)
     assert from_edge["kp"] < from_data["kp"]
-    assert from_edge["phase_margin_deg"] >= 50.0
+    assert from_edge["phase_margin_dt_deg"] >= 50.0
+
+
+def test_best_gains_refuse_an_impossible_target():
+    with pytest.raises(ValueError):
+        loop.best_gains(4, zetas=(0.3,), **QUICK)
+
+
+# The loop at a corner with fixed gains
+
+def test_loop_figures_with_fixed_gains():
+    figures = loop.loop_figures((56, 43), 3.6, 400.0, **QUICK)
+    assert (figures["kp"], figures["ki"]) == (56, 43)
+    assert figures["delay_word_clocks"] == pytest.approx(3.65)
+    assert figures["step_ratio"] == 1.0
+    pm_ct, pm_dt = loop.margins(56, 43, 3.65)
+    assert figures["phase_margin_ct_deg"] == pytest.approx(pm_ct)
+    assert figures["phase_margin_deg"] == pytest.approx(min(pm_ct, pm_dt))
+    zeta, wnT = loop.zeta_from_gains(*loop.open_loop_gains(56, 43))
+    assert (figures["zeta"], figures["wnT"]) == pytest.approx((zeta, wnT))
+    assert figures["tracking_error_ui"] == pytest.approx(
+        loop.tracking_error(3.65, (56, 43), **QUICK)["error_ui"])
+    assert figures["dither_ui"] == pytest.approx(1 / 32, abs=0.01)
+
+
+def test_a_steeper_table_raises_the_gain_and_lowers_the_margin():
+    # the same registers at a 2x step: zeta rises by sqrt(2), wnT by sqrt(2), and the margin falls
+    uniform = loop.loop_figures((56, 43), 3.6, 400.0, **QUICK)
+    steep = loop.loop_figures((56, 43), 3.6, 400.0, {"clk_e": _table_with_one_step(31.25)}, **QUICK)
+    assert steep["step_ratio"] == pytest.approx(2.0)
+    assert steep["zeta"] == pytest.approx(math.sqrt(2) * uniform["zeta"])
+    assert steep["wnT"] == pytest.approx(math.sqrt(2) * uniform["wnT"])
+    assert steep["phase_margin_deg"] < uniform["phase_margin_deg"] - 5
+
+
+def test_loop_figures_see_the_pi_delay_in_both_loops():
+    fast = loop.loop_figures((56, 43), 3.6, 100.0, **QUICK)
+    slow = loop.loop_figures((56, 43), 3.6, 4100.0, **QUICK)
+    assert slow["delay_word_clocks"] - fast["delay_word_clocks"] == pytest.approx(0.5)
+    assert slow["phase_margin_ct_deg"] < fast["phase_margin_ct_deg"] - 2
+    assert slow["phase_margin_dt_deg"] < fast["phase_margin_dt_deg"] - 2
+    assert slow["tracking_error_ui"] > fast["tracking_error_ui"]
 
 
 def test_loop_figures_from_a_corner_use_its_eye():
     corner = make_corner(main=0.5, post=0.1)
     corner.clock_rising_ps = _edge_tables()
-    figures = loop.loop_figures(3.6, corner, zetas=(1.4,), **QUICK)
-    plain = loop.loop_figures(3.6, corner.clock_rising_ps, zetas=(1.4,), **QUICK)
-    assert (figures["kp"], figures["ki"]) == (plain["kp"], plain["ki"])
+    figures = loop.loop_figures((56, 43), 3.6, 400.0, corner, **QUICK)
+    plain = loop.loop_figures((56, 43), 3.6, 400.0, corner.clock_rising_ps, **QUICK)
+    assert figures["phase_margin_deg"] == plain["phase_margin_deg"]
     assert figures["tracking_error_ui"] != plain["tracking_error_ui"]
     assert figures["latency_word_clocks"] == 3.6
 
 
+def test_corner_loop_takes_the_corner_latency_and_pi_delay():
+    corner = make_corner(main=0.5, post=0.1)
+    corner.clock_rising_ps = _edge_tables()
+    corner.demux_latency_ps, corner.rtl_latency_ps, corner.t_pi_ps = 3000.0, 25800.0, 400.0
+    figures = loop.corner_loop(corner, (56, 43), **QUICK)
+    assert figures["latency_word_clocks"] == pytest.approx(3.6)
+    assert figures["delay_word_clocks"] == pytest.approx(3.65)
+    assert figures["pi_delay_ps"] == 400.0
+    corner.t_pi_ps = math.nan
+    with pytest.raises(ValueError):
+        loop.corner_loop(corner, (56, 43), **QUICK)
+
+
+@pytest.mark.parametrize("gains", [(0, 43), (56, 1024), (56,), (56.5, 43), "56,43", None])
+def test_loop_figures_refuse_garbled_gains(gains):
+    with pytest.raises(ValueError):
+        loop.loop_figures(gains, 3.6, 400.0, **QUICK)
+
+
 def test_loop_figures_reject_a_bare_table():
     with pytest.raises(TypeError):
-        loop.loop_figures(4, list(np.arange(64) * loop.STEP_PS))
+        loop.loop_figures((56, 43), 4, 400.0, list(np.arange(64) * loop.STEP_PS))

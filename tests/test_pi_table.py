@@ -1,7 +1,8 @@
 import pytest
 
 from benches import pi_table
-from benches.pi_table import OUTPUTS, SimulationError, parse, step_stats, unwrapped
+from benches.pi_table import (OUTPUTS, TEN_CYCLE_CODES, SimulationError, measure, parse, step_stats,
+                              unwrapped)
 
 LSB = 1000.0 / 64
 OFFSETS = {"clk_d": 300.0, "clk_db": 800.0, "clk_e": 550.0, "clk_eb": 50.0}
@@ -11,16 +12,50 @@ def uniform(offset=0.0):
     return [(offset + code * LSB) % 1000.0 for code in range(64)]
 
 
-def log(tables=None, duties=None, failed="0", drop=None, extra=""):
+def each(value):
+    return {name: [value] * 64 for name in OUTPUTS}
+
+
+def log(tables=None, duties=None, ups=None, downs=None, delays=None, tens=None, failed="0",
+        printed=None, drop=None):
+    """A testbench log: every row of the walk and the settling pass, and the figures that the deck
+    prints, worked out from the rows unless printed gives them."""
     tables = tables or {name: uniform(OFFSETS[name]) for name in OUTPUTS}
-    duties = duties or {name: [50.0] * 64 for name in OUTPUTS}
+    duties = duties or each(50.0)
+    ups = ups or each(0.0)
+    downs = downs or each(0.0)
+    delays = delays or each(800.0)
+    tens = tens or {code: [50.0] * 4 for code in TEN_CYCLE_CODES}
     lines = []
     for code in range(64):
         if code == drop:
             continue
         values = [tables[name][code] for name in OUTPUTS] + [duties[name][code] for name in OUTPUTS]
         lines.append(f"pi_table {code} " + " ".join(f"{value:.6g}" for value in values))
-    return "\n".join(lines + [extra, "monotonic = 1", f"measures_failed = {failed}"]) + "\n"
+    for code in range(64):
+        values = [ups[name][code] for name in OUTPUTS] + [downs[name][code] for name in OUTPUTS] \
+            + [tables[name][code] for name in OUTPUTS]
+        lines.append(f"pi_settle {code} " + " ".join(f"{value:.6g}" for value in values))
+        lines.append(f"pi_delay {code} " + " ".join(f"{delays[name][code]:.6g}" for name in OUTPUTS))
+        if code in tens:
+            lines.append(f"pi_ten {code} " + " ".join(f"{value:.6g}" for value in tens[code]))
+    figures = {"measures_failed": failed}
+    table = parse("\n".join(lines + ["measures_failed = 0"]))
+    figures["monotonic"] = int(table["monotonic"])
+    figures["step_min_ps"] = table["worst_step_min_ps"]
+    figures["step_max_ps"] = table["worst_step_max_ps"]
+    figures["duty_pct"] = max((duty for name in OUTPUTS for duty in duties[name]),
+                              key=lambda duty: abs(duty - 50))
+    figures["duty_ten_pct"] = max((duty for row in tens.values() for duty in row),
+                                  key=lambda duty: abs(duty - 50))
+    figures["settle_ps"] = max(abs(value) for name in OUTPUTS for value in ups[name] + downs[name])
+    figures["t_pi_ps"] = sum(sum(delays[name]) for name in OUTPUTS) / 256
+    figures["power_mw"] = 6.5
+    figures["start_drift_ps"] = 0.125
+    figures.update(printed or {})
+    lines += [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
+              for name, value in figures.items() if value is not None]
+    return "\n".join(lines) + "\n"
 
 
 def from_steps(steps, start=100.0):
@@ -93,7 +128,7 @@ def test_unwrapped_table_climbs_through_the_period():
     assert table[63] == pytest.approx(990.0 + 63 * LSB)
 
 
-# the testbench log
+# the walk's rows
 
 def test_parse_reads_all_four_outputs():
     result = parse(log())
@@ -131,11 +166,13 @@ def test_backward_step_in_any_output_is_not_monotonic(output):
 
 @pytest.mark.parametrize("order", [(47.5, 51.0), (51.0, 47.5)])
 def test_duty_farthest_from_half_in_either_order(order):
-    duties = {name: [50.0] * 64 for name in OUTPUTS}
+    duties = each(50.0)
     duties["clk_eb"][5], duties["clk_eb"][40] = order
-    result = parse(log(duties=duties))
+    result = measure(log(duties=duties))
     assert result["duty_pct"]["clk_eb"] == pytest.approx(47.5)
     assert result["duty_pct"]["clk_d"] == pytest.approx(50.0)
+    assert result["duty_code_pct"]["clk_eb"][5] == pytest.approx(order[0])
+    assert result["duty_code_pct"]["clk_eb"][40] == pytest.approx(order[1])
 
 
 def test_parse_rejects_missing_output():
@@ -144,8 +181,15 @@ def test_parse_rejects_missing_output():
 
 
 def test_parse_rejects_missing_code():
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="lack"):
         parse(log(drop=17))
+
+
+def test_parse_rejects_repeated_code():
+    text = log()
+    row = next(line for line in text.splitlines() if line.startswith("pi_table 9 "))
+    with pytest.raises(SimulationError, match="repeated"):
+        parse(text + row + "\n")
 
 
 def test_parse_rejects_short_row():
@@ -180,49 +224,98 @@ def test_missing_header_raises(tmp_path):
         pi_table.phase_table(tmp_path / "nokit.spice", tmp_path / "none.spice", tmp_path / "run")
 
 
-# tables walked in parts
-
-def split(text, at):
-    """The log of one run cut into the logs of two runs, codes below at and from at on."""
-    rows = [line for line in text.splitlines() if line.startswith("pi_table ")]
-    low = [row for row in rows if int(row.split()[1]) < at]
-    high = [row for row in rows if int(row.split()[1]) >= at]
-    return ["\n".join(part + ["measures_failed = 0"]) + "\n" for part in (low, high)]
+def test_deck_includes_the_corner_and_the_cells():
+    text = pi_table.deck("header.spice", "cells.spice")
+    lines = text.splitlines()
+    assert lines[1].endswith('header.spice"') and lines[2].endswith('cells.spice"')
+    assert text.count("\n.end\n") == 1 and text.endswith(".end\n")
 
 
-def test_parts_give_the_whole_table():
-    whole = parse(log())
-    assert parse(*split(log(), 32)) == whole
-    assert parse(*reversed(split(log(), 32))) == whole
+# the settling pass and the long holds
+
+def test_whole_log_gives_every_figure():
+    result = measure(log())
+    assert result["settle_ps"] == pytest.approx(0.0)
+    assert result["t_pi_ps"] == pytest.approx(800.0)
+    assert result["power_mw"] == pytest.approx(6.5)
+    assert result["start_drift_ps"] == pytest.approx(0.125)
+    assert result["duty_ten_pct"] == {name: pytest.approx(50.0) for name in OUTPUTS}
+    assert result["settled_ps"]["clk_e"] == pytest.approx(uniform(OFFSETS["clk_e"]), abs=1e-3)
 
 
-def test_parts_must_cover_every_code_once():
-    low, high = split(log(), 32)
-    with pytest.raises(SimulationError, match="lacks"):
-        parse(low)
-    with pytest.raises(SimulationError, match="repeated"):
-        parse(low, low, high)
+@pytest.mark.parametrize("order", [(1.5, -3.25), (-3.25, 1.5)])
+@pytest.mark.parametrize("direction", ["ups", "downs"])
+def test_settle_is_the_largest_distance_either_order_sign_and_direction(order, direction):
+    distances = {"ups": each(0.25), "downs": each(-0.5)}
+    distances[direction]["clk_db"][0], distances[direction]["clk_e"][63] = order
+    assert measure(log(**distances))["settle_ps"] == pytest.approx(3.25)
 
 
-def test_failed_measure_in_one_part_fails():
-    low, high = split(log(), 32)
-    with pytest.raises(SimulationError):
-        parse(low, high.replace("measures_failed = 0", "measures_failed = 1"))
+def test_t_pi_is_the_mean_delay():
+    delays = each(600.0)
+    delays["clk_eb"] = [1400.0] * 64
+    assert measure(log(delays=delays))["t_pi_ps"] == pytest.approx(800.0)
+    delays["clk_d"][3] = 856.0
+    assert measure(log(delays=delays))["t_pi_ps"] == pytest.approx(801.0)
 
 
-def test_deck_walks_the_codes_asked_for():
-    text = pi_table.deck("header.spice", "cells.spice", 32, 32)
-    assert "set first = 32\n" in text and "set count = 32\n" in text
-    whole = pi_table.deck("header.spice", "cells.spice")
-    assert "set first = 0\n" in whole and "set count = 64\n" in whole
-    for first, count in ((-1, 32), (40, 32), (0, 0)):
-        with pytest.raises(ValueError):
-            pi_table.deck("header.spice", "cells.spice", first, count)
+@pytest.mark.parametrize("order", [(48.2, 50.9), (50.9, 48.2)])
+def test_ten_cycle_duty_farthest_from_half_either_order(order):
+    tens = {code: [50.0, 50.1, 49.95, 50.0] for code in TEN_CYCLE_CODES}
+    tens[16][2], tens[48][2] = order
+    result = measure(log(tens=tens))["duty_ten_pct"]
+    assert result == {"clk_d": pytest.approx(50.0), "clk_db": pytest.approx(50.1),
+                      "clk_e": pytest.approx(48.2), "clk_eb": pytest.approx(50.0)}
 
 
-def test_lead_code_is_dropped_once():
-    text = log()
-    assert "pi_table 31 " not in pi_table.without_code(text, 31)
-    assert "pi_table 30 " in pi_table.without_code(text, 31)
-    with pytest.raises(SimulationError):
-        pi_table.without_code(pi_table.without_code(text, 31), 31)
+@pytest.mark.parametrize("name", ["settle_ps", "t_pi_ps", "power_mw", "duty_ten_pct",
+                                  "step_max_ps", "monotonic", "start_drift_ps"])
+def test_figure_that_the_deck_withheld_fails(name):
+    with pytest.raises(SimulationError, match="missing"):
+        measure(log(printed={name: None}))
+
+
+@pytest.mark.parametrize("name, value", [("settle_ps", 0.5), ("t_pi_ps", 810.0),
+                                         ("step_min_ps", 14.0), ("monotonic", 0),
+                                         ("duty_pct", 51.0), ("duty_ten_pct", 49.0)])
+def test_printed_figure_must_match_its_rows(name, value):
+    with pytest.raises(SimulationError, match=name):
+        measure(log(printed={name: value}))
+
+
+def test_short_settling_row_fails():
+    lines = log().split("\n")
+    index = next(k for k, line in enumerate(lines) if line.startswith("pi_settle 7 "))
+    lines[index] = " ".join(lines[index].split()[:-4])
+    with pytest.raises(SimulationError, match="garbled"):
+        measure("\n".join(lines))
+
+
+def test_missing_settling_row_fails():
+    text = "\n".join(line for line in log().splitlines() if not line.startswith("pi_delay 40 "))
+    with pytest.raises(SimulationError, match="pi_delay"):
+        measure(text)
+
+
+def test_missing_ten_cycle_row_fails():
+    text = "\n".join(line for line in log().splitlines() if not line.startswith("pi_ten 32 "))
+    with pytest.raises(SimulationError, match="pi_ten"):
+        measure(text)
+
+
+def test_ten_cycle_row_at_another_code_fails():
+    with pytest.raises(SimulationError, match="garbled"):
+        measure(log() + "pi_ten 8 50 50 50 50\n")
+
+
+@pytest.mark.parametrize("delay", [-5.0, 3100.0])
+def test_delay_outside_the_hold_fails(delay):
+    delays = each(800.0)
+    delays["clk_db"][12] = delay
+    with pytest.raises(SimulationError, match="delay"):
+        measure(log(delays=delays))
+
+
+def test_power_that_is_not_drawn_fails():
+    with pytest.raises(SimulationError, match="power_mw"):
+        measure(log(printed={"power_mw": -0.5}))

@@ -6,7 +6,8 @@ import pytest
 from model import loop
 from model.corner import CODES, Corner
 from model.plant import (FALL, INVERTED, PRBS, RISE, STUCK_1, WORDS, ClockPath, Plant, PlantError,
-                         Replica, comparator, pi_code, prbs7, prbs7_offset, replica_voltage, trip_codes)
+                         Replica, calibrate, calibration_range, comparator, pi_code, prbs7, prbs7_offset,
+                         reference_corner, replica_voltage)
 
 STEP_V = 1 / 128
 PULSE_START_PS = 100.0
@@ -85,16 +86,113 @@ def test_wrong_halves_do_not_look_right():
         replica_voltage(corner, Replica(node=0, dn_code=64, dn_enable=1))
 
 
-def test_trip_codes_straight_and_swapped():
-    corner = hand_corner()
-    assert trip_codes(corner, OFFSET_MV) == {"dn": (29, 32), "up": (33, 30)}
-    assert trip_codes(corner, -OFFSET_MV) == {"dn": (32, 29), "up": (30, 33)}
-    assert trip_codes(corner, 0.0) == {"dn": (30, 31), "up": (32, 31)}
+def test_search_decisions_on_the_pin():
+    # crossed from code 30 up: the approximation keeps bits 4 to 1, then the check steps down once
+    result = calibrate(hand_corner(), 0.0)
+    assert [code for step, _, code, _ in result.decisions if step == 0][:8] == [31, 15, 23, 27, 29, 30, 30, 29]
+    assert [decision for step, swap, _, decision in result.decisions if step == 0 and swap == 0] == \
+        [0, 1, 1, 1, 1, 0, 0, 1]
+    assert len(result.decisions) == 2 * 2 * (6 + 2)
 
 
-def test_trip_codes_out_of_range():
-    low = hand_corner(replica_pin_v=[0.5] * CODES)
-    assert trip_codes(low, 0.0) == {"dn": (None, None), "up": (None, None)}
+@pytest.mark.parametrize("offset_mv, trips", [
+    (OFFSET_MV, (29, 32, 32, 29)), (-OFFSET_MV, (32, 29, 29, 32)), (0.0, (30, 31, 31, 30)),
+])
+def test_search_trips_straight_and_swapped(offset_mv, trips):
+    # the pin and the node both cross at code 30, and the average drops half a code
+    result = calibrate(hand_corner(), offset_mv)
+    assert result.done and result.trips == trips
+    assert (result.term_dn, result.term_up) == (30, 30)
+
+
+def test_search_runs_step_two_at_step_one_result():
+    # the pin crosses at 36 now, so the node, whose crossing follows the second pull-down, does too
+    corner = hand_corner(replica_pin_v=(0.9 + (36 - np.arange(CODES)) * STEP_V).tolist())
+    result = calibrate(corner, OFFSET_MV)
+    assert result.trips == (35, 38, 38, 35) and (result.term_dn, result.term_up) == (36, 36)
+    assert {code for step, _, code, _ in result.decisions if step == 1} >= {35, 38}
+
+
+@pytest.mark.parametrize("pin_v, end", [(0.5, 0), (1.3, CODES - 1)])
+def test_search_out_of_range_stays_at_the_end_code(pin_v, end):
+    result = calibrate(hand_corner(replica_pin_v=[pin_v] * CODES), 0.0)
+    assert not result.done and result.trips == (None, None, None, None)
+    assert (result.term_dn, result.term_up) == (end, 32)
+    assert result.decisions[-1] == (0, 0, end, int(pin_v > 0.9)) and len(result.decisions) == 7
+
+
+def test_search_out_of_range_in_step_two():
+    # the pull-up cannot lift the node to VDD/2: step one ends, step two sits at code 63
+    corner = hand_corner(replica_node_v=[[0.5] * CODES] * CODES)
+    result = calibrate(corner, 0.0)
+    assert not result.done and result.trips[:2] == (30, 31) and result.trips[2:] == (None, None)
+    assert (result.term_dn, result.term_up) == (30, 63)
+
+
+# Calibration range
+
+def law_corner(up_base=42.0, up_scale=1.0, reference_ohm=100.0):
+    """Replica halves by the rx_term law: pull-down 7400 / (42 + code), pull-up scaled from its own base."""
+    codes = np.arange(CODES)
+    down = 7400.0 / (42.0 + codes)
+    up = up_scale * 7400.0 / (up_base + codes)
+    pin = 1.8 * down / (down + reference_ohm)
+    node = 1.8 * down[:, None] / (up[None, :] + down[:, None])
+    return hand_corner(reference_ohm=reference_ohm, replica_pin_v=pin.tolist(), replica_node_v=node.tolist())
+
+
+def test_calibration_range_set_by_the_pin():
+    # A pull-up that reaches far past the pull-down leaves the ends to step one: the pin at code 63
+    # below vref - 24 mV and at code 0 above vref + 24 mV.
+    corner = law_corner(up_base=10.0, up_scale=0.5)
+    found = calibration_range(corner, 24.0)
+    low = 7400.0 / 105 * (1.8 - 0.876) / 0.876
+    high = 7400.0 / 42 * (1.8 - 0.924) / 0.924
+    assert found.low_ohm == pytest.approx(low, rel=1e-9) and found.high_ohm == pytest.approx(high, rel=1e-9)
+    assert found.offset_mv == 24.0
+    assert calibration_range(corner, -24.0) == found
+    assert calibration_range(dataclasses.replace(corner, slicer_offset_3sigma_mv=24.0)) == found
+
+    # no offset widens the range, a larger one narrows it
+    wide, narrow = calibration_range(corner, 0.0), calibration_range(corner, 48.0)
+    assert wide.low_ohm < found.low_ohm < narrow.low_ohm
+    assert wide.high_ohm > found.high_ohm > narrow.high_ohm
+
+
+def test_calibration_range_ends_with_a_weak_pull_up():
+    # The pull-up of base 40 reaches less far, so step two ends the range on the low side.
+    corner = law_corner(up_base=40.0)
+    found = calibration_range(corner, 24.0)
+    assert found.low_ohm > calibration_range(law_corner(up_base=10.0, up_scale=0.5), 24.0).low_ohm + 1
+    for end, inside, outside in ((found.low_ohm, 1.001, 0.999), (found.high_ohm, 0.999, 1.001)):
+        for offset in (24.0, -24.0):
+            assert calibrate(reference_corner(corner, end * inside), offset).done, (end, offset)
+        assert not all(calibrate(reference_corner(corner, end * outside), offset).done for offset in (24.0, -24.0))
+
+
+def test_reference_corner_keeps_the_replica():
+    corner = law_corner()
+    moved = reference_corner(reference_corner(corner, 80.0), 100.0)
+    assert np.allclose(moved.replica_pin_v, corner.replica_pin_v, rtol=1e-12)
+    assert moved.replica_node_v is corner.replica_node_v
+
+
+@pytest.mark.parametrize("changes", [
+    {"replica_pin_v": [1.8] * CODES},
+    {"replica_pin_v": [float("nan")] * CODES},
+    {"replica_pin_v": [0.9] * 10},
+    {"reference_ohm": 0.0},
+])
+def test_calibration_range_refuses_a_garbled_replica(changes):
+    with pytest.raises(PlantError):
+        calibration_range(dataclasses.replace(law_corner(), **changes), 24.0)
+
+
+def test_calibration_range_refuses_a_reference_that_does_not_calibrate():
+    with pytest.raises(PlantError):
+        calibration_range(law_corner(reference_ohm=400.0), 24.0)
+    with pytest.raises(PlantError):
+        calibration_range(law_corner(), float("nan"))
 
 
 # PI code

@@ -78,19 +78,16 @@ def up_ohm(code):
 
 
 @pytest.fixture
-def bench(tmp_path, monkeypatch):
+def bench(tmp_path):
     def make(offset=0.0, sign=1, cells=CELLS, always_on=False):
         header = tmp_path / "header.sp"
         header.write_text(HEADER)
-        cell_file = tmp_path / "cells.sp"
-        cell_file.write_text(cells)
-        fake = tmp_path / "term_replica.sp"
         text = REPLICA.format(dn=code_sum("dn"), up=code_sum("up"), dntwo=code_sum("dntwo"),
                               offset=offset, sign=sign)
         if always_on:
             text = text.replace("v(pin)*v(dn_en)/v(vdd)", "v(pin)")
-        fake.write_text(text)
-        monkeypatch.setattr(replica, "CELL", fake)
+        cell_file = tmp_path / "cells.sp"
+        cell_file.write_text(cells + text)
         return header, cell_file, tmp_path / "run"
     return make
 
@@ -162,9 +159,9 @@ def test_missing_cell_fails(bench, cell):
         replica.replica_tables(header, cells, folder)
 
 
-def test_missing_replica_fails(bench, monkeypatch, tmp_path):
+def test_missing_replica_fails(bench):
     header, cells, folder = bench()
-    monkeypatch.setattr(replica, "CELL", tmp_path / "absent.sp")
+    cells.write_text(cells.read_text().replace(".subckt term_replica ", ".subckt other_replica "))
     with pytest.raises(MeasureError, match="term_replica"):
         replica.replica_tables(header, cells, folder)
 

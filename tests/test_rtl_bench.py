@@ -77,7 +77,7 @@ def test_main_prints_no_figure_when_the_run_cannot_be_made(monkeypatch, capsys):
 
 def test_training_on_the_nominal_corner(tmp_path):
     corner = nominal.nominal_corner()
-    result = logic_on_model.train(corner, tmp_path, (66, 43))
+    result = logic_on_model.train(corner, tmp_path)
     assert result["trained"] and result["train_us"] < 10
     assert result["lock"] == 0xFFFF and not result["cal_fail"]
     assert abs(result["term_dn"] - 32) <= 1 and abs(result["term_up"] - 32) <= 1
@@ -91,11 +91,7 @@ def test_training_on_the_nominal_corner(tmp_path):
     assert result["wire0_words"] == 64
 
 
-def test_training_refuses_a_garbled_corner_or_gains(tmp_path):
+def test_training_refuses_a_garbled_corner(tmp_path):
     corner = nominal.nominal_corner()
     with pytest.raises(rtl_bench.RunError):
-        logic_on_model.train(dataclasses.replace(corner, pulse_victim=[]), tmp_path, (66, 43))
-    with pytest.raises(ValueError):
-        logic_on_model.train(corner, tmp_path, (0, 43))
-    with pytest.raises(ValueError):
-        logic_on_model.train(corner, tmp_path, (66, 1024))
+        logic_on_model.train(dataclasses.replace(corner, pulse_victim=[]), tmp_path)

@@ -29,6 +29,13 @@ def test_training_locks_every_wire_within_7_us(tmp_path):
     assert result["us"] <= 7.0
 
 
+def test_loopback_through_the_wires_locks(tmp_path):
+    # the bench puts tx_word on the wires in place of its own PRBS7
+    result = run_case(tmp_path, "+case=loopback")
+    assert result["lock"] == 0xFFFF
+    assert result["status"] == 0x15
+
+
 @pytest.mark.parametrize("ohm", [60.0, 200.0])
 def test_reference_out_of_range_stops_training(tmp_path, ohm):
     result = run_case(tmp_path, "+case=range", f"+reference={ohm}")

@@ -1,86 +1,104 @@
-"""The blocks and lane benches share one set of block simulations a corner, keyed by content."""
-
-import json
-import threading
+import dataclasses
+import re
+from pathlib import Path
 
 import pytest
 
-from benches import slice_bench
+from benches import pi_table, slice_bench
+from model import gains, nominal
 from model.corner import Corner
 
 
-def write(path, text):
-    path.write_text(text)
-    return path
+@pytest.fixture(scope="module")
+def corner():
+    return dataclasses.replace(nominal.nominal_corner(), demux_latency_ps=3000.0,
+                               rtl_latency_ps=25800.0, t_pi_ps=400.0)
 
 
-@pytest.fixture
-def project(tmp_path, monkeypatch):
+# Each bench makes its own block simulations
+
+@pytest.mark.parametrize("mode", ["blocks", "lane"])
+def test_each_bench_measures_in_its_own_folder(tmp_path, monkeypatch, mode):
     monkeypatch.chdir(tmp_path)
-    for folder in slice_bench.SOURCES:
-        (tmp_path / folder).mkdir()
-    write(tmp_path / "blocks" / "pi.sp", ".subckt pi a b\n.ends\n")
-    header = write(tmp_path / "header.spice", ".temp 25\n")
-    return tmp_path, header
-
-
-def test_key_ignores_the_bench_name_line_only(project):
-    root, header = project
-    blocks = write(root / "a.spice", "* The cells of bench blocks\nR1 a b 50\n")
-    lane = write(root / "b.spice", "* The cells of bench lane\nR1 a b 50\n")
-    other = write(root / "c.spice", "* The cells of bench lane\nR1 a b 51\n")
-    key = slice_bench.content_key(header, blocks, 1.8, "tt", 25.0)
-    assert key == slice_bench.content_key(header, lane, 1.8, "tt", 25.0)
-    assert key != slice_bench.content_key(header, other, 1.8, "tt", 25.0)
-    assert key != slice_bench.content_key(header, lane, 1.71, "tt", 25.0)
-    assert key != slice_bench.content_key(header, lane, 1.8, "ss", 25.0)
-
-
-def test_key_follows_the_sources(project):
-    root, header = project
-    cells = write(root / "a.spice", "R1 a b 50\n")
-    before = slice_bench.content_key(header, cells, 1.8, "tt", 25.0)
-    write(root / "blocks" / "pi.sp", ".subckt pi a b c\n.ends\n")
-    assert before != slice_bench.content_key(header, cells, 1.8, "tt", 25.0)
-
-
-def test_second_bench_reads_what_the_first_made(project, monkeypatch):
-    root, header = project
-    cells = write(root / "a.spice", "R1 a b 50\n")
-    made = []
+    seen = []
 
     def measure(header, cells, folder, vdd, name, temp):
-        made.append(folder)
-        corner = Corner(name=name, vdd=vdd, temp=temp)
-        corner.save(folder / "corner.json")
-        return corner, {"table": {"monotonic": True}}
+        seen.append(Path(folder))
+        raise pi_table.SimulationError("stop after the block simulations")
 
     monkeypatch.setattr(slice_bench, "measure_corner", measure)
-    monkeypatch.setattr(Corner, "check", lambda self: self)
-    folders = [root / "one", root / "two"]
-    for folder in folders:
-        folder.mkdir()
-    threads = [threading.Thread(target=slice_bench.shared_corner,
-                                args=(header, cells, folder, 1.8, "tt", 25.0)) for folder in folders]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    assert len(made) == 1
-    runs = [(folder / "block_runs").read_text().strip() for folder in folders]
-    assert runs[0] == runs[1] == str(made[0].resolve())
-    assert json.loads((made[0] / "extras.json").read_text()) == {"table": {"monotonic": True}}
+    folder = tmp_path / "run" / mode
+    with pytest.raises(pi_table.SimulationError):
+        slice_bench.MODES[mode](tmp_path / "header", tmp_path / "cells", folder, 1.8, "tt", 25.0)
+    assert seen == [folder]
+    assert not (tmp_path / "build").exists()
 
 
-def test_a_failed_first_bench_leaves_nothing_to_read(project, monkeypatch):
-    root, header = project
-    cells = write(root / "a.spice", "R1 a b 50\n")
+SHARING = re.compile(r"\bfcntl\b|\bflock\b|corner_runs|lru_cache|functools\.cache\b"
+                     r"|\bshelve\b|\bpickle\b")
 
-    def broken(*arguments):
-        raise RuntimeError("ngspice failed")
 
-    monkeypatch.setattr(slice_bench, "measure_corner", broken)
-    (root / "one").mkdir()
-    with pytest.raises(RuntimeError):
-        slice_bench.shared_corner(header, cells, root / "one", 1.8, "tt", 25.0)
-    assert not list(slice_bench.SHARED.glob("*/extras.json"))
+def test_no_bench_or_model_keeps_results_across_runs():
+    paths = [path for folder in ("benches", "model") for path in Path(folder).rglob("*.py")]
+    found = [f"{path}: {line.strip()}" for path in paths for line in path.read_text().splitlines()
+             if SHARING.search(line)]
+    assert not found
+
+
+def test_no_bench_writes_gains():
+    for path in [*Path("benches").rglob("*.py"), Path("tb/cocotb/on_model.py")]:
+        text = path.read_text()
+        assert "GAINS" not in text and "MOIRL_GAINS" not in text, path
+
+
+# The PI's delay from its table run
+
+def test_pi_delay_from_the_table():
+    assert slice_bench.pi_delay_ps({"t_pi_ps": 412.5}) == 412.5
+
+
+@pytest.mark.parametrize("table", [{}, {"t_pi_ps": None}, {"t_pi_ps": "fast"}, {"t_pi_ps": float("nan")},
+                                   {"t_pi_ps": 0.0}, {"t_pi_ps": -20.0}, {"t_pi_ps": 9000.0}])
+def test_pi_delay_refuses_a_missing_or_garbled_value(table):
+    with pytest.raises(pi_table.SimulationError):
+        slice_bench.pi_delay_ps(table)
+
+
+# The loop at the reset gains
+
+def test_model_figures_use_the_reset_gains_and_pi_delay(corner):
+    figures = slice_bench.model_figures(corner)
+    assert (figures["kp"], figures["ki"]) == gains.reset_gains()
+    assert figures["pi_delay_ps"] == 400.0
+    assert figures["latency_word_clocks"] == pytest.approx(3.6)
+    assert figures["delay_word_clocks"] == pytest.approx(3.65)
+    assert figures["phase_margin_deg"] == min(figures["phase_margin_ct_deg"],
+                                              figures["phase_margin_dt_deg"])
+    assert 0 < figures["tracking_error_ui"] < 0.5
+
+
+def test_model_figures_fail_without_the_pi_delay(corner):
+    with pytest.raises(ValueError):
+        slice_bench.model_figures(dataclasses.replace(corner, t_pi_ps=float("nan")))
+
+
+def test_model_figures_fail_on_garbled_reset_gains(corner, tmp_path, monkeypatch):
+    (tmp_path / "rtl").mkdir()
+    text = Path(gains.REGS).read_text()
+    (tmp_path / gains.REGS).write_text(re.sub(r"(KiReset\s*=\s*)10'd\d+", r"\g<1>10'dx", text))
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(gains.GainsError):
+        slice_bench.model_figures(corner)
+
+
+def test_printed_loop_figures(corner, capsys):
+    slice_bench.print_model(slice_bench.model_figures(corner))
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    for name in ("phase_margin_deg", "tracking_error_ui", "loop_step_ratio", "loop_zeta", "loop_wnT",
+                 "loop_kp", "loop_ki", "loop_delay_word_clocks", "latency_word_clocks"):
+        assert names.count(name) == 1, name
+
+
+def test_the_corner_keeps_its_pi_delay(tmp_path, corner):
+    corner.save(tmp_path / "corner.json")
+    assert Corner.load(tmp_path / "corner.json").t_pi_ps == 400.0

@@ -8,9 +8,10 @@ import numpy as np
 
 import harness
 from harness import Bench, circular_mean, skew_spread, train
+from loopback import TRANSMIT, LoopbackPlant
 from model.nominal import nominal_corner
-from model.plant import (CODES, INVERTED, STUCK_0, STUCK_1, UI_PS, WIRES, WORD_PS, Plant, reference_corner,
-                         trip_codes)
+from model.plant import CODES, INVERTED, STUCK_0, STUCK_1, UI_PS, WIRES, WORD_PS, calibrate, reference_corner
+from model.plant import calibration_range as stated_range
 
 SEED = 1
 TRAIN_LIMIT_US = harness.TRAIN_LIMIT_US
@@ -18,10 +19,10 @@ RAMP_PPM = 200.0
 RAMP_US = 82.0
 TRACKING_LIMIT_UI = 0.15
 ERRORS_PER_SLIP = 16
-COMPARATOR_OFFSET_MV = 24.0
 VOTE_STEP_UI = 0.2
 FREEZE_STEP_UI = 0.25
 STUCK_WIRES = {3: STUCK_0, 9: STUCK_1}
+LOCK_SPREAD_PS = 3 * 1000.0 / CODES
 
 # STATUS fields
 STATE_CAL = 1
@@ -48,7 +49,7 @@ _bench = None
 def bench_for(dut):
     global _bench
     if _bench is None:
-        _bench = Bench(dut, Plant(nominal_corner(), skew_spread(), seed=SEED))
+        _bench = Bench(dut, LoopbackPlant(nominal_corner(), skew_spread(), seed=SEED))
         _bench.start()
     _bench.dut = dut
     return _bench
@@ -249,33 +250,28 @@ async def ramp(dut):
         assert errors[wire] <= ERRORS_PER_SLIP * slipped, f"wire {wire}: {errors[wire]} errors, {slipped} slips"
 
 
-def calibration_references(corner, offset_mv=COMPARATOR_OFFSET_MV):
-    """Outermost references (ohm) at each end for which every search trips within codes 2 to 61."""
-    def inside(reference):
-        for offset in (offset_mv, -offset_mv):
-            trips = trip_codes(reference_corner(corner, reference), offset)
-            if any(trip is None or not 2 <= trip <= 61 for trip in trips["dn"] + trips["up"]):
-                return False
-        return True
+def calibration_runs(corner):
+    """References 1 % inside and outside each end of the corner's stated range, at +-3 sigma offset."""
+    stated = stated_range(corner)
+    runs = []
+    for end, reference, inward in (("low", stated.low_ohm, 1.01), ("high", stated.high_ohm, 0.99)):
+        for where, factor in (("inside", inward), ("outside", 2 - inward)):
+            for offset in (stated.offset_mv, -stated.offset_mv):
+                runs.append((f"{end} {where}, {offset:+.0f} mV", reference * factor, offset))
+    return stated, runs
 
-    references = np.arange(min(corner.term_dn_ohm), max(corner.term_dn_ohm), 0.5)
-    good = [reference for reference in references if inside(reference)]
-    if not good:
-        raise AssertionError("no reference calibrates with the comparator offset")
-    return float(good[0]), float(good[-1])
+
+def trips_register(value):
+    """CAL_TRIPS as (dn, dn swapped, up, up swapped)."""
+    return tuple(value >> shift & 0x3F for shift in (0, 8, 16, 24))
 
 
 @cocotb.test()
 async def calibration_range(dut):
-    """A reference outside the range times out with cal_fail; one just inside calibrates at +-24 mV."""
+    """References 1 % inside the stated range calibrate at +-3 sigma offset, those 1 % outside fail."""
     bench = bench_for(dut)
     corner = bench.plant.base_corner
-    low, high = calibration_references(corner)
-    lowest, highest = min(corner.term_dn_ohm), max(corner.term_dn_ohm)
-    runs = [("low outside", 0.85 * lowest, 0.0), ("high outside", 1.15 * highest, 0.0)]
-    for end, reference in (("low", low), ("high", high)):
-        for offset in (COMPARATOR_OFFSET_MV, -COMPARATOR_OFFSET_MV):
-            runs.append((f"{end} inside, {offset:+.0f} mV", reference, offset))
+    stated, runs = calibration_runs(corner)
     timeout_words = None
     results = []
     for name, reference, offset in runs:
@@ -294,64 +290,123 @@ async def calibration_range(dut):
                 break
         await bench.step()
         fields = bench.fields
+        trips = trips_register(await bench.read(harness.CAL_TRIPS))
         corner_run = bench.plant.corner
-        results.append({"run": name, "reference_ohm": round(float(reference), 1),
+        model = calibrate(corner_run, offset)
+        results.append({"run": name, "reference_ohm": round(float(reference), 2),
                         "cal_fail": fields["cal_fail"], "status": hex(fields["reg_rdata"]),
-                        "term_dn": fields["term_dn"], "term_up": fields["term_up"],
+                        "term_dn": fields["term_dn"], "term_up": fields["term_up"], "trips": trips,
                         "ideal": expected_codes(corner_run, fields["term_dn"]),
-                        "trips": trip_codes(corner_run, offset)})
-    record("calibration_range", low_inside_ohm=round(low, 1), high_inside_ohm=round(high, 1), runs=results)
+                        "model": (int(not model.done), model.term_dn, model.term_up,
+                                  tuple(trip or 0 for trip in model.trips))})
+    record("calibration_range", low_ohm=round(stated.low_ohm, 2), high_ohm=round(stated.high_ohm, 2),
+           offset_mv=stated.offset_mv, runs=results)
 
     for result in results:
-        if "outside" in result["run"]:
-            assert result["cal_fail"] and int(result["status"], 16) & TIMED_OUT, result
-            end = CODES - 1 if result["run"].startswith("low") else 0
-            assert result["term_dn"] == end, result
-        else:
+        logic = (result["cal_fail"], result["term_dn"], result["term_up"], result["trips"])
+        assert logic == result["model"], result
+        if "inside" in result["run"]:
             assert not result["cal_fail"], result
             assert abs(result["term_dn"] - result["ideal"][0]) <= 1, result
             assert abs(result["term_up"] - result["ideal"][1]) <= 1, result
+    for end, code in (("low", CODES - 1), ("high", 0)):
+        failed = [result for result in results if result["run"].startswith(f"{end} outside")
+                  and result["cal_fail"] and int(result["status"], 16) & TIMED_OUT]
+        assert failed, f"no reference outside the {end} end failed"
+        assert all(result["term_dn"] == code or result["term_up"] == code for result in failed), failed
+
+
+async def loopback_training(bench):
+    """Training from reset with loopback set as the logic leaves it.
+
+    Returns the training time (us, None when it did not end), tx_word and the data codes of every
+    word clock from the loopback write to train_done.
+    """
+    words = []
+    codes = []
+
+    def collect(bench):
+        if not bench.fields["train_done"]:
+            words.append(bench.fields["tx_word"])
+            codes.append(bench.data_codes.copy())
+
+    async def set_loopback(bench):
+        await bench.write(harness.CTRL, harness.LOOPBACK)
+        bench.watchers.append(collect)
+
+    trained_us = await train(bench, 2 * TRAIN_LIMIT_US, after_release=set_loopback)
+    bench.watchers.remove(collect)
+    return trained_us, words, np.array(codes)
+
+
+def eye_places(offsets_ps):
+    """Each wire's mean clk_d place in its eye (words x wires, ps), less the wires' common place.
+
+    Places are taken on a circle of one UI, because a wire may lock on even or odd bits.
+    """
+    turn = np.exp(2j * np.pi * np.asarray(offsets_ps) / UI_PS).mean(axis=0)
+    common = turn.mean()
+    return np.abs(np.angle(turn / common)) * UI_PS / (2 * np.pi)
+
+
+def follows_prbs7(words):
+    bits = np.array([(word >> k) & 1 for word in words for k in range(16)])
+    return len(words) > 0 and all(words) and bool(np.all(bits[7:] == bits[1:-6] ^ bits[:-7]))
 
 
 @cocotb.test()
 async def loopback(dut):
-    """Loopback from reset: the generator's word, from its non-zero seed, reaches every checker."""
+    """Loopback with tx_word closed onto every wire: lock, no errors, every code at its own eye."""
+    bench = bench_for(dut)
+    plant = bench.plant
+    plant.clear_case()
+    plant.set_kind(TRANSMIT)
+    trained_us, words, codes = await loopback_training(bench)
+    mask = bench.fields["lock"]
+
+    # clk_d against each wire's data: the same place in every wire's eye once the codes have moved
+    wires = np.arange(WIRES)
+    offsets = []
+    for _ in range(64):
+        await bench.step()
+        offsets.append(plant.data_phase_ps() - plant.delay_ps(bench.time_ps, wires + 1))
+    spread_ps = eye_places(offsets)
+    moves = (np.diff(codes, axis=0) != 0).sum(axis=0)
+    errors = [await bench.read(harness.ERRORS + wire) for wire in range(WIRES)]
+    status = await bench.read(harness.STATUS)
+
+    record("loopback", train_us=round(trained_us, 3) if trained_us else None, lock=hex(mask),
+           status=hex(status), prbs7=follows_prbs7(words[2:]), errors=sum(errors),
+           fewest_code_moves=int(moves.min()), eye_spread_ps=round(float(spread_ps.max()), 1),
+           codes=bench.data_codes.tolist())
+    assert follows_prbs7(words[2:]), "tx_word does not carry the generator's PRBS7 in loopback"
+    assert trained_us is not None and trained_us <= TRAIN_LIMIT_US, f"training took {trained_us} us"
+    assert mask == ALL_LOCKED and status & 7 == STATE_MISSION and not status & LOCK_FAIL, \
+        f"lock {mask:04x}, STATUS {status:#x} in loopback"
+    assert sum(errors) == 0, f"checker errors in loopback {errors}"
+    assert moves.min() > 0, f"codes that never moved in training: {moves.tolist()}"
+    assert spread_ps.max() < LOCK_SPREAD_PS, f"lock points {spread_ps.round(1).tolist()} ps off the common one"
+
+
+@cocotb.test()
+async def loopback_open(dut):
+    """Loopback with the transmit side left open: no wire may lock.
+
+    Even wires idle, and odd ones carry inverted PRBS7, which toggles as much as the real thing
+    but fails the checker.
+    """
     bench = bench_for(dut)
     bench.plant.clear_case()
-    # The wires carry inverted PRBS7, which the checkers reject, so only the loopback path can pass.
-    bench.plant.set_kind(INVERTED)
-    words = []
-
-    def collect(bench):
-        if len(words) < 64:
-            words.append(bench.fields["prbs_word"])
-
-    async def set_loopback(bench):
-        words.append(bench.fields["prbs_word"])
-        bench.watchers.append(collect)
-        await bench.write(harness.CTRL, harness.LOOPBACK)
-
-    trained_us = await train(bench, after_release=set_loopback)
-    bench.watchers.remove(collect)
+    bench.plant.set_kind(STUCK_0)
+    bench.plant.set_kind(INVERTED, np.arange(1, WIRES, 2))
+    trained_us, words, _ = await loopback_training(bench)
     mask = bench.fields["lock"]
-    await bench.step(64)
-    errors = [await bench.read(harness.ERRORS + wire) for wire in range(WIRES)]
-
-    # back to mission: the inverted data must now count errors
-    await bench.write(harness.CTRL, 0)
-    await bench.step(32)
-    mission_errors = [await bench.read(harness.ERRORS + wire) for wire in range(WIRES)]
-
-    bits = np.array([(word >> k) & 1 for word in words for k in range(16)])
-    follows = bool(np.all(bits[7:] == bits[1:-6] ^ bits[:-7]))
-    record("loopback", train_us=round(trained_us, 3) if trained_us else None, lock=hex(mask),
-           first_word=hex(words[0]), prbs7=follows, loopback_errors=sum(errors),
-           mission_errors=min(mission_errors))
-    assert all(word != 0 for word in words), "generator word is zero"
-    assert follows, "the generator's words do not follow x^7 + x^6 + 1"
-    assert trained_us is not None and mask == ALL_LOCKED, f"lock {mask:04x} in loopback"
-    assert sum(errors) == 0, f"checker errors in loopback {errors}"
-    assert min(mission_errors) > 0, f"inverted data passed the checkers in mission {mission_errors}"
+    status = await bench.read(harness.STATUS)
+    record("loopback_open", train_us=round(trained_us, 3) if trained_us else None, lock=hex(mask),
+           status=hex(status), prbs7=follows_prbs7(words[2:]))
+    assert follows_prbs7(words[2:]), "tx_word does not carry the generator's PRBS7 in loopback"
+    assert trained_us is not None, "training did not end"
+    assert mask == 0 and status & LOCK_FAIL, f"lock {mask:04x}, STATUS {status:#x} with the loop open"
 
 
 @cocotb.test()

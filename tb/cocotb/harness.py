@@ -4,6 +4,7 @@ import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 
+from loopback import LoopbackPlant
 from model.plant import CODES, UI_PS, WIRES, WORD_PS, PlantError, Replica, pi_code
 
 # tb_moirl's word clock rises at 4000 + k * 8000 ps; the bench acts 1 ps after each rising edge
@@ -17,13 +18,13 @@ OBSERVE = (
     ("pi_data_si", WIRES), ("pi_data_sq", WIRES), ("pi_edge_si", WIRES), ("pi_edge_sq", WIRES),
     ("term_up", 6), ("term_dn", 6), ("rep_dn_code", 6), ("rep_up_code", 6), ("rep_dn2_code", 6),
     ("rep_dn_en", 1), ("rep_up_en", 1), ("rep_dn2_en", 1), ("cal_sel", 1), ("cal_swap", 1),
-    ("reg_rdata", 32), ("train_done", 1), ("cal_fail", 1), ("lock", WIRES), ("prbs_word", 16),
+    ("reg_rdata", 32), ("train_done", 1), ("cal_fail", 1), ("lock", WIRES), ("tx_word", 16),
 )
 OBSERVE_BITS = sum(width for _, width in OBSERVE)
 
 # Registers
 CTRL, GAINS, CAL_TIMEOUT, ACQ_WORDS, LOCK_TIMEOUT, LOCK_RULE = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05
-STATUS, LOCK, TERM = 0x08, 0x09, 0x0A
+STATUS, LOCK, TERM, CAL_TRIPS = 0x08, 0x09, 0x0A, 0x0B
 CODE, ERRORS, SLIPS, VOTES = 0x10, 0x20, 0x30, 0x40
 LOOPBACK, CDR_FREEZE, RETRAIN = 1, 2, 4
 
@@ -111,7 +112,9 @@ class Bench:
             except PlantError as error:
                 raise BenchError(f"at {self.wake_ps} ps: {error}") from error
 
-            # clock edges and demux words of the coming word clock
+            # the transmit side, and clock edges and demux words of the coming word clock
+            if isinstance(self.plant, LoopbackPlant):
+                self.plant.transmit(fields["tx_word"], self.wake_ps - 1)
             events = self.plant.window(float(self.wake_ps), self.data_codes, self.edge_codes)
             self.dut.schedule.value = self.pack(events)
             self.load += 1

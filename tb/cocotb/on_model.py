@@ -20,7 +20,6 @@ MEAN_WORDS = 64
 @cocotb.test()
 async def train_on_corner(dut):
     corner = Corner.load(os.environ["MOIRL_CORNER"])
-    kp, ki = (int(gain) for gain in os.environ["MOIRL_GAINS"].split(","))
     bench = Bench(dut, Plant(corner, skew_spread(), seed=int(os.environ["MOIRL_SEED"])))
     bench.start()
 
@@ -31,13 +30,12 @@ async def train_on_corner(dut):
         if not bench.fields["train_done"]:
             recent.append(bench.fields["reg_rdata"])
 
-    async def set_gains(bench):
-        await bench.write(harness.GAINS, kp | ki << 16)
+    async def read_code(bench):
         bench.dut.reg_addr.value = harness.CODE
         await bench.step()
         bench.watchers.append(watch)
 
-    trained_us = await train(bench, LIMIT_US, after_release=set_gains)
+    trained_us = await train(bench, LIMIT_US, after_release=read_code)
     fields = bench.fields
     result = {
         "trained": trained_us is not None,

@@ -78,7 +78,7 @@ module tb_moirl;
     wire                train_done;
     wire                cal_fail;
     wire    [Wires-1:0] lock;
-    wire         [15:0] prbs_word;
+    wire         [15:0] tx_word;
 
     moirl_rx #(.Wires(Wires)) dut (.*);
 
@@ -87,7 +87,7 @@ module tb_moirl;
         pi_data_therm, pi_edge_therm, pi_data_si, pi_data_sq, pi_edge_si, pi_edge_sq,
         term_up, term_dn, rep_dn_code, rep_up_code, rep_dn2_code,
         rep_dn_en, rep_up_en, rep_dn2_en, cal_sel, cal_swap,
-        reg_rdata, train_done, cal_fail, lock, prbs_word
+        reg_rdata, train_done, cal_fail, lock, tx_word
     };
 
 endmodule

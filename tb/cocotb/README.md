@@ -19,7 +19,9 @@ same moment from the replica outputs, so the logic sees it on the next edge.
 
 Each wire carries PRBS7 from its own far transmitter's seed, and its neighbours switch on theirs. The pad
 voltage comes from model.eye.pad_voltage over one 127-bit period of each kind of stream, so sampling is
-a table look-up. Every sample gets 0.02 UI rms of random jitter and 5 mV rms of noise, both seeded. Wire
+a table look-up. In loopback the bench takes tx_word at every word clock edge and sends it from the next
+edge, bit 0 first, on every wire and neighbour with their own skews (loopback.py). Those bits are
+superposed on the pulse responses as they come, because the logic's words need not be PRBS7. Every sample gets 0.02 UI rms of random jitter and 5 mV rms of noise, both seeded. Wire
 0 has no skew, and the other 15 wires are spread over +-0.25 UI with neighbours far apart.
 
 ## Cases
@@ -32,8 +34,9 @@ a table look-up. Every sample gets 0.02 UI rms of random jitter and 5 mV rms of 
 | vote_sign | a step of +0.2 UI on even wires and -0.2 UI on odd ones | every code moves 6.4 codes the way of the step, within 3 |
 | freeze | CDR freeze, then a step of 0.25 UI | no code moves while frozen, CODE registers equal the PI codes, and after release the codes move 8 codes, within 3 |
 | ramp | +200 ppm on even wires and -200 ppm on odd ones for 82 us | peak phase error under 0.15 UI on every wire, every wire's slip count grows, all wires still locked |
-| calibration_range | references 15 % beyond each end of the code range, and the outermost ones that calibrate at +-24 mV of comparator offset | outside: cal_fail and the time-out with term_dn at the end code; inside: no flag and both codes within one code of the match |
-| loopback | loopback set as the logic leaves reset, inverted PRBS7 on the wires | the generator's words are non-zero and follow x^7 + x^6 + 1, all wires lock with no errors, and back in mission the inverted data counts errors |
+| calibration_range | references 1 % inside and 1 % outside each end of the nominal corner's stated range (model.plant.calibration_range), each at +24 and -24 mV of comparator offset | every run ends with the model's search's codes, trips and flag; inside: no flag and both codes within one code of the match; outside: at each end a run with cal_fail, the time-out and a code at its end |
+| loopback | loopback set as the logic leaves reset, tx_word closed onto every wire | tx_word carries PRBS7, all wires lock in mission with no errors, every code moved during training, and every wire's clk_d sits at the same place in its own eye within 3 PI steps |
+| loopback_open | loopback set as the logic leaves reset, tx_word left open: even wires idle, odd ones inverted PRBS7 | tx_word carries PRBS7, no wire locks and lock_fail is set |
 | stuck_wires | wire 3 stuck at 0 and wire 9 at 1 | lock refused on those two, the other 14 locked, lock_fail set |
 
 The vote_sign, freeze and ramp cases take the link as the case before left it when it is still trained
@@ -43,6 +46,6 @@ the calibration is judged there.
 ## Running it
 
 `python -m benches.rtl_bench` runs the reset test and these cases, prints a line a case with its main
-figures, and ends with `cases = N` and `failures = N`. It takes about 130 CPU seconds, nearly all in
-Icarus, and the ramp case is about 70 % of it. `benches.logic_on_model.train(corner, folder, gains)` runs
+figures, and ends with `cases = N` and `failures = N`. It takes about 150 CPU seconds, nearly all in
+Icarus, and the ramp case is about 60 % of it. `benches.logic_on_model.train(corner, folder, gains)` runs
 the same logic from reset through training on a measured corner and returns the codes that it found.

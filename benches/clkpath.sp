@@ -34,7 +34,7 @@ xpi out outb vss vdd bias
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + clk_d clk_db clk_e clk_eb vdd vss pi
-xdummy out outb vss vdd vdd vss pi_input m=15
+xdummy out outb vss vdd vdd vss pi_dummy_input m=15
 cw_out out vss 150f $ wire estimate
 cw_outb outb vss 150f $ wire estimate
 
@@ -207,4 +207,28 @@ echo "startup_ns = $&startup_ns"
 echo "delay_ps = $&delay_ps"
 echo "supply_ua = $&idd_ua"
 .endc
+* Another wire's PI input stage, the load of the fifteen other PIs on the
+* shared clock. It copies the PI's pi_front (a test holds the two alike), with
+* the two mixers' inverter gates on its outputs as capacitors. It holds only
+* inverters, so a copy draws no static current on the clock supply. It is
+* written here because the netlist of the cells keeps only what pi
+* instantiates, and the drawn PI will be extracted flat.
+.subckt pi_dummy_input i ib q qb vdd vss
+xn_i ia i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; load the receiver was sized for
+xp_i ia i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load the receiver was sized for
+xn_ib iab ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; load the receiver was sized for
+xp_ib iab ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load the receiver was sized for
+xn_q qa q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; load the receiver was sized for
+xp_q qa q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load the receiver was sized for
+xn_qb qab qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; load the receiver was sized for
+xp_qb qab qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load the receiver was sized for
+cw_ia ia vss 10f $ wire estimate
+cw_iab iab vss 10f $ wire estimate
+cw_qa qa vss 10f $ wire estimate
+cw_qab qab vss 10f $ wire estimate
+cg_ia ia vss 6f $ two mixer inverter gates, estimate
+cg_iab iab vss 6f $ two mixer inverter gates, estimate
+cg_qa qa vss 6f $ two mixer inverter gates, estimate
+cg_qab qab vss 6f $ two mixer inverter gates, estimate
+.ends pi_dummy_input
 .end

@@ -63,12 +63,14 @@ def demux_clock_buffer(demux_text):
 def clock_slice(slice_text, demux_text):
     """rx_slice with each demux cut down to its clock buffer, as subcircuit rx_slice_clock."""
     xckn, xckp = demux_clock_buffer(demux_text)
-    out, cut = [], 0
+    out, cut, inside = [], 0, False
     for line in slice_text.splitlines():
         if re.match(r"^\.subckt\s+rx_slice\s", line, re.I):
             line = re.sub(r"rx_slice", SLICE_NAME, line, count=1)
-        elif re.match(r"^\.ends\b", line, re.I):
+            inside = True
+        elif inside and re.match(r"^\.ends\b", line, re.I):
             line = f".ends {SLICE_NAME}"
+            inside = False
         match = DEMUX_LINE.match(line)
         if match:
             name, clk, fout, vdd, vss = match.group(1, 3, 9, 10, 11)

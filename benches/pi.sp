@@ -33,11 +33,37 @@ xrx_q pad_q q qb vddrx 0 clk_rx
 
 * the other fifteen wires' PI inputs, on the clock supply as in the lane, and the
 * distribution wire
-xdummy i ib q qb vddrx 0 pi_input m=15
+xdummy i ib q qb vddrx 0 pi_dummy_input m=15
 cw_i i 0 150f
 cw_ib ib 0 150f
 cw_q q 0 150f
 cw_qb qb 0 150f
+
+* The PI's pi_input, copied here (a test holds the two alike) because the
+* netlist of the cells keeps only what pi itself instantiates, and an
+* extracted PI is flat.
+.subckt pi_dummy_input i ib q qb vdd vss
+xn1_i i_n i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp1_i i_n i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_i ia i_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_i ia i_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn1_ib ib_n ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp1_ib ib_n ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_ib iab ib_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_ib iab ib_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn1_q q_n q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp1_q q_n q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_q qa q_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_q qa q_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn1_qb qb_n qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp1_qb qb_n qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_qb qab qb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_qb qab qb_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_ia ia vss 30f
+cw_iab iab vss 30f
+cw_qa qa vss 30f
+cw_qab qab vss 30f
+.ends pi_dummy_input
 
 * codes, written by the control section
 vdt0 dt0 0 0
@@ -126,14 +152,16 @@ xckn_n ckn clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 
 .control
 * Schedule. Code 0 is held through the start, while the receivers and the PI
-* come up from rest. The walk then steps up through codes 1 to 63 and back to
+* come up from rest. The start is long because the PI's AC-coupled converter
+* comes up with a time constant of up to 15 ns: 30 ns left its first
+* schematic 12.9 ps off at tt and 140 ps at ss. The walk then steps up through codes 1 to 63 and back to
 * 0, each held 2 ns, and each table row is read on the first edges at least
 * 1 ns after its change. The settling pass steps down from 63 to 0, each code
 * held 3 ns so that it has edges 1 and 2 ns after its change. Codes 48, 32,
 * 16 and 0, where the mixers flip an axis sign, are held 12 ns there for the
 * duty over ten whole cycles, from the first rising edge 1 ns after the
 * change to the eleventh.
-set start = 30n
+set start = 80n
 set walk = 2n
 set hold = 3n
 set long = 12n
@@ -499,13 +527,22 @@ else
   echo "pi: $&failed_ten edges of the ten-cycle duty are missing, so it prints no ten-cycle duty"
 end
 
+* The distances after each step up come from the walk, so they too need a
+* start that had settled. Where a long hold's last edge still moved, the edge
+* 2 ns after a change is no settled phase, so settle_ps is withheld; t_pi_ps is
+* still printed, measured to that edge, for the loop's delay.
 if failed_settle = 0
-  if moved = 0
+  echo "unsettled_holds = $&moved"
+  if start_drift_ps le $start_tol
     let t_pi_ps = delay_sum/256
-    echo "settle_ps = $&settle_ps"
     echo "t_pi_ps = $&t_pi_ps"
+    if moved = 0
+      echo "settle_ps = $&settle_ps"
+    else
+      echo "pi: $&moved settled phases still moved by over $settle_tol ps, so it prints no settle_ps"
+    end
   else
-    echo "pi: $&moved settled phases still moved by over $settle_tol ps, so it prints no settling figures"
+    echo "pi: the walk began before the PI had settled from rest, so it prints no settling figures"
   end
 else
   echo "pi: $&failed_settle edges of the settling pass are missing, so it prints no settling figures"

@@ -257,7 +257,8 @@ def measure(text):
     result.update(settling(text))
     result["duty_ten_pct"] = ten_cycle_duty(text)
     printed = figures(text, ["monotonic", "step_min_ps", "step_max_ps", "duty_pct",
-                             "duty_ten_pct", "settle_ps", "t_pi_ps", "power_mw", "start_drift_ps"])
+                             "duty_ten_pct", "t_pi_ps", "power_mw", "start_drift_ps",
+                             "unsettled_holds"])
     agree(printed["monotonic"], int(result["monotonic"]), "monotonic")
     agree(printed["step_min_ps"], result["worst_step_min_ps"], "step_min_ps")
     agree(printed["step_max_ps"], result["worst_step_max_ps"], "step_max_ps")
@@ -265,7 +266,18 @@ def measure(text):
     for name, key in (("duty_pct", "duty_pct"), ("duty_ten_pct", "duty_ten_pct")):
         worst = farthest_from_half(result[key].values())
         agree(abs(printed[name] - 50), abs(worst - 50), name)
-    agree(printed["settle_ps"], result["settle_ps"], "settle_ps")
+    # settle_ps is printed only when every long hold had settled
+    unsettled = printed["unsettled_holds"]
+    if unsettled != int(unsettled) or unsettled < 0:
+        raise SimulationError(f"unsettled_holds = {unsettled:g}")
+    result["unsettled_holds"] = int(unsettled)
+    if unsettled == 0:
+        agree(figures(text, ["settle_ps"])["settle_ps"], result["settle_ps"], "settle_ps")
+    elif re.search(r"^\s*settle_ps\s*=", text, re.M):
+        raise SimulationError(f"settle_ps is printed while {unsettled:g} long holds still moved")
+    else:
+        result["settle_rows_ps"] = result["settle_ps"]
+        result["settle_ps"] = None
     agree(printed["t_pi_ps"], result["t_pi_ps"], "t_pi_ps", tolerance=0.1)
     if not printed["power_mw"] > 0:
         raise SimulationError(f"power_mw = {printed['power_mw']:g}")

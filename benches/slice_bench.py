@@ -8,6 +8,7 @@ printed.
 
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,16 +16,18 @@ import numpy as np
 
 from benches import (clock_path, demux_timing, lane, logic_on_model, pi_table, pulse, replica,
                      slicer_timing, term)
-from model import budget, eye, gains, latency, loop
+from model import budget, eye, gains, latency, loop, plant
 from model.corner import OUTPUTS, Corner
 
 # The newest sample that a word's votes use is d1 q2 (data bit 15 of the word), so the demux's
 # share of the loop latency runs from clk_db's edge that takes it to the capture at rxclk_250.
 NEWEST_SAMPLE = "d1q2"
 
-# Four block simulations at a time, each one ngspice on one thread. SLICE_BENCH_WORKERS lowers
-# the count on a shared machine.
-WORKERS = int(os.environ.get("SLICE_BENCH_WORKERS", "4"))
+# Two block simulations at a time, each one ngspice on one thread: the PI table takes longer
+# than all the others one after another, and six benches of a sign-off run hold their
+# simulations in memory at once (about 1 GB for the clock path, 0.8 for the demux, 0.6 for the
+# PI table). SLICE_BENCH_WORKERS sets another count.
+WORKERS = int(os.environ.get("SLICE_BENCH_WORKERS", "2"))
 
 
 def environment():
@@ -68,19 +71,37 @@ def measure_corner(header, cells, folder, vdd, name, temp):
         except clock_path.NotSettled as failure:
             return failure.figures, False
 
-    # longest first: the clock path, the PI table and the demux timing
+    # longest first: the PI table, then the clock path and the demux timing
     jobs = {
-        "clock": clock,
         "table": lambda: pi_table.phase_table(header, cells, folder / "pi_table"),
+        "clock": clock,
         "demux": lambda: demux_timing.demux_timing(header, cells, folder / "demux", vdd),
         "slicer": lambda: slicer_timing.slicer_timing(header, cells, folder / "slicer", vdd),
         "pulse": lambda: pulse.pulse_responses(header, cells, folder / "pulse", vdd, legs, up, dn),
         "replica": lambda: replica.replica_tables(header, cells, folder / "replica"),
         "rtl_ps": lambda: latency.rtl_latency_ps(folder / "latency"),
     }
+    # A failed simulation ends the bench, so the ones not yet started are skipped. The ones
+    # running still finish, because their ngspice cannot be stopped from here.
+    failed = threading.Event()
+
+    def guarded(job):
+        def run():
+            if failed.is_set():
+                return None
+            try:
+                return job()
+            except BaseException:
+                failed.set()
+                raise
+        return run
+
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        running = {key: pool.submit(job) for key, job in jobs.items()}
-        done = {key: future.result() for key, future in running.items()}
+        running = {key: pool.submit(guarded(job)) for key, job in jobs.items()}
+    errors = [future.exception() for future in running.values() if future.exception()]
+    if errors:
+        raise errors[0]
+    done = {key: future.result() for key, future in running.items()}
 
     (clock, settled), table, pulses = done["clock"], done["table"], done["pulse"]
     rising = {}
@@ -200,6 +221,11 @@ def train(corner, folder):
 def blocks(header, cells, folder, vdd, name, temp):
     corner, extras = measure_corner(header, cells, folder, vdd, name, temp)
     print_blocks(corner, extras)
+
+    # the references that calibrate at this corner with the comparator offset at +-3 sigma
+    reach = plant.calibration_range(corner)
+    say("cal_range_low_ohm", reach.low_ohm)
+    say("cal_range_high_ohm", reach.high_ohm)
     figures = model_figures(corner)
     print_model(figures)
     codes = train(corner, folder)

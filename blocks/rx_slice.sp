@@ -81,9 +81,34 @@ xpi ck_i ck_ib ck_q ck_qb ibias
 
 * the other fifteen wires' PI inputs on the shared clock, and the distribution
 * wire to sixteen PIs (about 1 mm), as estimates
-xpidummy ck_i ck_ib ck_q ck_qb vck vss pi_input m=15
+xpidummy ck_i ck_ib ck_q ck_qb vck vss pi_dummy_input m=15
 cw_ck_i  ck_i  vss 150f
 cw_ck_ib ck_ib vss 150f
 cw_ck_q  ck_q  vss 150f
 cw_ck_qb ck_qb vss 150f
 .ends rx_slice
+
+* Another wire's PI input stage, the load of the fifteen other PIs on the
+* shared clock. It copies the PI's pi_front (a test holds the two alike), with
+* the two mixers' inverter gates on its outputs as capacitors. It holds only
+* inverters, so a copy draws no static current on the clock supply. It is
+* written here because the netlist of the cells keeps only what pi
+* instantiates, and the drawn PI will be extracted flat.
+.subckt pi_dummy_input i ib q qb vdd vss
+xn_i ia i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; load the receiver was sized for
+xp_i ia i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load the receiver was sized for
+xn_ib iab ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; load the receiver was sized for
+xp_ib iab ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load the receiver was sized for
+xn_q qa q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; load the receiver was sized for
+xp_q qa q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load the receiver was sized for
+xn_qb qab qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; load the receiver was sized for
+xp_qb qab qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load the receiver was sized for
+cw_ia ia vss 10f $ wire estimate
+cw_iab iab vss 10f $ wire estimate
+cw_qa qa vss 10f $ wire estimate
+cw_qab qab vss 10f $ wire estimate
+cg_ia ia vss 6f $ two mixer inverter gates, estimate
+cg_iab iab vss 6f $ two mixer inverter gates, estimate
+cg_qa qa vss 6f $ two mixer inverter gates, estimate
+cg_qab qab vss 6f $ two mixer inverter gates, estimate
+.ends pi_dummy_input

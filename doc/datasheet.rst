@@ -48,23 +48,23 @@ Blocks
    * - pi
      - i ib q qb ibias dt0..dt15 dsi dsq et0..et15 esi esq clk_d clk_db
        clk_e clk_eb vdd vss
-     - Two current-mode mixers (data and edge), 16 units of 25 uA each, poly
-       loads and CML-to-CMOS stages. ibias takes 100 uA from the bench. This
-       first version (blocks/pi.sp) runs in the lane.
+     - Two CML mixers (data and edge) with no loop inside. Each mixer takes
+       the rail-to-rail clocks through CMOS sign multiplexers into one CML
+       buffer per axis, whose output is rounded by two RC poles on MIM
+       capacitors, and sums 16 units whose I and Q pairs both stay biased
+       while lvt switches steer their drain currents to 1.25 kohm loads or to
+       vdd, so the input load does not depend on the code. The unit tails are
+       single gates, weighted symmetrically from 12.54 um at the ends to 5.9 um
+       in the middle. Two CML limiting stages and an AC-coupled converter,
+       biased at a replica inverter's trip point and cross-coupled at its
+       outputs, make the CMOS clocks. ibias takes 100 uA from the bench. This
+       third version (blocks/pi.sp) runs in the lane on its schematic.
    * - pi, second version
      - as pi
-     - The drawn version (blocks/pi2.sp), not yet in the lane. Two
-       current-mode mixers (data and edge), mirror images on one input
-       stage. Each mixer shapes the clocks with a poly RC on a drawn MIM
-       capacitor, selects the axis signs, and sums 16 units whose I and Q
-       pairs both stay biased while cascode switches steer their drain
-       currents to 1 kohm poly loads or to vdd, so the input load does not
-       depend on the code. The unit tails are weighted in eighths of 25 uA
-       (11 9 8 8 7 7 7 7 7 7 7 7 8 8 9 11). Three resistively loaded limiting
-       stages and a mirrored differential-to-single-ended stage for each
-       output make CMOS clocks without a latch or AC coupling, and a slow loop
-       trims each output's falling edge to 50 % duty. ibias takes 100 uA from
-       the bench.
+     - The drawn version (blocks/pi2.sp, signed off alone by signoff/pi.toml)
+       until the third version is drawn. It shapes the clocks with a poly RC
+       on a drawn MIM capacitor, steers drain currents with cascode switches,
+       and trims each output's falling edge to 50 % duty with a slow loop.
    * - slicer
      - inp inn clk out outb vdd vss
      - StrongARM latch with NMOS inputs and a held output stage. out is high
@@ -329,19 +329,26 @@ latency bench at its worst probe (27,994 ps). In the CI run M is 3.977 at tt,
 3.989 at ss and 3.969 at ff, inside the architecture's budget of 4. The gains
 follow from
 
-   PM = arctan(2ζF) − F·ωn·(M + 0.5)·T,  F² = 2ζ² + √(1 + 4ζ⁴),
+   PM = arctan(2ζF) − F·ωn·λ,  λ = (M + 0.5)·T + t_PI,  F² = 2ζ² + √(1 + 4ζ⁴),
 
-with Kp = 2ζωnT and Ki = (ωnT)², scaled by the largest local step of the edge
-mixer's table at the corner over the nominal step, so that the margin holds
-50° where the PI's gain is highest. ζ is chosen per corner, from 0.7 to 2.0,
-as the one with the smallest tracking error while the margin holds 50°. The
-detector's linear gain, about 320 counts per UI at 0.02 UI rms of jitter,
-holds only within 0.025 UI, so the tracking error under a 200 ppm ramp comes
-from a loop simulation with the signed vote count and the RTL's integer
-arithmetic, not from the linear loop: the worst of 8 seeds and both ramp
-signs, with the edge samplers' positions taken from the model's eye. The
-proportional gain feeds a phase accumulator with 12 fractional bits and the
-integral gain a frequency register with 18 fractional bits.
+with Kp = 2ζωnT and Ki = (ωnT)², where t_PI is the PI's mean delay from a code
+change to its settled phase, measured by the PI bench at each corner. A part
+does not know its corner, so one gain set serves all of them: the reset values
+of GAINS, written into rtl/regs.sv by model/gains.py (``make gains``) from the
+three corners' tables of the blocks bench. The gains are chosen where the
+loop gain is highest, at the steepest local step of the three corners' edge
+tables together with the longest loop delay of the three, with the damping
+that tracks a 200 ppm ramp best while the margin holds 50°. The blocks bench
+then computes the phase margin and the tracking error at every corner with
+those gains and that corner's own tables, and the logic trains on every
+corner's model with them. No bench writes gains. The detector's linear gain,
+about 320 counts per UI at 0.02 UI rms of jitter, holds only within 0.025 UI,
+so the tracking error under a 200 ppm ramp comes from a loop simulation with
+the signed vote count and the RTL's integer arithmetic, not from the linear
+loop: the worst of 8 seeds and both ramp signs, with the edge samplers'
+positions taken from the model's eye. The proportional gain feeds a phase
+accumulator with 12 fractional bits and the integral gain a frequency register
+with 18 fractional bits.
 
 Results
 -------

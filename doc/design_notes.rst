@@ -88,6 +88,42 @@ Slow Icarus runs
    bench's player and a look-up table for the PI decode brought the bench
    to about 2.5 minutes.
 
+Loopback tested only the generator and the checker
+   In loopback the generator's word replaced each wire's word at its checker,
+   so the lock check passed any wire that toggled. moirl_rx now sends the
+   generator's words on tx_word (one word a word clock, bit 0 first, held at 0
+   outside loopback), and the checkers and lock checks read the received words
+   in every mode. The cocotb bench closes tx_word onto every wire. A copy of
+   moirl_rx with the old wiring fails the case loopback_open (the eight odd
+   wires, which carry inverted PRBS7, lock), and the present logic locks none.
+
+The Icarus training bench's loopback write was lost in reset
+   tb_training.sv wrote CTRL one falling edge after rst_n rose, before the word
+   clock's reset synchroniser let go, so its loopback case had always run in
+   mission. It showed once the bench closed tx_word onto the wires (every wire
+   read zeros, LOCK 0000). The write now waits two word-clock edges.
+
+The reset test lost a fault when prbs_word went away
+   The reset test caught a generator flop without reset through the prbs_word
+   output. With the generator behind tx_word, which is 0 outside loopback, the
+   faulty copy passed. The reset test now sets loopback during its short
+   training and requires tx_word known and non-zero.
+
+The model's calibration search ran step two one code high
+   The model averaged step one's trips as (a + b + 1) // 2 where term_cal
+   takes (a + b - 1) // 2, and the logic bench chose its in-range references
+   with that search. The model now runs term_cal's search decision for
+   decision (model.plant.calibrate), and tests/test_rtl_cal.py runs term_cal
+   in Icarus on the plant's replica tables and requires the same decisions,
+   trips and codes on 9 references at +24 and -24 mV on two replicas. A copy
+   of term_cal that rounds up fails that comparison.
+
+term_cal keeps an older term_up after a failed step one
+   start does not reset the codes, so after a retrain whose step one cannot
+   trip, TERM shows term_dn at its end code with term_up from the calibration
+   before. cal_fail is set in that case, so it was left; the logic bench
+   resets before each calibration case, as moirl_rx does before training.
+
 Channel
 -------
 
@@ -196,6 +232,25 @@ vref under kickback
 
 Block simulations for the model
 -------------------------------
+
+Gains written by the benches per corner
+   The blocks and lane benches chose kp and ki per corner from that corner's
+   model, and the logic's training wrote them into GAINS, while a part runs on
+   the reset values of regs. With the first PI's tables and a stand-in PI
+   delay of 1 ns, the reset gains of that time (kp 56, ki 43) left 38.1, 17.8
+   and 41.1 degrees of margin at tt, ss and ff (blocks bench at each corner,
+   outside CI). model/gains.py now chooses one set at the steepest edge-mixer
+   step of the three corners with the longest loop delay of the three and
+   writes it as KpReset and KiReset; the benches read the reset values from
+   rtl/regs.sv and the training writes nothing. On those same first-PI tables
+   it chose kp 24, ki 30, with 55.1, 50.1 and 55.6 degrees and 0.139, 0.141
+   and 0.141 UI of tracking error.
+
+PI delay missing from the latency
+   The margin and the tracking run stopped at the code register. The loop
+   delay is now M + t_PI/T in both margins and in the signed-vote run, and a
+   test holds the margin lost to 2 ns at F·ωnT/4 in the formula and within
+   0.2 degrees of it in the discrete loop.
 
 vref sag in the slicer bench
    Kickback from four slicers on the real vref_div pulls vref 5.6 mV down in
@@ -733,6 +788,174 @@ A separate input-stage cell was written twice
    the second PI and the receiver with larger keepers, the deck gave the same
    duty, skew and start-up at tt, ss and ff either way (one run each).
 
+Phase interpolator, third version
+---------------------------------
+
+The runs below were made outside CI on 2026-12-21 on a design deck that feeds
+the PI from two real clock receivers from rest (pad through 50 ohm, pad_esd,
+rx_term at code 32, clk_rx, fifteen dummy inputs and 150 fF on each clock
+net) and loads each output with a real slicer, the demux and divider clock
+buffers and 30 fF, with a 10 ps maximum step. Each named run is one run at
+one corner.
+
+Reading the phase before the receivers settle
+   The first walk read code 0 at 12 ns from rest and gave 30 to 45 % duty on
+   every output, drifting from code to code, because the clock receivers' duty
+   loops and the converter's coupling capacitors were still settling. Read at
+   30 ns the same netlist gave 49.2 to 50.6 %.
+
+The converter did not switch at ss -40 C
+   With a limiter of 4 um pairs and 1 kohm summing loads, the converter's
+   first inverter, biased at its own trip point, sat near weak inversion at ss
+   -40 C 1.71 V and no output toggled in 30 ns. Limiter pairs of 8 um,
+   1.25 kohm summing loads and a first inverter with a p to n ratio of 3
+   switch there (duty 48.8 to 51.4 % in that run).
+
+Steps fall across each quadrant
+   With one RC pole of about 330 ps at the pair gates the steps ran from 17 to
+   20 ps at the start of every quadrant down to 2.6 to 4 ps at its end (2.62
+   to 21.35 ps over the walk at tt). The one-pole clock is not symmetric about
+   its peak (its zero crossing is 210 ps after one peak and 290 ps before the
+   next), so the interpolation from the leading to the lagging axis is
+   lopsided. The pattern repeats in every quadrant while the decode reverses
+   the unit order, so unit weights cannot take it out. The converter's delay
+   also followed the mixer's amplitude by up to 20 ps. Two poles, a smaller
+   second inverter in the converter and symmetric unit weights brought
+   quadrant 0 to 8.6 to 19.7 ps at tt, 6.8 to 20.3 ps at ss and 9.2 to
+   20.6 ps at ff. A slope of about 5 ps either way across each quadrant is
+   what is left, so the 10 to 20 ps target is missed at the low end.
+
+One limiting stage left the converter following the code
+   With one limiting stage the limiter did not limit: its output amplitude
+   followed the mixer's by 9 % either way across a quadrant, and the
+   converter's delay followed it by up to 16 ps at tt. At ss -40 C the steps
+   ran from 0.67 to 25.9 ps. A second identical stage gives 9.2 to 21.1 ps
+   there and 8.5 to 20.2 ps at tt and ss 125 C in quadrant 0, for 0.36 mW a
+   mixer.
+
+Duty moves with the corner
+   The output duty follows the rise and fall imbalance of the converter's
+   inverter chain: 48.8 to 49.2 % at ff -40 C, 49.4 to 49.8 % at tt and 50.6
+   to 51.0 % at ss 125 C. Larger drivers, a first inverter twice as wide and
+   a plain 100 fF load in place of the slicer, demux and divider gave the same
+   spread, so it is not the load. Output keepers of 0.6 times the driver moved
+   the whole range down by 0.6 % without narrowing it. It is open.
+
+Tail short of saturation at ss 125 C
+   With 1 um lvt switches and 0.6 by 0.5 um pairs the tail sat 9.6 mV inside
+   saturation at its worst instant at ss 125 C 1.71 V, while the pair kept
+   48.6 mV. The switch's gate-source voltage with its body effect (0.83 V) and
+   the pair's saturation voltage at the top of the swing (0.45 V) took most of
+   the supply. Switches of 2.5 um, pairs of 1 um and tails of W/L 8 leave
+   104.5 mV on the tail and 164.8 mV on the pair at ss 125 C, and 194.6 and
+   200.2 mV at ss -40 C (worst instant over codes 0 to 17, the first 0.3 ns
+   after each code change left out).
+
+Pair drains dip at a code change
+   The unit's t to tb inverter makes the steering break before make on one
+   edge of t, so for about 0.1 ns after a code change one pair of the moving
+   unit has both switches off and its drain falls 0.2 V into triode. It
+   recovers well inside the 1 ns settling window, so it was left.
+
+Duty at ss -40 C
+   At the crossing ss -40 C 1.71 V the outputs settle at 42.8 to 45.1 % duty
+   (codes 0 to 17 after 40 ns from rest), while tt, ss 125 C and ff -40 C hold
+   49.20 to 51.54 %. The converter's inverters sit near weak inversion there
+   and their rise and fall delays part. It is open.
+
+The PI's input stage vanished from the cells' netlist
+   The lane's fifteen dummy PI inputs took a pi_input that pi did not
+   instantiate, so the netlist that the sign-off writes for a bench, which
+   holds only what the listed cells use, left it out, and the clock path and
+   the lane stopped at an unknown subcircuit. An extracted PI is flat and
+   brings no input stage either. The dummies now take pi_dummy_input, the
+   PI's pi_front with the two mixers' inverter gates on its outputs, written
+   in rx_slice.sp, clkpath.sp and the PI bench, and
+   tests/test_pi_dummy_input.py holds all three equal to pi_front. On the
+   clock nets a copy and the real PI gave rising edges within 0.09 ps and duty
+   within 0.02 % of each other at tt and ss 125 C.
+
+A multiplier needs a flat subcircuit
+   ``xdummy ... m=15`` stopped the netlist with "Mismatch: 0 formal but 1
+   actual params" when the dummy wrapped another subcircuit, because ngspice
+   applies m on a subcircuit instance only to the devices inside it. The
+   dummy stays flat.
+
+The PI starts slowly and settles slowly after a sign flip
+   On the PI bench the third PI's phase at code 0 moved 12.9 ps at tt and
+   140 ps at ss between 30 ns from rest and the end of the walk, so the start
+   is now 80 ns. Its long holds still move after 2 ns, most after the steps
+   down out of the codes where an axis sign flips (48, 32, 16 and 0): the
+   worst distance between the edge 1 ns after a change and the settled edge
+   was 5.63 ps at tt (into code 31) and 7.11 ps at ss (into 15), against
+   2 ps. The logic's decode flips an axis sign on the step where its last unit
+   leaves it when the code rises, but on the step where a unit joins it when
+   the code falls, so a falling code puts the joining unit on a buffer that
+   is still turning over. The PI's tails are long (L = 1 um) and wide, about
+   6.6 pF of gate on the bias node that the 100 uA diode drives, about 6.6 ns,
+   which is where the slow start and the slow tail of each code change point.
+   A bias node of lower impedance is the next change to try. pi_settle stands
+   in signoff/pending.
+
+Findings on a second candidate
+   A second third-version candidate was built on the same deck outside the
+   repository (one CML limiter, a 0.95 ns buffer pole, 708 devices). Three of
+   its findings bear on the committed PI. Transmission-gate sign multiplexers
+   conduct together for a moment while their select moves, which shorts the
+   two clocks of an axis and left the other mixer's buffer outputs offset for
+   a few ns after every quadrant boundary of either mixer; tristate inverters
+   took it out. With one bias line for every tail, a sign flip rippled the
+   other axis's and the limiter's currents in step with the clock, and phase
+   and duty at the boundary codes were off by up to 14 ps for over 2 ns until
+   each axis and the limiter had its own filtered line. Its steps down out of
+   the sign-flip codes were 10.7 to 26.7 ps off 1 ns after the change at ss,
+   14.8 ps at most with a 0.35 ns buffer pole, and a converter coupling of
+   1 ns instead of 3 ns changed that by under 1 ps, so what is left is the
+   flipped axis's own transient reaching the joining unit. No decode rule
+   takes it out without a word clock of latency, because each sign change has
+   only one code at which its axis is empty.
+
+Measures keep seven digits
+   On a stand-in PI with known phases the bench printed every phase on a
+   0.1 ps grid, because ngspice 45 stores a meas result through a %e string
+   of seven digits, and an absolute edge time near 400 ns keeps nothing under
+   0.1 ps. Every figure of the PI bench is now a difference taken inside one
+   measure, so the seven digits fall on a value under 1 ns.
+
+A crossing just after td is misplaced
+   The stand-in's table matched the analytic phases within 0.01 ps except at
+   one code, 0.33 ps early, whose edge fell 3.25 ps after the window's start,
+   inside the first time step after td, where ngspice interpolates as if that
+   step began at td. Each edge is now found on its own first and then
+   measured against its partner with both td set 25 ps before the edges.
+
+The delay skipped an edge after a step down
+   After a step down the phase moves earlier, so the first edge at the new
+   phase can come less than 1 ns after the last one at the old phase, and
+   t_PI skipped it (one change read 1995.5 ps on the stand-in where every
+   other lay between 300 and 1300 ps). The delay now looks at the first and
+   second rising edges after the change in turn.
+
+Steps down were not covered
+   The first schedule measured settling on steps up only, while a locked loop
+   dithers a code up and down. The walk steps up and the settling pass steps
+   down, so pi_settle covers all 128 single steps for the cost of one pass.
+
+Bypass
+   ``.options klu bypass=1`` ran the PI bench 14 % faster but moved code 0's
+   phase by 4.4 ps during the start, so the bench uses KLU alone. Without KLU
+   it runs 52 % slower.
+
+The PI bench costs 18 CPU-minutes a corner
+   The bench's own circuit (two receivers with pads and terminations, the
+   dummies and the next-stage copies) runs at 0.25 CPU-s a simulated ns, and
+   the third PI adds about 2.2 (707 devices, 256 of them steering switches).
+   About 125 time points are taken a nanosecond, so the cost is the device
+   count, not the step. The 436 ns deck took 1074 CPU-s at tt, against the 3
+   CPU-minutes planned for the schematic and 6 for the extraction, and the
+   blocks and lane benches each run it again. The PI's device count is the
+   lever, for the drawn PI as well.
+
 Lane
 ----
 
@@ -805,13 +1028,12 @@ Simulations killed for memory
    of 1.6 GB each were running at once, with the PI tables and pulse runs
    beside them, on a machine of 23 GB. The kit's continuous models give every
    transistor instance its own copy of the model bins, about 1.5 MB a device
-   (one demux4 alone holds 163 MB), and the blocks and lane benches each made
-   the same block simulations at every corner. The two benches now share one
-   set of block simulations a corner, made by the first of them under a lock in
-   a folder named by the content of the netlists, the corner's header and the
-   project's sources, and the lane keeps only its probes instead of every node
-   (it grew past 2 GB within 30 s before). The CI run of ffcb118 used at most
-   10.5 GB.
+   (one demux4 alone holds 163 MB). The blocks and lane benches then shared
+   one set of block simulations a corner, made by the first of them under a
+   lock. Benches now share nothing, so each makes its own, two at a time
+   (the PI table on one worker takes longer than all the others one after
+   another on the second), and the lane keeps only its probes instead of every
+   node (it grew past 2 GB within 30 s before).
 
 Sign-off past 30 minutes
    With the lane's code steps after its compare window, the whole CI run took

@@ -23,7 +23,7 @@ m1 d g s b stand_p w={w*1u} l={l*1u}
 
 # Each mixer weighs a sine and a cosine by its code's I and Q weights, which reach it after a
 # transport delay and then an RC, and each output is high while the mix exceeds its own offset
-# (plus, from rest, an offset that dies away over 20 ns). The supply feeds only a 1 kohm load
+# (plus, from rest, an offset that dies away over 50 ns). The supply feeds only a 1 kohm load
 # and the bias.
 OFFSETS = {"d": 0.05, "e": -0.03}
 LOAD_MW = 1.8 ** 2 / 1.0
@@ -47,7 +47,7 @@ rwit_{tag} wi4_{tag} wi3_{tag} 1k
 rwqt_{tag} wq4_{tag} wq3_{tag} 1k
 cwit_{tag} wi3_{tag} vss {{stand_tau/1k}}
 cwqt_{tag} wq3_{tag} vss {{stand_tau/1k}}
-bmix_{tag} mix_{tag} vss v = v(wi3_{tag})*sin(6.283185307179586e9*time) - v(wq3_{tag})*cos(6.283185307179586e9*time) - {OFFSETS[tag]} - {{stand_start}}*exp(-time/20n)
+bmix_{tag} mix_{tag} vss v = v(wi3_{tag})*sin(6.283185307179586e9*time) - v(wq3_{tag})*cos(6.283185307179586e9*time) - {OFFSETS[tag]} - {{stand_start}}*exp(-time/50n)
 """
 
 
@@ -66,12 +66,6 @@ r2 pad vss 100
 bout out vss v = v(vdd)/2*(1 + tanh((v(pad) - v(vdd)/2)*5))
 boutb outb vss v = v(vdd)/2*(1 - tanh((v(pad) - v(vdd)/2)*5))
 .ends clk_rx
-.subckt pi_input i ib q qb vdd vss
-c1 i vss 2f
-c2 ib vss 2f
-c3 q vss 2f
-c4 qb vss 2f
-.ends pi_input
 .subckt pi {ports}
 rbias ibias vss 5k
 {mixer("d", "dt", "dsi", "dsq")}

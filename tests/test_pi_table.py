@@ -52,6 +52,7 @@ def log(tables=None, duties=None, ups=None, downs=None, delays=None, tens=None, 
     figures["t_pi_ps"] = sum(sum(delays[name]) for name in OUTPUTS) / 256
     figures["power_mw"] = 6.5
     figures["start_drift_ps"] = 0.125
+    figures["unsettled_holds"] = 0
     figures.update(printed or {})
     lines += [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
               for name, value in figures.items() if value is not None]
@@ -269,10 +270,20 @@ def test_ten_cycle_duty_farthest_from_half_either_order(order):
 
 
 @pytest.mark.parametrize("name", ["settle_ps", "t_pi_ps", "power_mw", "duty_ten_pct",
-                                  "step_max_ps", "monotonic", "start_drift_ps"])
+                                  "step_max_ps", "monotonic", "start_drift_ps", "unsettled_holds"])
 def test_figure_that_the_deck_withheld_fails(name):
     with pytest.raises(SimulationError, match="missing"):
         measure(log(printed={name: None}))
+
+
+def test_unsettled_holds_withhold_settle_but_keep_the_delay():
+    result = measure(log(printed={"unsettled_holds": 3, "settle_ps": None}))
+    assert result["settle_ps"] is None and result["unsettled_holds"] == 3
+    assert result["t_pi_ps"] == pytest.approx(800.0)
+    with pytest.raises(SimulationError, match="still moved"):
+        measure(log(printed={"unsettled_holds": 3}))
+    with pytest.raises(SimulationError, match="unsettled_holds"):
+        measure(log(printed={"unsettled_holds": 1.5, "settle_ps": None}))
 
 
 @pytest.mark.parametrize("name, value", [("settle_ps", 0.5), ("t_pi_ps", 810.0),

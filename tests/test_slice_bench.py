@@ -34,6 +34,32 @@ def test_each_bench_measures_in_its_own_folder(tmp_path, monkeypatch, mode):
     assert not (tmp_path / "build").exists()
 
 
+def test_a_failed_block_drops_the_simulations_not_yet_started(tmp_path, monkeypatch):
+    started = []
+
+    def broken(*arguments):
+        started.append("clock")
+        raise pi_table.SimulationError("unknown subckt")
+
+    def later(name):
+        def job(*arguments):
+            started.append(name)
+            return {}
+        return job
+
+    monkeypatch.setattr(slice_bench, "WORKERS", 1)
+    monkeypatch.setattr(slice_bench.term, "legs_for_corner", lambda *arguments: (8, 50.0))
+    monkeypatch.setattr(slice_bench.term, "term_sweep", lambda *arguments: {"up_code": 32, "dn_code": 32})
+    monkeypatch.setattr(slice_bench.clock_path, "clock_delays", broken)
+    for module, name in ((pi_table, "phase_table"), (slice_bench.demux_timing, "demux_timing"),
+                         (slice_bench.slicer_timing, "slicer_timing"), (slice_bench.pulse, "pulse_responses"),
+                         (slice_bench.replica, "replica_tables"), (slice_bench.latency, "rtl_latency_ps")):
+        monkeypatch.setattr(module, name, later(name))
+    with pytest.raises(pi_table.SimulationError, match="unknown subckt"):
+        slice_bench.measure_corner(tmp_path / "header", tmp_path / "cells", tmp_path, 1.8, "tt", 25.0)
+    assert started == ["phase_table", "clock"]
+
+
 SHARING = re.compile(r"\bfcntl\b|\bflock\b|corner_runs|lru_cache|functools\.cache\b"
                      r"|\bshelve\b|\bpickle\b")
 

@@ -141,8 +141,8 @@ cw_zp zp vss 3f $ wire estimate
 cw_zn zn vss 3f $ wire estimate
 
 * output drivers and their cross-coupled pair
-xdrv zn out vdd vss pi_inverter wn=3 wp=7.4 ; slicer, demux and divider clocks, 30 fF of wire
-xdrvb zp outb vdd vss pi_inverter wn=3 wp=7.4 ; slicer, demux and divider clocks, 30 fF of wire
+xdrv zn out vdd vss pi_inverter wn=3.4 wp=7.4 ; slicer, demux and divider clocks, 30 fF of wire
+xdrvb zp outb vdd vss pi_inverter wn=3.4 wp=7.4 ; slicer, demux and divider clocks, 30 fF of wire
 xk out outb vdd vss pi_inverter wn=1 wp=2.5 ; a third of the driver
 xkb outb out vdd vss pi_inverter wn=1 wp=2.5 ; a third of the driver
 .ends pi_cmos

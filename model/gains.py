@@ -17,6 +17,10 @@ REGS = Path("rtl/regs.sv")
 LIMITS = Path("signoff/moirl.limits.toml")
 NAMES = ("KpReset", "KiReset")
 
+# The gains hold a degree more than the row at the design point, so that a table that moves by a
+# fraction of a picosecond between runs or netlists does not take the row with it.
+DESIGN_MARGIN_DEG = 1.0
+
 RESET_LINE = re.compile(r"^\s*localparam\s+logic\s+\[9:0\]\s+(KpReset|KiReset)\s*=\s*10'd(\d+)\s*;\s*$")
 COMMENT_START = "    // Reset gains, written by"
 
@@ -140,6 +144,7 @@ def design(inputs, **options):
     delays = [loop.loop_delay(entry["latency_word_clocks"], entry["t_pi_ps"]) for entry in entries]
     steepest = max(range(len(entries)), key=lambda k: ratios[k])
     slowest = max(range(len(entries)), key=lambda k: delays[k])
+    options.setdefault("pm_min_deg", loop.PM_MIN_DEG + DESIGN_MARGIN_DEG)
     chosen, scan = loop.best_gains(delays[slowest], {"clk_e": entries[steepest]["clk_e_ps"]}, **options)
     at_corners = {}
     for entry, ratio, delay in zip(entries, ratios, delays):
@@ -157,7 +162,8 @@ def regs_lines(inputs, chosen, inputs_path=INPUTS):
     names = [f"{entry['name']} (corner.json {entry['corner_sha256']})" for entry in inputs["corners"]]
     runs = ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else names[0]
     text = (f"Reset gains, written by model/gains.py (make gains) from {inputs_path.as_posix()}, "
-            f"which holds the blocks bench's runs at {runs}. They hold {loop.PM_MIN_DEG:g} deg at "
+            f"which holds the blocks bench's runs at {runs}. They hold "
+            f"{loop.PM_MIN_DEG + DESIGN_MARGIN_DEG:g} deg at "
             f"{chosen['steepest']}'s clk_e step of {chosen['step_ratio']:.3f} nominal steps with "
             f"the longest loop delay, {chosen['delay_word_clocks']:.3f} word clocks.")
     comment = textwrap.wrap(text, width=100, initial_indent="    // ", subsequent_indent="    // ")

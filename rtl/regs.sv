@@ -60,10 +60,13 @@ module regs #(
     localparam logic [3:0] SlipBase   = 4'h3;
     localparam logic [3:0] VoteBase   = 4'h4;
 
-    // Reset values. The gains are the loop model's at the measured latency with a uniform PI
-    // table; the time-outs keep training within its 7 us budget.
-    localparam logic  [9:0] KpReset          = 10'd56;
-    localparam logic  [9:0] KiReset          = 10'd43;
+    // Reset values. The time-outs keep training within its 7 us budget.
+    // Reset gains, written by model/gains.py (make gains) from model/gains_inputs.json, which holds
+    // the blocks bench's runs at tt_025C_1v80 (corner.json 8662645a0a6e), ss_125C_1v71 (corner.json
+    // cedefa9c8540) and ff_n40C_1v89 (corner.json ab51b7433408). They hold 51 deg at tt_025C_1v80's
+    // clk_e step of 1.310 nominal steps with the longest loop delay, 4.153 word clocks.
+    localparam logic  [9:0] KpReset          = 10'd37;
+    localparam logic  [9:0] KiReset          = 10'd35;
     localparam logic [15:0] CalTimeoutReset  = 16'd240;
     localparam logic [15:0] AcqWordsReset    = 16'd360;
     localparam logic [15:0] LockTimeoutReset = 16'd300;

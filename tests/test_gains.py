@@ -139,10 +139,11 @@ def test_design_holds_the_margin_at_the_steepest_step_and_longest_delay(tmp_path
     assert chosen["step_ratio"] == pytest.approx(26.0 / loop.STEP_PS)
     assert chosen["delay_word_clocks"] == pytest.approx(3.6 + 0.2)
     table = next(entry["clk_e_ps"] for entry in inputs["corners"] if entry["name"] == steep)
-    expected, _ = loop.best_gains(3.8, {"clk_e": table}, **QUICK)
+    held = loop.PM_MIN_DEG + gains.DESIGN_MARGIN_DEG
+    expected, _ = loop.best_gains(3.8, {"clk_e": table}, pm_min_deg=held, **QUICK)
     assert (chosen["kp"], chosen["ki"]) == (expected["kp"], expected["ki"])
     for figures in chosen["corners"].values():
-        assert min(figures["phase_margin_ct_deg"], figures["phase_margin_dt_deg"]) >= 50.0
+        assert min(figures["phase_margin_ct_deg"], figures["phase_margin_dt_deg"]) >= held
 
 
 def test_design_follows_the_step_not_the_corner_name(tmp_path):

@@ -194,7 +194,8 @@ def test_quick_mixer_starts_settled(quick):
 
 def test_slow_mixer_prints_neither_table_nor_settling(tmp_path):
     text = run(tmp_path, "100p", "1.5n", start=0.3)
-    assert "had not settled from rest" in text and "still moved" in text
+    assert "had not settled from rest" in text
+    assert pi_table.figures(text, ["unsettled_holds"])["unsettled_holds"] > 0
     assert pi_table.figures(text, ["start_drift_ps"])["start_drift_ps"] > 5
     for names in (["monotonic"], ["step_min_ps"], ["step_max_ps"], ["settle_ps"], ["t_pi_ps"]):
         with pytest.raises(SimulationError, match="missing figures"):

@@ -145,7 +145,8 @@ The commands set up what they need (a Python virtual environment in .venv).
 | `make crossings` | the lane's clock path from rest at the three corners and at ss -40 C 1.71 V and ff 125 C 1.71 V, with a table of settle time, duty and skew at the PI's outputs |
 | `make pi-wires` | the second PI's bench on its schematic with every wire estimate doubled, at the three corners |
 | `make pi-extracted` | the second PI's bench on its extraction at the three corners (about 58 CPU-minutes a corner) |
-| `make pi-mismatch` | the second PI's bench over 20 mismatch samples at tt |
+| `make pi-mismatch` | the PI bench over 20 mismatch samples at tt on the third PI's schematic (about 18 CPU-minutes a sample) |
+| `make gains` | writes the loop's reset gains into rtl/regs.sv from model/gains_inputs.json, which `python -m model.gains inputs` makes from the blocks bench's runs at the three corners |
 
 `make bench BENCH=pi CORNER=ss_125C_1v71` runs any one bench at one corner.
 
@@ -158,7 +159,7 @@ The commands set up what they need (a Python virtual environment in .venv).
 | benches/ | ngspice decks, the lane, blocks and rtl command benches, and the measurement code |
 | model/ | the model: a corner's block figures, the eye by superposition and peak distortion, the budgets, the loop (phase margin, gains, signed-vote tracking) and the logic's plant |
 | rtl/, tb/ | moirl_rx, the 16-wire logic, in SystemVerilog; its Icarus benches and the cocotb bench around the model |
-| layout/ | the second PI's layout script (pi.py) and its device cells (parts.py) |
+| layout/ | the second PI's layout script (pi.py) and its device cells (parts.py); the third PI is not drawn yet |
 | signoff/ | the configurations (moirl.toml for the slice, pi.toml for the drawn PI), the copied limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
 | tests/ | pytest, with tests/cases/ for inputs the project writes |

@@ -178,7 +178,8 @@ are 32, and the CDRs are held until calibration ends.
      - bit 0 loopback (0), bit 1 cdr_freeze (0), bit 2 retrain, self-clearing
    * - 0x01
      - GAINS
-     - [9:0] kp (56), [25:16] ki (43), in cdr_filter's units
+     - [9:0] kp (37), [25:16] ki (35), in cdr_filter's units; the reset values are
+       written by model/gains.py
    * - 0x02
      - CAL_TIMEOUT
      - [15:0] word clocks (240, 1.92 us)
@@ -259,6 +260,18 @@ each end, which must calibrate, and 1 % outside, which must fail.
      - 74.34
      - 166.07
      - ``python -m benches.rtl_bench``, case calibration_range
+   * - tt_025C_1v80
+     - 75.20
+     - 167.62
+     - blocks bench, CI run of 1b9c642
+   * - ss_125C_1v71
+     - 87.87
+     - 197.77
+     - blocks bench, CI run of 1b9c642
+   * - ff_n40C_1v89
+     - 63.72
+     - 141.98
+     - blocks bench, CI run of 1b9c642
 
 A wire locks when its checker sees 256 error-free words in a row and its
 detector casts at least 1024 early-plus-late votes over them, so a wire stuck
@@ -325,7 +338,7 @@ The latency M, in word clocks, runs from the slicer's decision to the PI code
 that it moves, and is kept as a real number: the demux's share in ps from its
 transistor simulation at the corner (the newest sample's clock edge to the
 rxclk_250 edge that captures it) plus the RTL's share in ps from the Icarus
-latency bench at its worst probe (27,994 ps). In the CI run M is 3.977 at tt,
+latency bench at its worst probe (27,994 ps). In the CI run of 1b9c642 M is 3.977 at tt,
 3.989 at ss and 3.969 at ff, inside the architecture's budget of 4. The gains
 follow from
 
@@ -355,14 +368,16 @@ Results
 
 Every row of the specification, with its figure at each corner, its source
 (model, schematic or extracted layout) and its status, is in the results table
-of the README. Every figure here comes from the same run: the CI run of commit 4a94b7c on 2026-12-20 (``HOME=$(mktemp -d) CI=true bash .ci/run`` in a
-fresh clone). The lane runs the first PI. The transistor figures are from the schematic with
-estimated wire loads, and the model's figures come from block simulations made in that
-run at the same corner. The eye at the receive pad at typical, from the lane
-of that run (127 bits of PRBS7 at the logic's codes, both neighbours
-switching), is doc/plots/eye_tt.png, made from that lane's waveforms by
-benches/eye_plot.py; the channel's loss, crosstalk and pulse response are
-doc/plots/channel_loss.png, made by benches/channel.py.
+of the README. Every figure here comes from the same run: the CI run of commit
+1b9c642 on 2026-12-21 (``HOME=$(mktemp -d) CI=true bash .ci/run`` in a fresh
+clone). The lane and every bench run the third PI on its schematic. The
+transistor figures are from the schematic with estimated wire loads, and the
+model's figures come from block simulations made in that run at the same
+corner. The channel's loss, crosstalk and pulse response are
+doc/plots/channel_loss.png, made by benches/channel.py. doc/plots/eye_tt.png,
+the eye at the receive pad at typical, was made by benches/eye_plot.py from
+the lane of the CI run of 4a94b7c with the first PI, and has not been remade
+with the third PI.
 
 .. list-table:: Block and model figures that are not rows (blocks and lane benches of that run)
    :header-rows: 1
@@ -372,16 +387,6 @@ doc/plots/channel_loss.png, made by benches/channel.py.
      - tt
      - ss
      - ff
-   * - driver legs on
-     - schematic
-     - 8
-     - 10
-     - 7
-   * - driver impedance, worse half (ohm)
-     - schematic
-     - 50.4
-     - 47.2
-     - 46.1
    * - termination codes up, down
      - logic on the model
      - 32, 31
@@ -389,14 +394,14 @@ doc/plots/channel_loss.png, made by benches/channel.py.
      - 21, 20
    * - PI code of the lane's wire
      - logic on the model
-     - 62
-     - 4
-     - 50
-   * - pad's idle level against VREF at those codes (mV)
-     - schematic
-     - 1.09
-     - 2.89
-     - 4.29
+     - 49
+     - 56
+     - 5
+   * - calibration range of the reference at ±24 mV of comparator offset (ohm)
+     - model on the replica's tables
+     - 75.2 to 167.6
+     - 87.9 to 197.8
+     - 63.7 to 142.0
    * - replica trip step, pull-down and pull-up (% of R)
      - schematic
      - 1.57, 1.36
@@ -407,31 +412,31 @@ doc/plots/channel_loss.png, made by benches/channel.py.
      - 3820
      - 3916
      - 3757
-   * - RTL latency (ps)
-     - logic
-     - 27994
-     - 27994
-     - 27994
    * - loop latency M (word clocks)
      - schematic and logic
      - 3.977
      - 3.989
      - 3.969
+   * - PI delay t_PI (ps) and loop delay (word clocks)
+     - schematic
+     - 1092, 4.113
+     - 1314, 4.153
+     - 990, 4.093
    * - edge mixer's largest step over the nominal
      - schematic
-     - 1.337
-     - 1.928
-     - 1.248
-   * - damping, kp, ki (register LSBs)
+     - 1.309
+     - 1.229
+     - 1.282
+   * - effective damping and ωnT at the reset gains
      - model
-     - 1.96, 43, 25
-     - 1.42, 27, 27
-     - 1.38, 41, 43
+     - 1.41, 0.0418
+     - 1.37, 0.0405
+     - 1.40, 0.0413
    * - locked dither, worst of 8 seeds (UI)
      - model
-     - 0.038
-     - 0.050
-     - 0.027
+     - 0.022
+     - 0.020
+     - 0.022
    * - peak-distortion eye, height (mV) and width (UI)
      - model
      - 574, 0.969
@@ -444,39 +449,30 @@ doc/plots/channel_loss.png, made by benches/channel.py.
      - 438
    * - timing budget margin (UI)
      - model
-     - 0.483
-     - 0.402
-     - 0.531
+     - 0.497
+     - 0.542
+     - 0.537
    * - slicer decision after its clock's 50 % point (ps)
      - schematic
      - 52.4
      - 78.9
      - 31.9
-   * - PI steps in the model's table, halves (ps)
+   * - clock path settled from rest at the PI's outputs, own run (ns)
      - schematic
-     - 11.1 to 21.1
-     - 8.4 to 30.1
-     - 10.5 to 19.7
-   * - clock path settled from rest, own run (ns)
+     - 18.3
+     - 25.2
+     - 14.4
+   * - PI power (mW)
      - schematic
-     - 21.1
-     - 34.5
-     - 13.7
-   * - lane: planned and actual settle (ns)
-     - schematic
-     - 34, 19.1
-     - 47, 35.1
-     - 26, 21.5
-   * - lane: edge votes at code -4 and +4
-     - schematic
-     - +8, -5
-     - +9, -7
-     - +8, -8
+     - 8.01
+     - 7.44
+     - 8.61
    * - lane: energy (pJ/bit)
      - schematic
-     - 16.71
-     - 15.36
-     - 18.51
+     - 18.89
+     - 17.50
+     - 20.65
+
 
 Drawn PI
 --------
@@ -499,7 +495,7 @@ monotonic table at every corner with steps of 6.00 to 22.70 ps at tt, 4.60
 to 23.40 ps at ss and 5.90 to 20.00 ps at ff: the smallest step, into a new
 quadrant, is under the 6 ps of pi_step_min at ss and ff. A phase is up to
 35.6 ps (ss) off its settled value in the first nanosecond after a code
-change. The PI rows and the lane still use the first PI's schematic. Over 20
+change. The PI rows and the lane now use the third PI's schematic. Over 20
 mismatch samples at tt on its schematic (make pi-mismatch, one run outside
 CI) the static duty spreads from 36.0 to 62.2 %, so the converter and its
 duty trim are not yet fit for mismatch. The layout below is doc/plots/pi_layout.png, made by
@@ -513,10 +509,10 @@ Energy at tt
 ------------
 
 Energy per bit at tt_025C_1v80, from the lane's supplies over its 127-bit
-compare window, with 2 Gb/s on the wire (the lane of the same run, which
-`make lane` repeats). The clock wires' drivers, terminations and receivers,
-and the fifteen dummy PI inputs, are shared by 16 data wires and counted as
-one sixteenth.
+compare window, with 2 Gb/s on the wire (the lane of the CI run of 1b9c642,
+which `make lane` repeats). The clock wires' drivers, terminations and
+receivers, and the fifteen dummy PI inputs, are shared by 16 data wires and
+counted as one sixteenth.
 
 .. list-table::
    :header-rows: 1
@@ -526,26 +522,30 @@ one sixteenth.
    * - data driver and predriver
      - 3.94
    * - termination, VREF, slicers, demuxes and divider
-     - 9.00
-   * - PI with its bias
-     - 1.93
+     - 9.03
+   * - PI with its bias (third version)
+     - 4.03
    * - clock wires over 16
-     - 1.84
+     - 1.88
    * - total, against at most 40
-     - 16.71
+     - 18.89
+
 
 Not built yet
 -------------
 
-These parts of the specification do not exist yet or do not work yet, and
-each stands in signoff/pending: the OpenROAD flow of moirl_rx and its slack
-and route rows, the second PI in the lane, a layout of it whose extraction
-runs (and with it the PI rows and the lane on the extracted netlist) within
-its area budget, its mismatch sweep (the make target exists and has not been run), the bathtub at
-1e-12 and the stretch row's figure, the word-clock divider, and the second
-PI at the crossings of the specification's ranges. Four planted faults are
-caught: the slicer's swapped inputs (by slicer_resolve), a reversed vote sign
-in the logic (by the rtl bench), bit 5 of the termination weighted as two
-units (by term_reach_dn at ss, where the pull-down half cannot reach 100 ohm),
-and mirrored unit strips in the PI's layout that keep their gates in the old
-order (by LVS in signoff/pi.toml).
+These parts of the specification do not exist yet or do not meet their
+budgets yet, and each stands in signoff/pending: the OpenROAD flow of
+moirl_rx and its slack and route rows, the third PI's settling within 2 ps
+1 ns after a code change and its duty within 49 to 51 % at every code, a
+layout of the third PI and with it the PI rows and the lane on an extracted
+netlist within the area budget, the third PI's mismatch sweep (the make
+target exists and has not been run on it), the bathtub at 1e-12 and the
+stretch row's figure, the word-clock divider, and the clock path at the
+crossing ss -40 C 1.71 V. Five planted faults are caught: the slicer's
+swapped inputs (by slicer_resolve), a reversed vote sign in the logic (by
+the rtl bench), bit 5 of the termination weighted as two units (by
+term_reach_dn at ss, where the pull-down half cannot reach 100 ohm), a PI
+unit whose tails are drawn twice as wide (by phase_margin, through the
+model's loop at the reset gains), and mirrored unit strips in the second PI's
+layout that keep their gates in the old order (by LVS in signoff/pi.toml).

@@ -897,6 +897,17 @@ The PI starts slowly and settles slowly after a sign flip
    A bias node of lower impedance is the next change to try. pi_settle stands
    in signoff/pending.
 
+The clock path never settled at ss
+   With the third PI the lane at ss stopped before its transient: the lane's
+   clock path from rest never held 50 +-1 % at the PI's outputs, because clk_db
+   sat at 51.06 % (clk_d 50.97, clk_e 50.98, clk_eb 51.10 % at data code 0 and
+   edge code 16, make crossings on 2026-12-21), so the lane had no settle time
+   to plan. The output drivers' nfets went from 3 to 3.4 um, which shortens the
+   high time of every output, and the same points gave 50.11 to 50.27 % at ss,
+   49.51 to 49.66 % at tt, 49.64 to 50.06 % at ff and 50.27 to 50.28 % at ff
+   125 C (one run each outside CI). The duty at single codes of the PI's walk
+   still spans about 1.1 % at a corner, so pi_duty is not met at tt.
+
 Findings on a second candidate
    A second third-version candidate was built on the same deck outside the
    repository (one CML limiter, a 0.95 ns buffer pole, 708 devices). Three of
@@ -1062,3 +1073,12 @@ pytest starved at the lowest priority
    pytest ran at nice 19 beside eight busy sign-off simulations and got about
    1.5 % of a core. pytest now runs at the same priority as the sign-off run.
 
+
+Sign-off past an hour with the third PI
+   The CI run of 1b9c642 took 63.2 minutes on 8 cores and 319 CPU-minutes.
+   The third PI's table runs at about 2.2 CPU-s a simulated nanosecond, and
+   the PI bench, each blocks run and each lane run walk it once at every
+   corner (14 to 15 CPU-minutes each), as does the model-row fault, which
+   reruns the blocks bench at the three corners (50 CPU-minutes). The PI's
+   device count, not the time step, sets the cost; a PI with fewer devices
+   is the way back to 30 minutes.

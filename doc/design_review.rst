@@ -6,7 +6,10 @@ alone. Each case below was worked through with the plan's own numbers, and the
 plan was changed to the fix given. No requirement was eased. A second reading
 of the plan later added cases C1 to C5. The first lane, built as the plan
 stood, was then read as built (cases D1 to D17), and the plan's second version
-was read once more (cases P1 to P5). "Not built yet" means the part that
+was read once more (cases P1 to P5). The landing that drew the second PI was
+read as built (cases E1 to E15), and the plan's third version, which replaces
+that PI with a CML interpolator without loops, was read before it was built
+(cases F1 to F5). "Not built yet" means the part that
 carries the fix, or the run that covers it, does not exist yet. It then stands
 in signoff/pending.
 
@@ -198,10 +201,9 @@ Review of the first lane
      - The pi bench judges the rising edges of clk_d, clk_db, clk_e and clk_eb
        with the wrap, and prints each output's steps and duty.
      - pi bench at every corner; tests/test_pi_table.py. Judged on all four
-       outputs, the first PI's pi_step_max at ss is 30.0 ps (CI run of
-       4a94b7c), at the limit, and the second PI's 19.1 ps on its
-       schematic (outside CI), with the rows pending on the layout under
-       pi_layout.
+       outputs, the third PI steps 9.58 to 20.57, 8.08 to 19.60 and 11.21 to
+       20.14 ps at tt, ss and ff on its schematic (CI run of 1b9c642), with
+       the rows pending on the layout under pi_layout.
    * - D2
      - The PI's phase is set by 11 kohm shaping resistors into 20 to 40 fF,
        part of it code-dependent gate load, and an AC-coupled converter. With
@@ -245,11 +247,10 @@ Review of the first lane
        clock path at every corner, and the lane holds clk_d and clk_db to
        50 +-1 %. The clock rows still judge the receiver's
        outputs, and start-up at the PI's outputs (the lane's own clock path,
-       21.1, 34.5 and 13.7 ns at tt, ss and ff in the CI run of 4a94b7c) is over the
-       20 ns budget at tt and ss, which stands in signoff/pending
-       (clock_pi_outputs). The pi bench of the second PI is fed by the
-       clock receiver through the pad and the termination; the first PI's
-       pi bench keeps its ideal sources.
+       18.3, 25.2 and 14.4 ns at tt, ss and ff with the third PI in the CI run
+       of 1b9c642) is over the 20 ns budget at ss, which stands in
+       signoff/pending (clock_pi_outputs). The PI bench is fed by the clock
+       receivers through the pads and the terminations.
    * - D5
      - The lane picked its codes and compared bits while the clock path still
        settled, and at ss, -40 C, 1.71 V the lane's clock path never started.
@@ -366,10 +367,9 @@ Review of the second plan
      - serious
      - The vote sums take their own 250 MHz cycles in the budget, and the
        second PI's largest step is held to 20 ps.
-     - blocks bench at ss (tracking_error_ui): 0.128 UI with the first
-       PI in the CI run of 4a94b7c. The second PI, whose largest step is
-       19.1 ps at ss on its schematic, is not in the lane yet, so its
-       tracking figure is not measured.
+     - blocks bench (tracking_error_ui): with the third PI, whose largest
+       step is 20.57 ps, and one gain set, 0.093, 0.098 and 0.096 UI at tt,
+       ss and ff in the CI run of 1b9c642.
    * - P2
      - With the reference on the pin in the second step the slope halves, and
        a 24 mV comparator offset runs a good part to the end code.
@@ -431,8 +431,10 @@ no loop inside it.
        step of the three corners' edge tables (model/gains.py). No bench
        writes gains, and training runs with the reset values.
      - blocks bench at every corner (phase_margin_deg, tracking_error_ui and
-       training from the gains read out of rtl/regs.sv); tests/test_gains.py
-       holds regs.sv equal to the generator's output.
+       training from the gains read out of rtl/regs.sv): at kp 37, ki 35,
+       51.5, 52.7 and 52.1 degrees and 0.093, 0.098 and 0.096 UI at tt, ss
+       and ff in the CI run of 1b9c642; tests/test_gains.py holds regs.sv
+       equal to the generator's output.
    * - E2
      - The latency stopped at the code register, so the PI's own delay and
        settling were missing from the margin.
@@ -440,8 +442,10 @@ no loop inside it.
      - The loop delay is (M + 0.5) T + t_PI, with t_PI the PI's mean delay from
        the code's change to its settled phase, measured by the PI bench; a PI
        that settles within 2 ps in 1 ns.
-     - PI bench (t_pi_ps, row pi_settle); blocks bench (loop delay in both
-       margins and in the tracking run); tests/test_loop.py.
+     - PI bench (t_pi_ps, 1092, 1314 and 990 ps at tt, ss and ff in the CI
+       run of 1b9c642, and row pi_settle, which stands in signoff/pending);
+       blocks bench (loop delay in both margins and in the tracking run);
+       tests/test_loop.py.
    * - E3
      - The PI rows read the first PI while its duty loops still moved it, so
        the ss step sat exactly on the 30 ps limit.

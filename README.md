@@ -4,9 +4,11 @@ MOIRL is the receive-timing slice of a 2 Gb/s single-ended die-to-die link betwe
 package, in SKY130 at 1.8 V ±5 % from -40 to 125 °C. Every data wire has its own bang-bang CDR: a
 current-mode phase interpolator (PI) places the data and edge samplers in the eye, steered by a
 second-order digital loop. A 1 GHz quadrature clock is forwarded beside the data. The loop's gains are set
-from the loop latency measured in the RTL, with the delay-aware phase margin
-PM = arctan(2ζF) − F·ωn·(M + 0.5)·T (Bergmans, "Effect of loop delay on phase margin of first-order and
-second-order control loops", Section IV).
+from the loop latency measured in the RTL and the PI's own delay, with the delay-aware phase margin
+PM = arctan(2ζF) − F·ωn·((M + 0.5)·T + t_PI) (Bergmans, "Effect of loop delay on phase margin of first-order
+and second-order control loops", Section IV). A part does not know its corner, so one gain set, the reset
+value of the logic's GAINS register, serves every corner; it is chosen where the PI's local step, and so
+the loop gain, is highest.
 
 In ngspice the slice is one data wire and the forwarded-clock path, with the two neighbouring wires as
 bench sources. The logic and the model are 16 wires wide.
@@ -24,62 +26,77 @@ bench sources. The logic and the model are 16 wires wide.
 ## Results
 
 Every row of the specification, with the figure that judges it at tt_025C_1v80, ss_125C_1v71 and
-ff_n40C_1v89, all from one run: the CI run of commit 4a94b7c on 2026-12-20,
-`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (25.6 minutes on 8 cores, 148 CPU-minutes sampled from /proc;
-`make test` runs `signoff run` on signoff/moirl.toml and, beside it, signoff/pi.toml). The lane and
-the PI rows run the first PI (blocks/pi.sp). The PI's second version (blocks/pi2.sp) is drawn and passes
-DRC, LVS and extraction, and its extraction meets its duty alone at every corner and is monotonic at
-every corner, but its smallest step is under 6 ps at ss and ff and it has not run in the lane (see the
-drawn PI below), so every
-transistor figure in this table is from the schematic with estimated
-wire loads. The model's figures come from block simulations made
-in the same run at the same corner, and the lane and the blocks bench run at the termination and PI
-codes that the logic (moirl_rx in Icarus) found on that corner's model. Pending rows stand in
-[signoff/pending](signoff/pending) with their reason, and the verdict of that run is SIGNOFF OPEN. The
-lane carries 127 bits of PRBS7, which proves no error rate.
+ff_n40C_1v89, all from one run: the CI run of commit 1b9c642 on 2026-12-21,
+`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (63.2 minutes on 8 cores, 319 CPU-minutes
+sampled from /proc; `make test` runs `signoff run` on signoff/moirl.toml and, beside it, signoff/pi.toml).
+The lane and every bench run the PI's third version (blocks/pi.sp) on its schematic with estimated wire
+loads; it is not drawn yet, so the PI rows judge the schematic and not an extracted layout (pi_layout in
+signoff/pending). The model's figures come from block simulations made in the same run at the same corner,
+and the lane and the blocks bench run at the termination and PI codes that the logic (moirl_rx in Icarus,
+at its reset gains) found on that corner's model. Pending rows stand in [signoff/pending](signoff/pending)
+with their reason, and the verdict of that run is SIGNOFF OPEN for both configurations, with every planted fault caught. The lane carries 127 bits of PRBS7, which
+proves no error rate.
 
 | Row | Figure (source) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | termination | blocks.term_ohm (schematic, logic's codes) | 45 to 55 ohm | 52.1 | 52.3 | 51.8 | met |
 | return loss, 50 MHz to 2 GHz | blocks.return_loss_db (schematic, logic's codes) | at least 15 dB | 20.2 | 19.7 | 20.8 | met |
-| eye height at the pad | lane.eye_height_mv (schematic) | at least 300 mV | 577 | 577 | 638 | met |
-| eye width at the pad | lane.eye_width_ui (schematic) | at least 0.65 UI | 0.964 | 0.974 | 0.978 | met |
+| eye height at the pad | lane.eye_height_mv (schematic) | at least 300 mV | 576 | 577 | 637 | met |
+| eye width at the pad | lane.eye_width_ui (schematic) | at least 0.65 UI | 0.963 | 0.974 | 0.975 | met |
 | PRBS7 at typical | lane.bits_correct (schematic) | 127 of 127 | 127 | | | met |
 | PRBS7 at every corner | lane.bits_correct (schematic) | 127 of 127 | 127 | 127 | 127 | met |
-| energy | lane.energy_pj_per_bit (schematic) | at most 40 pJ/bit | 16.71 | | | met |
-| model eye height against the lane | lane.eye_height_error_pct (model against schematic) | at most 20 % | 0.30 | 0.15 | 0.10 | met |
-| model eye width against the lane | lane.eye_width_error_pct (model against schematic) | at most 20 % | 0.50 | 0.36 | 0.50 | met |
-| PI monotonic | pi.monotonic (schematic) | 1 | 1 | 1 | 1 | met on the first PI's schematic, pending on the layout (pi_layout) |
-| PI smallest step | pi.step_min_ps (schematic) | at least 6 ps | 8.8 | 8.4 | 10.5 | met on the first PI's schematic, pending on the layout (pi_layout) |
-| PI largest step | pi.step_max_ps (schematic) | at most 30 ps | 21.9 | 30.0 | 19.9 | met on the first PI's schematic, pending on the layout (pi_layout) |
+| energy | lane.energy_pj_per_bit (schematic) | at most 40 pJ/bit | 18.89 | | | met |
+| model eye height against the lane | lane.eye_height_error_pct (model against schematic) | at most 20 % | 0.12 | 0.14 | 0.28 | met |
+| model eye width against the lane | lane.eye_width_error_pct (model against schematic) | at most 20 % | 0.54 | 0.40 | 0.21 | met |
+| PI monotonic | pi.monotonic (third PI, schematic) | 1 | 1 | 1 | 1 | met on the schematic, pending on the layout (pi_layout) |
+| PI smallest step | pi.step_min_ps (third PI, schematic) | at least 6 ps | 9.58 | 8.08 | 11.21 | met on the schematic, pending on the layout (pi_layout) |
+| PI largest step | pi.step_max_ps (third PI, schematic) | at most 30 ps | 20.57 | 19.60 | 20.14 | met on the schematic, pending on the layout (pi_layout) |
 | slicer resolution, 20 mV | slicer.resolve_ps (schematic) | at most 350 ps at ss | | 313 | | met |
 | slicer offset, 20 samples | slicer.offset_mv (schematic) | reported (stretch) | 7.38 | | | sigma of 20 samples, stretch |
-| loop phase margin at the measured latency | blocks.phase_margin_deg (model) | at least 50 deg | 50.3 | 50.2 | 50.4 | met |
+| loop phase margin at the measured latency | blocks.phase_margin_deg (model, reset gains) | at least 50 deg | 51.5 | 52.7 | 52.1 | met |
 | training time | blocks.training_us (logic on the model) | at most 10 us | 6.28 | 6.28 | 6.28 | met |
-| tracking, 200 ppm ramp | blocks.tracking_error_ui (model) | at most 0.15 UI | 0.082 | 0.128 | 0.079 | met |
+| tracking, 200 ppm ramp | blocks.tracking_error_ui (model, reset gains) | at most 0.15 UI | 0.093 | 0.098 | 0.096 | met |
 | timing margin at 1e-12 | blocks.timing_margin_ui (model estimate) | at least 0.3 UI (stretch) | | | | bathtub not built (stretch), pending |
 | logic bench failures | rtl.failures (logic on the model) | 0 | 0 | | | met |
-| logic bench cases | rtl.cases (logic on the model) | at least 6 | 9 | | | met |
+| logic bench cases | rtl.cases (logic on the model) | at least 6 | 10 | | | met |
 | setup slack | flow.setup_slack_ns | at least 0 ns | | | | pending: no flow yet |
 | hold slack | flow.hold_slack_ns | at least 0 ns | | | | pending: no flow yet |
 | route violations | flow.route_violations | 0 | | | | pending: no flow yet |
 
-The project adds its own rows, for cases found in the design review:
+The project adds its own rows, for cases found in the design reviews:
 
 | Row | Figure (source) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | demux bit map, 20 mV and 450 mV | demux.bits_wrong (schematic) | 0 of 160 | 0 | 0 | 0 | met |
-| lane's vote zero from the logic's code | lane.vote_zero_steps (schematic against the model's code) | -4 to 4 PI steps | +0.00 | +1.00 | +0.00 | met |
+| lane's vote zero from the logic's code | lane.vote_zero_steps (schematic against the model's code) | -4 to 4 PI steps | +0.00 | +0.22 | +0.00 | met |
 | lane's vote sign four codes either side | lane.vote_sign_ok (schematic) | 1 | 1 | 1 | 1 | met |
-| clock receiver duty cycle | clkpath.duty_pct (schematic) | 49 to 51 % | 50.15 | 50.15 | 49.69 | met |
-| clock receiver skew | clkpath.skew_ps (schematic) | at most 5 ps | 1.15 | 3.86 | 4.43 | met |
+| clock receiver duty cycle | clkpath.duty_pct (schematic) | 49 to 51 % | 50.14 | 50.14 | 49.70 | met |
+| clock receiver skew | clkpath.skew_ps (schematic) | at most 5 ps | 1.14 | 3.81 | 4.39 | met |
 | clock receiver start-up | clkpath.startup_ns (schematic) | at most 20 ns | 14.1 | 17.8 | 10.0 | met |
+| PI settled 1 ns after a code change | pi.settle_ps (third PI, schematic) | at most 2 ps | no figure | no figure | no figure | pending (pi_settle): long holds still move, so no figure |
+| PI duty at every code | pi.duty_pct (third PI, schematic) | 49 to 51 % | 48.57 | 49.17 | 48.97 | missed at tt and ff, pending (pi_duty) |
 | termination's pull-down half at code 63 | term_reach.dn_ohm (schematic) | at most 100 ohm | 70.1 | 86.9 | 57.6 | met |
 | termination's pull-up half at code 63 | term_reach.up_ohm (schematic) | at most 100 ohm | 77.2 | 88.8 | 66.4 | met |
 
+The PI bench also gives, at tt / ss / ff: the mean delay from a code change to the settled phase
+t_PI 1092 / 1314 / 990 ps, the duty over ten whole cycles
+49.44 / 49.81 / 49.51 % (output farthest from 50 %),
+and the PI's power 8.01 / 7.44 / 8.61 mW, against 8.5 mW at tt. The deck withholds settle_ps because
+8 / 15 / 4 of its long holds' edges still moved by over 0.5 ps after 2 ns.
+
+The loop runs at the reset gains kp 37 and ki 35, which model/gains.py
+chose on the three corners' tables of blocks bench runs made outside CI on 2026-12-21 (before the PI's
+output drivers' nfets went from 3 to 3.4 um; the tables' steps moved by under 0.1 ps). In this run the
+loop latency M is 3.977 / 3.989 / 3.969 word clocks and, with t_PI, the loop delay
+4.113 / 4.153 / 4.093 word clocks; the edge mixer's steepest local step is 1.309 /
+1.229 / 1.282 nominal steps. The codes that the logic found, termination up and down and the
+lane wire's PI code: 32, 31, 49 at tt; 44, 46, 56 at ss; 21, 20, 5 at ff.
+The calibration range in ohms of the reference resistor at ±24 mV of comparator offset (blocks bench,
+model.plant.calibration_range) is 75.2 to 167.6 at tt, 87.9 to 197.8 at ss and 63.7 to 142.0 at ff.
+
 ### The drawn PI
 
-The PI's second version (blocks/pi2.sp) keeps both pairs of every unit biased and steers only their drain
+The drawn PI is still the second version. The PI's second version (blocks/pi2.sp) keeps both pairs of every unit biased and steers only their drain
 currents onto one bus for each axis; a crossing of four switches on each bus sets the axis's sign, so the
 shaped clocks are never switched and its input load does not depend on the code. It shapes the clocks on
 drawn MIM capacitors behind low-resistance dividers, and converts to CMOS through DC-coupled limiting
@@ -107,19 +124,17 @@ pi_step_max would be met on the extraction at every corner; pi_step_min is misse
 the step into a new quadrant is the smallest. The static duty before the walk is 50.20 / 49.73 /
 49.01 % at tt / ss / ff. In the first nanosecond after a code change a phase is up to 17.2 / 35.6 /
 13.3 ps off the value it settles to (read 2 ns after each change, the tables were not monotonic; see
-doc/design_notes.rst). The lane therefore keeps the first PI and moirl.toml has no layout key for the PI
-yet; the PI rows judge the first PI's schematic (pi_layout in signoff/pending), and at about 58
-CPU-minutes a corner the extracted bench stays out of CI. On the second PI's schematic with every wire
+doc/design_notes.rst). Its duty loops sit inside the CDR loop and its extracted walk costs about 58
+CPU-minutes a corner, so it is replaced by the third version, a CML interpolator with no loop inside it
+(blocks/pi.sp), which the lane and every bench of signoff/moirl.toml now run on its schematic. The second
+PI stays the drawn block, signed off alone by signoff/pi.toml, until the third is drawn (pi_layout in
+signoff/pending). On the second PI's schematic with every wire
 estimate doubled (`make pi-wires`, one run a corner outside CI, with the bench as it was then: each
 code held 3 ns and read at 2 ns) the largest step is 19.90 ps (at ss) and it is monotonic at every
 corner with steps of 7.9 to 19.9 ps. Over 20 mismatch samples at tt on the schematic (`make
 pi-mismatch`, one run outside CI on 2026-12-21, with the 3 ns hold) the static duty spreads from 36.0
 to 62.2 % and one table in 20 is monotonic: the converter and its duty trim are not yet designed for
-mismatch (pi_mismatch in signoff/pending).
-
-The codes that the logic found on each corner's model, in the same run: termination up and down 32 and
-31 at tt, 44 and 46 at ss, 21 and 20 at ff, and the PI code of the lane's wire 62, 4 and 50. The loop
-latency M measured there is 3.977, 3.989 and 3.969 word clocks.
+mismatch. The third PI has not been run over mismatch samples yet (pi_mismatch in signoff/pending).
 
 pytest keeps two listed misses, marked as expected failures: below ωnT = 1/(5M) the delay-aware formula
 holds within 3° of the discrete-time loop for latencies from 1 to 8 word clocks and damping from 0.5 to
@@ -139,7 +154,7 @@ The commands set up what they need (a Python virtual environment in .venv).
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the lane bench at tt_025C_1v80 through `signoff sim`: the block simulations that the model reads, the logic trained on the model, then the transistor lane at the codes it found, and prints its figures (24.5 CPU-minutes in the CI run: 9.8 for the block simulations, 14.7 for the logic's training and the lane's transient) |
+| `make lane` | runs the lane bench at tt_025C_1v80 through `signoff sim`: its own block simulations that the model reads, the logic trained on the model, then the transistor lane at the codes it found, and prints its figures (32.3 CPU-minutes in the CI run of 1b9c642, about 20 of them for the block simulations, which the third PI's table dominates) |
 | `make test` | the test command: the RTL build and the PI's layout, then pytest beside `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the second PI into build/layout/pi.gds with layout/pi.py (needs `$PYTHON_EXE`, a Python with the klayout module) |
 | `make crossings` | the lane's clock path from rest at the three corners and at ss -40 C 1.71 V and ff 125 C 1.71 V, with a table of settle time, duty and skew at the PI's outputs |

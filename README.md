@@ -160,7 +160,7 @@ The commands set up what they need (a Python virtual environment in .venv).
 | `make crossings` | the lane's clock path from rest at the three corners and at ss -40 C 1.71 V and ff 125 C 1.71 V, with a table of settle time, duty and skew at the PI's outputs |
 | `make pi-wires` | the second PI's bench on its schematic with every wire estimate doubled, at the three corners |
 | `make pi-extracted` | the second PI's bench on its extraction at the three corners (about 58 CPU-minutes a corner) |
-| `make pi-mismatch` | the PI bench over 20 mismatch samples at tt on the third PI's schematic (about 18 CPU-minutes a sample) |
+| `make pi-mismatch` | the PI bench over 20 mismatch samples at tt on the third PI's schematic (about 15 CPU-minutes a sample) |
 | `make gains` | writes the loop's reset gains into rtl/regs.sv from model/gains_inputs.json, which `python -m model.gains inputs` makes from the blocks bench's runs at the three corners |
 
 `make bench BENCH=pi CORNER=ss_125C_1v71` runs any one bench at one corner.

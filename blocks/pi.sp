@@ -21,47 +21,53 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} p
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends pi_inverter
 
-.subckt pi_tgate a y en enb vdd vss
-xn a en y vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one buffer gate behind it
-xp a enb y vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one buffer gate behind it
-.ends pi_tgate
 
-* Axis sign on the rail-to-rail clocks, straight while sel is low
-* Each input always reaches exactly one output, so the load on the clocks
-* does not change with sel.
-.subckt pi_sign a ab sel y yb vdd vss
-xinv sel selb vdd vss pi_inverter wn=0.42 wp=0.84 ; four transmission gates
-xs a y selb sel vdd vss pi_tgate
-xsb ab yb selb sel vdd vss pi_tgate
-xc ab y sel selb vdd vss pi_tgate
-xcb a yb sel selb vdd vss pi_tgate
-.ends pi_sign
-
-* Axis buffer: a switched pair into two RC poles
-* The pair steers its whole tail at the crossing of the rail-to-rail clocks.
-* The buffer node (1.8 kohm, about 60 fF) and the pair-gate bus (1.5 kohm,
-* about 80 fF with the gates and the wire) round the square current into a
-* clock of about 0.35 V differential peak to peak at the unit pairs. Two
-* poles leave the clock closer to symmetric about its peaks than one larger
-* pole, which lopsided the steps across each quadrant. The shared resistor
-* sets the common mode of the pair gates for the units' headroom.
-.subckt pi_buffer a ab gp gn nbias vdd vss
+* Axis buffer: a switched pair into two RC poles, then a linear stage that
+* drives the unit pair gates, with the axis sign set on its drains
+* The switched pair steers its whole tail at the crossing of the rail-to-rail
+* clocks, and the ladder (about 4.8 kohm with 17 fF, then 4 kohm with 21 fF)
+* rounds the square current. The linear stage's 1.2 kohm loads with the
+* unit pair gates and the bus wire make the third pole, about 0.12 ns. The
+* sign is set by four pfets between the linear stage's drains and the bus
+* loads, so the ladder's state is never turned over: after a sign change only
+* the bus reverses, within the third pole's few tenths of a nanosecond. A
+* sign set on the rail-to-rail clocks ahead of the ladder left the joining
+* unit on an axis that took about 0.4 ns a decade to turn over, 5.6 ps off
+* 1 ns after the change at tt.
+.subckt pi_buffer a ab sel gp gn nbias vdd vss
 xa outn a tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switches fully on a 1.8 V swing
 xab outp ab tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switches fully on a 1.8 V swing
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; eight unit tails, 200 uA
-xrs vdd top vss sky130_fd_pr__res_high_po w=1 l=1.14 ; about 0.75 kohm, gate common mode
-xrp top outp vss sky130_fd_pr__res_high_po w=1 l=4.38 ; about 1.8 kohm, swing and first pole
-xrn top outn vss sky130_fd_pr__res_high_po w=1 l=4.38 ; about 1.8 kohm, swing and first pole
-xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 ; first pole
-xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 ; first pole
-xrgp outp gp vss sky130_fd_pr__res_high_po w=1 l=3.45 ; about 1.5 kohm, second pole
-xrgn outn gn vss sky130_fd_pr__res_high_po w=1 l=3.45 ; about 1.5 kohm, second pole
-xcgp gp vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; second pole with the unit gates
-xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; second pole with the unit gates
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; three unit tails, 75 uA
+xrs vdd top vss sky130_fd_pr__res_high_po w=1 l=5 ; about 2 kohm, ladder common mode for the linear stage
+xrp top outp vss sky130_fd_pr__res_high_po w=1 l=13.6 ; about 4.8 kohm, swing and first pole
+xrn top outn vss sky130_fd_pr__res_high_po w=1 l=13.6 ; about 4.8 kohm, swing and first pole
+xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 ; about 17 fF, first pole
+xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 ; about 17 fF, first pole
+xrhp outp hp vss sky130_fd_pr__res_high_po w=1 l=11.2 ; about 4 kohm, second pole
+xrhn outn hn vss sky130_fd_pr__res_high_po w=1 l=11.2 ; about 4 kohm, second pole
+xchp hp vss sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24 ; about 21 fF, second pole
+xchn hn vss sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24 ; about 21 fF, second pole
+xla da hp tail2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; gain near 1 on 1.2 kohm, linear over the rounded swing
+xlb db hn tail2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; gain near 1 on 1.2 kohm, linear over the rounded swing
+xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; six unit tails, 150 uA
+xinv sel selb vdd vss pi_inverter wn=0.42 wp=0.84 ; two sign switch gates
+xs da sel gn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; straight while sel is low, about 0.1 V drop at 75 uA
+xsb db sel gp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; straight while sel is low, about 0.1 V drop at 75 uA
+xc da selb gp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; crossed while sel is high
+xcb db selb gn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; crossed while sel is high
+xrs2 vdd top2 vss sky130_fd_pr__res_high_po w=1 l=3.67 ; about 1.6 kohm, unit gate common mode for their headroom
+xrgp top2 gp vss sky130_fd_pr__res_high_po w=1 l=2.53 ; about 1.2 kohm, gain and the third pole
+xrgn top2 gn vss sky130_fd_pr__res_high_po w=1 l=2.53 ; about 1.2 kohm, gain and the third pole
 cw_outp outp vss 5f $ wire estimate
 cw_outn outn vss 5f $ wire estimate
+cw_hp hp vss 5f $ wire estimate
+cw_hn hn vss 5f $ wire estimate
+cw_da da vss 2f $ wire estimate
+cw_db db vss 2f $ wire estimate
 cw_top top vss 5f $ wire estimate
+cw_top2 top2 vss 5f $ wire estimate
 cw_tail tail vss 5f $ wire estimate
+cw_tail2 tail2 vss 5f $ wire estimate
 .ends pi_buffer
 
 * Mixer unit: both pairs always biased, t steers their drain currents
@@ -69,13 +75,15 @@ cw_tail tail vss 5f $ wire estimate
 * is high. The other pair's drains go to vdd through a twin switch, so the
 * pair drains sit at the same level either way and the clock load does not
 * depend on the code. The tail width w sets the unit's weight.
-.subckt pi_unit ip in qp qn outp outn t nbias vdd vss w=8
+.subckt pi_unit ip in qp qn outp outn t nbias vdd vss w=4
 xtn tb t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; four switch gates
 xtp tb t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; four switch gates
 
-* tails, one gate each, copies of the bias diode's device at w = 8 um
-xtail_i si nbias vss vss sky130_fd_pr__nfet_01v8 w={w} l=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} ; weight, low saturation voltage
-xtail_q sq nbias vss vss sky130_fd_pr__nfet_01v8 w={w} l=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} ; weight, low saturation voltage
+* tails, one gate each, copies of the bias diode's device at w = 4 um; a
+* length of 0.5 um keeps the bias node's gate load small enough to start in
+* about 20 ns
+xtail_i si nbias vss vss sky130_fd_pr__nfet_01v8 w={w} l=0.5 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} ; weight, low saturation voltage
+xtail_q sq nbias vss vss sky130_fd_pr__nfet_01v8 w={w} l=0.5 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} ; weight, low saturation voltage
 
 * pairs, long enough to stay near linear over the rounded clock
 xip dip ip si vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; linear range against headroom
@@ -98,11 +106,11 @@ xd_qn vdd tb dqn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 
 
 * Limiting stage, 0.7 V swing
 .subckt pi_limit inp inn outp outn nbias vdd vss
-xp outn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gain near 5
-xn outp inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gain near 5
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; eight unit tails, 200 uA
-xrp vdd outp vss sky130_fd_pr__res_high_po w=1 l=9.6 ; about 3.5 kohm
-xrn vdd outn vss sky130_fd_pr__res_high_po w=1 l=9.6 ; about 3.5 kohm
+xp outn inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; gain near 5
+xn outp inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; gain near 5
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; six unit tails, 150 uA
+xrp vdd outp vss sky130_fd_pr__res_high_po w=1 l=13.2 ; about 4.7 kohm
+xrn vdd outn vss sky130_fd_pr__res_high_po w=1 l=13.2 ; about 4.7 kohm
 cw_tail tail vss 5f $ wire estimate
 .ends pi_limit
 
@@ -118,11 +126,15 @@ xrepp vtrip vtrip vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 xcrep vtrip vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; holds the trip level against the ripple of both sides
 cw_vtrip vtrip vss 5f $ wire estimate
 
-* coupling, about 2.5 ns
+* Coupling, about 4 ns. A code step shifts the limiter's output by one step
+* within a cycle, which leaves the coupling capacitors a charge of the step
+* times the swing over this time constant: at 2.5 and 0.6 ns it moved the
+* outputs' rising edges by 1 to 2.6 ps 1 ns after a step at ss, at 4 ns by
+* under 0.8 ps. From rest the outputs settle within 1 ps in about 40 ns.
 xcp inp xp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 100 fF, eight times the gate
 xcn inn xn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 100 fF, eight times the gate
-xrp vtrip xp vss sky130_fd_pr__res_high_po w=0.35 l=19.15 ; about 20 kohm
-xrn vtrip xn vss sky130_fd_pr__res_high_po w=0.35 l=19.15 ; about 20 kohm
+xrp vtrip xp vss sky130_fd_pr__res_high_po w=0.35 l=38.3 ; about 37 kohm
+xrn vtrip xn vss sky130_fd_pr__res_high_po w=0.35 l=38.3 ; about 37 kohm
 cw_xp xp vss 3f $ wire estimate
 cw_xn xn vss 3f $ wire estimate
 
@@ -141,34 +153,28 @@ cw_zp zp vss 3f $ wire estimate
 cw_zn zn vss 3f $ wire estimate
 
 * output drivers and their cross-coupled pair
-xdrv zn out vdd vss pi_inverter wn=3.4 wp=7.4 ; slicer, demux and divider clocks, 30 fF of wire
-xdrvb zp outb vdd vss pi_inverter wn=3.4 wp=7.4 ; slicer, demux and divider clocks, 30 fF of wire
-xk out outb vdd vss pi_inverter wn=1 wp=2.5 ; a third of the driver
-xkb outb out vdd vss pi_inverter wn=1 wp=2.5 ; a third of the driver
+xdrv zn out vdd vss pi_inverter wn=4 wp=10.6 ; slicer, demux and divider clocks, 30 fF of wire; n and p for the duty at every corner
+xdrvb zp outb vdd vss pi_inverter wn=4 wp=10.6 ; slicer, demux and divider clocks, 30 fF of wire; n and p for the duty at every corner
+xk out outb vdd vss pi_inverter wn=1 wp=2.5 ; a quarter of the driver
+xkb outb out vdd vss pi_inverter wn=1 wp=2.5 ; a quarter of the driver
 .ends pi_cmos
 
 .subckt pi_mixer ia iab qa qab t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 si sq clk clkb nbias vdd vss
 
-* clocks back to true polarity, one set a mixer so that a sign change stays
-* inside its own mixer
-xi ia ic vdd vss pi_inverter wn=0.5 wp=1 ; two transmission gates and a buffer gate
-xib iab ibc vdd vss pi_inverter wn=0.5 wp=1 ; two transmission gates and a buffer gate
-xq qa qc vdd vss pi_inverter wn=0.5 wp=1 ; two transmission gates and a buffer gate
-xqb qab qbc vdd vss pi_inverter wn=0.5 wp=1 ; two transmission gates and a buffer gate
+* clocks back to true polarity, one set a mixer so that each mixer's
+* switched pairs load their own inverters
+xi ia ic vdd vss pi_inverter wn=0.5 wp=1 ; one switched pair gate and its wire
+xib iab ibc vdd vss pi_inverter wn=0.5 wp=1 ; one switched pair gate and its wire
+xq qa qc vdd vss pi_inverter wn=0.5 wp=1 ; one switched pair gate and its wire
+xqb qab qbc vdd vss pi_inverter wn=0.5 wp=1 ; one switched pair gate and its wire
 cw_ic ic vss 5f $ wire estimate
 cw_ibc ibc vss 5f $ wire estimate
 cw_qc qc vss 5f $ wire estimate
 cw_qbc qbc vss 5f $ wire estimate
 
 * axis signs and buffers
-xsi ic ibc si is isb vdd vss pi_sign
-xsq qc qbc sq qs qsb vdd vss pi_sign
-xbi is isb ip in nbias vdd vss pi_buffer
-xbq qs qsb qp qn nbias vdd vss pi_buffer
-cw_is is vss 3f $ wire estimate
-cw_isb isb vss 3f $ wire estimate
-cw_qs qs vss 3f $ wire estimate
-cw_qsb qsb vss 3f $ wire estimate
+xbi ic ibc si ip in nbias vdd vss pi_buffer
+xbq qc qbc sq qp qn nbias vdd vss pi_buffer
 cw_ip ip vss 20f $ wire estimate
 cw_in in vss 20f $ wire estimate
 cw_qp qp vss 20f $ wire estimate
@@ -178,22 +184,22 @@ cw_qn qn vss 20f $ wire estimate
 * The weights are symmetric because the decode reverses the unit order
 * every other quadrant. The end units are heavier because the rounded clocks
 * move the phase least per unit of current near an axis.
-xu0 ip in qp qn outp outn t0 nbias vdd vss pi_unit w=12.54
-xu1 ip in qp qn outp outn t1 nbias vdd vss pi_unit w=10.38
-xu2 ip in qp qn outp outn t2 nbias vdd vss pi_unit w=8.7
-xu3 ip in qp qn outp outn t3 nbias vdd vss pi_unit w=7.52
-xu4 ip in qp qn outp outn t4 nbias vdd vss pi_unit w=6.74
-xu5 ip in qp qn outp outn t5 nbias vdd vss pi_unit w=6.24
-xu6 ip in qp qn outp outn t6 nbias vdd vss pi_unit w=5.94
-xu7 ip in qp qn outp outn t7 nbias vdd vss pi_unit w=5.9
-xu8 ip in qp qn outp outn t8 nbias vdd vss pi_unit w=5.9
-xu9 ip in qp qn outp outn t9 nbias vdd vss pi_unit w=5.94
-xu10 ip in qp qn outp outn t10 nbias vdd vss pi_unit w=6.24
-xu11 ip in qp qn outp outn t11 nbias vdd vss pi_unit w=6.74
-xu12 ip in qp qn outp outn t12 nbias vdd vss pi_unit w=7.52
-xu13 ip in qp qn outp outn t13 nbias vdd vss pi_unit w=8.7
-xu14 ip in qp qn outp outn t14 nbias vdd vss pi_unit w=10.38
-xu15 ip in qp qn outp outn t15 nbias vdd vss pi_unit w=12.54
+xu0 ip in qp qn outp outn t0 nbias vdd vss pi_unit w=6.27
+xu1 ip in qp qn outp outn t1 nbias vdd vss pi_unit w=5.19
+xu2 ip in qp qn outp outn t2 nbias vdd vss pi_unit w=4.35
+xu3 ip in qp qn outp outn t3 nbias vdd vss pi_unit w=3.76
+xu4 ip in qp qn outp outn t4 nbias vdd vss pi_unit w=3.37
+xu5 ip in qp qn outp outn t5 nbias vdd vss pi_unit w=3.12
+xu6 ip in qp qn outp outn t6 nbias vdd vss pi_unit w=2.97
+xu7 ip in qp qn outp outn t7 nbias vdd vss pi_unit w=2.95
+xu8 ip in qp qn outp outn t8 nbias vdd vss pi_unit w=2.95
+xu9 ip in qp qn outp outn t9 nbias vdd vss pi_unit w=2.97
+xu10 ip in qp qn outp outn t10 nbias vdd vss pi_unit w=3.12
+xu11 ip in qp qn outp outn t11 nbias vdd vss pi_unit w=3.37
+xu12 ip in qp qn outp outn t12 nbias vdd vss pi_unit w=3.76
+xu13 ip in qp qn outp outn t13 nbias vdd vss pi_unit w=4.35
+xu14 ip in qp qn outp outn t14 nbias vdd vss pi_unit w=5.19
+xu15 ip in qp qn outp outn t15 nbias vdd vss pi_unit w=6.27
 
 * summing loads
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=1 l=2.68 ; about 1.25 kohm
@@ -201,12 +207,17 @@ xrln vdd outn vss sky130_fd_pr__res_high_po w=1 l=2.68 ; about 1.25 kohm
 cw_outp outp vss 20f $ wire estimate
 cw_outn outn vss 20f $ wire estimate
 
-* Two limiting stages: with one, the converter's delay followed the mixer's
-* amplitude and slope by up to 20 ps across a quadrant.
+* Three limiting stages: with one, the converter's delay followed the mixer's
+* amplitude and slope by up to 20 ps across a quadrant, and with two the
+* converter's input still took about 280 ps to cross at ss, slow enough that
+* the coupling's charge after a step moved the outputs by 2 to 2.7 ps.
 xlim outp outn mp mn nbias vdd vss pi_limit
-xlim2 mp mn lp ln nbias vdd vss pi_limit
+xlim2 mp mn kp kn nbias vdd vss pi_limit
+xlim3 kp kn lp ln nbias vdd vss pi_limit
 cw_mp mp vss 5f $ wire estimate
 cw_mn mn vss 5f $ wire estimate
+cw_kp kp vss 5f $ wire estimate
+cw_kn kn vss 5f $ wire estimate
 cw_lp lp vss 5f $ wire estimate
 cw_ln ln vss 5f $ wire estimate
 xcmos lp ln clk clkb vdd vss pi_cmos
@@ -216,10 +227,10 @@ xcmos lp ln clk clkb vdd vss pi_cmos
 + et0 et1 et2 et3 et4 et5 et6 et7 et8 et9 et10 et11 et12 et13 et14 et15 esi esq clk_d clk_db clk_e clk_eb vdd vss
 
 * bias diode, four copies of the unit tail device, 25 uA each
-xbias0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit tail device
-xbias1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit tail device
-xbias2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit tail device
-xbias3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit tail device
+xbias0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit tail device
+xbias1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit tail device
+xbias2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit tail device
+xbias3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit tail device
 xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; code-change kicks through the tail gates
 cw_ibias ibias vss 20f $ wire estimate
 

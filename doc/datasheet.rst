@@ -49,13 +49,15 @@ Blocks
      - i ib q qb ibias dt0..dt15 dsi dsq et0..et15 esi esq clk_d clk_db
        clk_e clk_eb vdd vss
      - Two CML mixers (data and edge) with no loop inside. Each mixer takes
-       the rail-to-rail clocks through CMOS sign multiplexers into one CML
-       buffer per axis, whose output is rounded by two RC poles on MIM
-       capacitors, and sums 16 units whose I and Q pairs both stay biased
-       while lvt switches steer their drain currents to 1.25 kohm loads or to
-       vdd, so the input load does not depend on the code. The unit tails are
-       single gates, weighted symmetrically from 12.54 um at the ends to 5.9 um
-       in the middle. Two CML limiting stages and an AC-coupled converter,
+       the rail-to-rail clocks into one buffer per axis: a switched pair into
+       a two-pole RC ladder on MIM capacitors, then a linear stage whose drains
+       reach the unit gate bus straight or crossed through four pfets, which
+       set the axis sign without turning the ladder over. Each mixer sums 16
+       units whose I and Q pairs both stay biased while lvt switches steer
+       their drain currents to 1.25 kohm loads or to vdd, so the input load
+       does not depend on the code. The unit tails are single gates of
+       L = 0.5 um, weighted symmetrically from 6.27 um at the ends to 2.95 um
+       in the middle. Three CML limiting stages and an AC-coupled converter,
        biased at a replica inverter's trip point and cross-coupled at its
        outputs, make the CMOS clocks. ibias takes 100 uA from the bench. This
        third version (blocks/pi.sp) runs in the lane on its schematic.
@@ -537,7 +539,7 @@ Not built yet
 These parts of the specification do not exist yet or do not meet their
 budgets yet, and each stands in signoff/pending: the OpenROAD flow of
 moirl_rx and its slack and route rows, the third PI's settling within 2 ps
-1 ns after a code change and its duty within 49 to 51 % at every code, a
+1 ns after a code change, a
 layout of the third PI and with it the PI rows and the lane on an extracted
 netlist within the area budget, the third PI's mismatch sweep (the make
 target exists and has not been run on it), the bathtub at 1e-12 and the

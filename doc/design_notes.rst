@@ -894,8 +894,104 @@ The PI starts slowly and settles slowly after a sign flip
    is still turning over. The PI's tails are long (L = 1 um) and wide, about
    6.6 pF of gate on the bias node that the 100 uA diode drives, about 6.6 ns,
    which is where the slow start and the slow tail of each code change point.
-   A bias node of lower impedance is the next change to try. pi_settle stands
-   in signoff/pending.
+   The notes that follow trace both and give the changes that went in.
+
+The runs of the next six notes, where a note names no other, were made
+outside CI on 2026-12-21 on a design deck with the PI bench's front end and
+loads: code 0 or 17 held from rest for 40 to 60 ns, a walk of single steps
+held 3 ns each, then the steps down 17 to 16 to 15 to 14 held 6 ns each,
+every rising edge of all four outputs read against i. Each named run is one
+run at one corner.
+
+The axis sign turned the buffer's ladder over
+   With the sign set on the rail-to-rail clocks ahead of the buffer, a sign
+   flip reverses the whole two-pole ladder, whose slow pole (the first
+   resistor with both capacitors, about 0.4 ns) left the flipped axis 11.8 ps
+   off its settled phase 1.5 ns after the flip at ss; on a step down out of a
+   sign-flip code the joining unit carries that error to the output. The
+   buffer was asked to round the clocks, so its pole cannot be made much
+   shorter. Four pfets between the ladder and the unit gates did not help:
+   the unit gates' charge shared through the switches turned the ladder's
+   second node over, and the gate bus was still 22 ps off 1.25 ns after the
+   flip at ss. The ladder now drives a linear stage (a 5 um by 0.3 um pair at
+   150 uA on 1.2 kohm loads) and the sign is set by four pfets between that
+   stage's drains and its loads, so the ladder never turns over and only the
+   bus reverses, with the third pole of about 0.12 ns. On this PI the worst
+   distance 1 ns after a change, over the codes 0 to 17 and the steps down to
+   14, was 0.75 ps at tt, 1.12 ps at ss and 0.75 ps at ff.
+
+The coupling's charge after a step
+   A code step moves the limiter's output by one step within a cycle, and the
+   converter's coupling capacitors keep the extra area: a charge of the step
+   times the swing over the coupling's time constant, which moves the
+   outputs' duty until it leaks away. Its effect 1 ns after the step goes as
+   exp(-1/tau)/tau over the time constant tau in ns, so 0.6 ns and 2.5 ns
+   gave the same 2 to 2.7 ps at ss on steps without a sign flip, and 0.3 ns
+   broke the converter at ss -40 C 1.71 V (duty 25.8 to 36.6 %). The charge
+   turns into time through the slope of the converter's input, and with two
+   limiting stages that input took about 280 ps to cross at ss (1.77 mV/ps).
+   Three limiting stages at 150 uA and a time constant of about 4 ns (37 kohm)
+   hold it under 0.8 ps. From rest the outputs then reach 1 ps of their
+   phase in about 40 ns, which the PI bench's 80 ns start covers.
+
+A third limiting stage evens the steps
+   With the converter's input steeper its delay follows the mixer's amplitude
+   less: over codes 0 to 17 the steps ran 9.0 to 19.1 ps at tt with two
+   stages and 12.6 to 17.3 ps with three, and 10.4 to 17.8 ps at ss and 13.7
+   to 17.9 ps at ff, inside the 10 to 20 ps target. The PI's power rises by
+   about 0.2 mW.
+
+Slow bias start
+   With unit tails of L = 1 um the bias node carried about 9 pF of gate, and at
+   ss it still rose by 0.1 mV a ns 60 ns after the start, which moved every
+   phase of the walk. Every tail and the bias diode are now L = 0.5 um at the
+   same W/L (the unit weights in half the widths), a quarter of the gate load:
+   the bias is within 0.01 mV of its level 30 ns after the start at ss. The
+   smallest unit's tail is 2.95 um by 0.5 um, whose current mismatch (about
+   3 % sigma) is a few tenths of a ps of its step. With these tails and the
+   linear stage setting the gate bus's common mode, the largest unit's tail
+   keeps 126 mV and its pairs 235 mV of vds over vdsat at ss 125 C 1.71 V,
+   and 188 and 287 mV at ss -40 C 1.71 V (worst instant over codes 0 to 17
+   with the first 0.3 ns after each change left out).
+
+The walk's ramp leaves a charge
+   The PI bench's walk moves the code every 2 ns, so each step's charge is
+   still on the coupling when the next comes, and while the code keeps moving
+   the outputs carry a duty offset that grows with the rate of steps and leaks
+   away with the coupling's time constant once the code holds. On the PI
+   bench (one run a corner outside CI, 2026-12-21) the walk's readings of
+   clk_e and clk_eb lay up to 2.35, 4.81 and 2.35 ps either side of their
+   settled phases at tt, ss and ff, and 8, 12 and 8 of the long holds still
+   moved by over 0.5 ps after 2 ns. The settling pass, which steps down every
+   3 ns and reads the edge 1 ns after a change against the one 2 ns after it,
+   stayed within 0.54 ps at tt and ff and reached 2.50 ps at ss on the steps
+   down out of the sign-flip codes. pi_settle reads both, so it stays in
+   signoff/pending. A converter without a coupling capacitor, whose input
+   needs a level that follows the limiter's common mode at every corner, is
+   what is left to try.
+
+Duty read 1 ns after a change
+   On a walk in steps of four codes the duty read 1 ns after each change
+   swung by about +-0.6 % around the turn at tt, in a pattern that follows
+   the output's phase; the buses' own duty was 50.11 %. Coupling the linear
+   stage's input through 50 fF to the ladder's common mode brought the buses
+   to 50.01 % but left the swing at tt, so what is read 1 ns after a change is
+   the coupling's charge, which depends on where the step falls in the output
+   cycle, and the coupling was not kept. On single steps it is smaller. The
+   outputs' duty at the crossing also sat about 1 % low at tt. With the
+   output drivers at n 3 um and p 7.9 um (from n 3.4 um and p 7.4 um) the PI
+   bench gave 49.16, 50.91 and 49.36 % at tt, ss and ff, but the lane at ss
+   stopped before its compare window because a cycle of clk_d reached
+   51.01 %. At n 3.2 um and p 8.1 um the bench gives 48.96, 49.38 and 49.23 %
+   (output farthest from 50 %; over ten cycles 49.33, 50.39 and 49.28 %),
+   and the lane at tt stopped on a cycle of clk_d at 49.00 %. The lane's
+   clock window holds every cycle of clk_d and clk_db within 49 to 51 %, and
+   the corners part by about 1 %, so the drivers must move tt up against ss:
+   a wider nfet lowers the duty at ss about one and a half times as much as
+   at tt, a wider pfet raises both alike. At n 4 um and p 10.6 um the lanes
+   at tt, ss and ff ran with clk_d and clk_db within 49.11 to 49.82, 49.13 to
+   50.64 and 49.07 to 50.29 % (one lane run a corner outside CI), 0.07 % from
+   the window at ff.
 
 The clock path never settled at ss
    With the third PI the lane at ss stopped before its transient: the lane's

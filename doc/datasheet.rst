@@ -265,15 +265,15 @@ each end, which must calibrate, and 1 % outside, which must fail.
    * - tt_025C_1v80
      - 75.20
      - 167.62
-     - blocks bench, CI run of 1b9c642
+     - blocks bench, CI run of 3d05f94
    * - ss_125C_1v71
      - 87.87
      - 197.77
-     - blocks bench, CI run of 1b9c642
+     - blocks bench, CI run of 3d05f94
    * - ff_n40C_1v89
      - 63.72
      - 141.98
-     - blocks bench, CI run of 1b9c642
+     - blocks bench, CI run of 3d05f94
 
 A wire locks when its checker sees 256 error-free words in a row and its
 detector casts at least 1024 early-plus-late votes over them, so a wire stuck
@@ -340,7 +340,7 @@ The latency M, in word clocks, runs from the slicer's decision to the PI code
 that it moves, and is kept as a real number: the demux's share in ps from its
 transistor simulation at the corner (the newest sample's clock edge to the
 rxclk_250 edge that captures it) plus the RTL's share in ps from the Icarus
-latency bench at its worst probe (27,994 ps). In the CI run of 1b9c642 M is 3.977 at tt,
+latency bench at its worst probe (27,994 ps). In the CI run of 3d05f94 M is 3.977 at tt,
 3.989 at ss and 3.969 at ff, inside the architecture's budget of 4. The gains
 follow from
 
@@ -371,7 +371,7 @@ Results
 Every row of the specification, with its figure at each corner, its source
 (model, schematic or extracted layout) and its status, is in the results table
 of the README. Every figure here comes from the same run: the CI run of commit
-1b9c642 on 2026-12-21 (``HOME=$(mktemp -d) CI=true bash .ci/run`` in a fresh
+3d05f94 on 2026-12-21 (``HOME=$(mktemp -d) CI=true bash .ci/run`` in a fresh
 clone). The lane and every bench run the third PI on its schematic. The
 transistor figures are from the schematic with estimated wire loads, and the
 model's figures come from block simulations made in that run at the same
@@ -396,9 +396,9 @@ with the third PI.
      - 21, 20
    * - PI code of the lane's wire
      - logic on the model
-     - 49
-     - 56
-     - 5
+     - 8
+     - 16
+     - 62
    * - calibration range of the reference at ±24 mV of comparator offset (ohm)
      - model on the replica's tables
      - 75.2 to 167.6
@@ -421,24 +421,24 @@ with the third PI.
      - 3.969
    * - PI delay t_PI (ps) and loop delay (word clocks)
      - schematic
-     - 1092, 4.113
-     - 1314, 4.153
-     - 990, 4.093
+     - 1153, 4.121
+     - 1384, 4.162
+     - 989, 4.092
    * - edge mixer's largest step over the nominal
      - schematic
-     - 1.309
-     - 1.229
-     - 1.282
+     - 1.109
+     - 1.113
+     - 1.197
    * - effective damping and ωnT at the reset gains
      - model
-     - 1.41, 0.0418
-     - 1.37, 0.0405
-     - 1.40, 0.0413
+     - 1.67, 0.0356
+     - 1.67, 0.0356
+     - 1.73, 0.0370
    * - locked dither, worst of 8 seeds (UI)
      - model
-     - 0.022
-     - 0.020
-     - 0.022
+     - 0.026
+     - 0.021
+     - 0.025
    * - peak-distortion eye, height (mV) and width (UI)
      - model
      - 574, 0.969
@@ -451,9 +451,9 @@ with the third PI.
      - 438
    * - timing budget margin (UI)
      - model
-     - 0.497
-     - 0.542
-     - 0.537
+     - 0.521
+     - 0.528
+     - 0.540
    * - slicer decision after its clock's 50 % point (ps)
      - schematic
      - 52.4
@@ -461,19 +461,19 @@ with the third PI.
      - 31.9
    * - clock path settled from rest at the PI's outputs, own run (ns)
      - schematic
-     - 18.3
-     - 25.2
-     - 14.4
+     - 20.4
+     - 27.8
+     - 15.5
    * - PI power (mW)
      - schematic
-     - 8.01
-     - 7.44
-     - 8.61
+     - 8.50
+     - 7.80
+     - 9.26
    * - lane: energy (pJ/bit)
      - schematic
-     - 18.89
-     - 17.50
-     - 20.65
+     - 19.06
+     - 17.56
+     - 20.98
 
 
 Drawn PI
@@ -511,7 +511,7 @@ Energy at tt
 ------------
 
 Energy per bit at tt_025C_1v80, from the lane's supplies over its 127-bit
-compare window, with 2 Gb/s on the wire (the lane of the CI run of 1b9c642,
+compare window, with 2 Gb/s on the wire (the lane of the CI run of 3d05f94,
 which `make lane` repeats). The clock wires' drivers, terminations and
 receivers, and the fifteen dummy PI inputs, are shared by 16 data wires and
 counted as one sixteenth.
@@ -526,11 +526,11 @@ counted as one sixteenth.
    * - termination, VREF, slicers, demuxes and divider
      - 9.03
    * - PI with its bias (third version)
-     - 4.03
+     - 4.20
    * - clock wires over 16
      - 1.88
    * - total, against at most 40
-     - 18.89
+     - 19.06
 
 
 Not built yet

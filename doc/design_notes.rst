@@ -1062,6 +1062,9 @@ The PI bench costs 18 CPU-minutes a corner
    CPU-minutes planned for the schematic and 6 for the extraction, and the
    blocks and lane benches each run it again. The PI's device count is the
    lever, for the drawn PI as well.
+   The third PI as now built (725 devices) took 9.3, 8.7 and 6.3 CPU-minutes
+   a corner on the PI bench in the CI run of 3d05f94 (sampled from /proc
+   every 2 s).
 
 Lane
 ----

@@ -201,8 +201,8 @@ Review of the first lane
      - The pi bench judges the rising edges of clk_d, clk_db, clk_e and clk_eb
        with the wrap, and prints each output's steps and duty.
      - pi bench at every corner; tests/test_pi_table.py. Judged on all four
-       outputs, the third PI steps 9.58 to 20.57, 8.08 to 19.60 and 11.21 to
-       20.14 ps at tt, ss and ff on its schematic (CI run of 1b9c642), with
+       outputs, the third PI steps 12.33 to 17.94, 9.70 to 18.06 and 13.36 to
+       18.71 ps at tt, ss and ff on its schematic (CI run of 3d05f94), with
        the rows pending on the layout under pi_layout.
    * - D2
      - The PI's phase is set by 11 kohm shaping resistors into 20 to 40 fF,
@@ -247,8 +247,8 @@ Review of the first lane
        clock path at every corner, and the lane holds clk_d and clk_db to
        50 +-1 %. The clock rows still judge the receiver's
        outputs, and start-up at the PI's outputs (the lane's own clock path,
-       18.3, 25.2 and 14.4 ns at tt, ss and ff with the third PI in the CI run
-       of 1b9c642) is over the 20 ns budget at ss, which stands in
+       20.4, 27.8 and 15.5 ns at tt, ss and ff with the third PI in the CI run
+       of 3d05f94) is over the 20 ns budget at tt and ss, which stands in
        signoff/pending (clock_pi_outputs). The PI bench is fed by the clock
        receivers through the pads and the terminations.
    * - D5
@@ -368,8 +368,8 @@ Review of the second plan
      - The vote sums take their own 250 MHz cycles in the budget, and the
        second PI's largest step is held to 20 ps.
      - blocks bench (tracking_error_ui): with the third PI, whose largest
-       step is 20.57 ps, and one gain set, 0.093, 0.098 and 0.096 UI at tt,
-       ss and ff in the CI run of 1b9c642.
+       step is 18.71 ps, and one gain set, 0.072, 0.081 and 0.072 UI at tt,
+       ss and ff in the CI run of 3d05f94.
    * - P2
      - With the reference on the pin in the second step the slope halves, and
        a 24 mV comparator offset runs a good part to the end code.
@@ -431,9 +431,9 @@ no loop inside it.
        step of the three corners' edge tables (model/gains.py). No bench
        writes gains, and training runs with the reset values.
      - blocks bench at every corner (phase_margin_deg, tracking_error_ui and
-       training from the gains read out of rtl/regs.sv): at kp 37, ki 35,
-       51.5, 52.7 and 52.1 degrees and 0.093, 0.098 and 0.096 UI at tt, ss
-       and ff in the CI run of 1b9c642; tests/test_gains.py holds regs.sv
+       training from the gains read out of rtl/regs.sv): at kp 44, ki 30,
+       53.3, 52.9 and 51.4 degrees and 0.072, 0.081 and 0.072 UI at tt, ss
+       and ff in the CI run of 3d05f94; tests/test_gains.py holds regs.sv
        equal to the generator's output.
    * - E2
      - The latency stopped at the code register, so the PI's own delay and
@@ -442,8 +442,8 @@ no loop inside it.
      - The loop delay is (M + 0.5) T + t_PI, with t_PI the PI's mean delay from
        the code's change to its settled phase, measured by the PI bench; a PI
        that settles within 2 ps in 1 ns.
-     - PI bench (t_pi_ps, 1092, 1314 and 990 ps at tt, ss and ff in the CI
-       run of 1b9c642, and row pi_settle, which stands in signoff/pending);
+     - PI bench (t_pi_ps, 1153, 1384 and 989 ps at tt, ss and ff in the CI
+       run of 3d05f94, and row pi_settle, which stands in signoff/pending);
        blocks bench (loop delay in both margins and in the tracking run);
        tests/test_loop.py.
    * - E3

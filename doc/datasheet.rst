@@ -541,8 +541,9 @@ budgets yet, and each stands in signoff/pending: the OpenROAD flow of
 moirl_rx and its slack and route rows, the third PI's settling within 2 ps
 1 ns after a code change, a
 layout of the third PI and with it the PI rows and the lane on an extracted
-netlist within the area budget, the third PI's mismatch sweep (the make
-target exists and has not been run on it), the bathtub at 1e-12 and the
+netlist within the area budget, the third PI's duty and smallest step over
+mismatch (39.6 to 57.8 % and 4.76 ps over 20 samples at tt, make pi-mismatch
+outside CI), the bathtub at 1e-12 and the
 stretch row's figure, the word-clock divider, and the clock path at the
 crossing ss -40 C 1.71 V. Five planted faults are caught: the slicer's
 swapped inputs (by slicer_resolve), a reversed vote sign in the logic (by

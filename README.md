@@ -138,7 +138,7 @@ code held 3 ns and read at 2 ns) the largest step is 19.90 ps (at ss) and it is 
 corner with steps of 7.9 to 19.9 ps. Over 20 mismatch samples at tt on the schematic (`make
 pi-mismatch`, one run outside CI on 2026-12-21, with the 3 ns hold) the static duty spreads from 36.0
 to 62.2 % and one table in 20 is monotonic: the converter and its duty trim are not yet designed for
-mismatch. The third PI has not been run over mismatch samples yet (pi_mismatch in signoff/pending).
+mismatch. Over 20 mismatch samples at tt on the third PI's schematic (`make pi-mismatch`, one run outside CI on 2026-12-21 on the schematic of 3d05f94) every table is monotonic and the largest step is 20.18 to 27.46 ps, but one sample's smallest step is 4.76 ps and the duty at single codes spreads from 39.6 to 57.8 % (pi_mismatch in signoff/pending).
 
 pytest keeps two listed misses, marked as expected failures: below ωnT = 1/(5M) the delay-aware formula
 holds within 3° of the discrete-time loop for latencies from 1 to 8 word clocks and damping from 0.5 to

@@ -970,6 +970,38 @@ The walk's ramp leaves a charge
    needs a level that follows the limiter's common mode at every corner, is
    what is left to try.
 
+A DC-coupled converter is too slow at ss
+   The third attempt at pi_settle replaced the AC-coupled converter with one
+   that keeps no charge: a five-transistor comparator on each side (1 um pair,
+   mirror of 1 to 2 um, 50 to 75 uA tail), each used only on its fast falling
+   edge, and a set-reset node that rises on one comparator's event and falls
+   on the other's through identical chains, so that its duty does not depend
+   on where the trip points sit at the corner. A pfet and an nfet reach that
+   node through one stage more or less, which alone moved the duty by 2 %
+   between ss and ff; splitting the reset between an nfet one stage and one
+   three stages after the comparator took it to about 0.5 %. It replaced the
+   third limiting stage, so the power stayed near 8.5 mW. On a converter deck
+   (ideal differential clock, the limiting stages, the converter and the PI's
+   output loads) a walk of 15 ps steps every 2 ns moved no edge by over
+   0.15 ps, against 1.7 ps with the coupling. On the PI bench in a working
+   copy (2026-12-21, outside CI, one run a corner) it printed settle_ps 1.49,
+   14.75 and 0.94 ps at tt, ss and ff with no long hold moving, duty at single
+   codes 50.22, 51.00 and 49.20 %, steps 12.82 to 16.92, 9.18 to 18.24 and
+   13.09 to 18.24 ps, t_PI 1276, 1618 and 1138 ps and 8.50 mW at tt. The
+   14.75 ps at ss is the step down from 48 to 47: the mixer needs about
+   0.3 ns to move after a code change, and the edge read 1 ns after the change
+   left the mixer's summing node 738 ps earlier at ss (design deck), against
+   about 600 ps with the AC-coupled converter, so it still carried the old
+   code. The comparators' 50 uA slews a rail-to-rail swing in about 170 ps,
+   and the chain to the set-reset node adds four stages; smaller comparator
+   devices, a 75 uA tail and no output keepers brought the converter's own
+   delay at ss from 570 to 415 ps on the converter deck, short of the about
+   300 ps that the 1 ns reading needs, and at more power than the PI's
+   budget. The DC-coupled converter also passes the mixer's own duty, which
+   moved by up to 2 % from code to code at ff on the design deck, where the
+   coupling had centred each output on its own mean. It was not kept, and
+   pi_settle stays in signoff/pending after three recorded attempts.
+
 Duty read 1 ns after a change
    On a walk in steps of four codes the duty read 1 ns after each change
    swung by about +-0.6 % around the turn at tt, in a pattern that follows

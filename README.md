@@ -85,6 +85,10 @@ and the PI's power 8.50 / 7.80 / 9.26 mW, against 8.5 mW at tt (8.502, pi_power 
 The deck withholds settle_ps because 8 / 12 / 8 of its long holds' edges still moved by over 0.5 ps
 after 2 ns: while the walk moves the code every 2 ns, the converter's coupling carries a charge of the
 steps that leaks away over about 4 ns (pi_settle in signoff/pending).
+A converter without the coupling was tried as the third attempt and not kept: it kept no charge, but on
+the PI bench in a working copy (outside CI, 2026-12-21) it read 14.75 ps at ss, where the edge read 1 ns
+after a change left the mixer before the mixer had moved (design notes, A DC-coupled converter is too slow
+at ss). The row stays unmet after these three recorded attempts.
 
 The loop runs at the reset gains kp 44 and ki 30, which model/gains.py
 chose on the three corners' tables of blocks bench runs made outside CI on 2026-12-21, with the PI's

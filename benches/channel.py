@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import term
+from model.waveform import pulse_from_response, pulse_spectrum  # noqa: F401  (the model owns them)
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "channel" / "channel.sp"
@@ -139,29 +140,6 @@ def worst(named):
         raise ChannelError("no figures to pick from")
     name = max(named, key=lambda key: named[key])
     return name, named[name]
-
-
-def pulse_spectrum(freq, amplitude, width, edge, start):
-    """Fourier transform of a trapezoid pulse with linear edges, width taken at half height."""
-    freq = np.asarray(freq, dtype=float)
-    centre = start + (width + edge) / 2
-    return (amplitude * width * np.sinc(freq * width) * np.sinc(freq * edge)
-            * np.exp(-2j * np.pi * freq * centre))
-
-
-def pulse_from_response(step_hz, response, dc_gain, times, amplitude, width, edge, start):
-    """Time response to the trapezoid pulse from a transfer function on a uniform grid k * step_hz.
-
-    response holds H at k = 1, 2, ... and dc_gain is H at 0. The result is periodic in 1 / step_hz, so
-    the response must settle within that window.
-    """
-    response = np.asarray(response)
-    freq = step_hz * np.arange(1, len(response) + 1)
-    spectrum = pulse_spectrum(freq, amplitude, width, edge, start) * response
-    times = np.asarray(times, dtype=float)
-    phase = np.exp(2j * np.pi * np.outer(times, freq))
-    area = amplitude * width * dc_gain
-    return step_hz * (area + 2 * np.real(phase @ spectrum))
 
 
 def edge_delay(time, pulse, launch):

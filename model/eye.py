@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from benches import measure
+from model import waveform
 
 
 class EyeError(RuntimeError):
@@ -244,7 +244,7 @@ def edge_offsets(corner, bits=2048, seed=7):
 def lane_eye(corner, bits, neighbour_bits, unit_s, first, last, step_ps=1.0):
     """Eye of bits first..last-1 of a lane run, rebuilt by superposition.
 
-    The waveform is measured with the lane's own eye code (benches.measure), bit 0 at t = 0, so
+    The waveform is measured with the lane's own eye code (model.waveform, which the lane bench imports), bit 0 at t = 0, so
     the model and the transistor lane are compared like with like. unit_s is the lane's unit
     interval and must be the corner's. Every line sends 0s before bit 0 here, while the lane's
     sources may start at their first bit's level, so the window should start a few bits in.
@@ -260,8 +260,8 @@ def lane_eye(corner, bits, neighbour_bits, unit_s, first, last, step_ps=1.0):
     volts = pad_voltage(corner, bits, neighbour_bits, times_ps)
     times_s = times_ps * 1e-12
 
-    delay = measure.nrz_delay(times_s, volts, bits, unit_s, 0.0, corner.vref_v, DELAY_SEARCH_S)
-    shape = measure.eye(times_s, volts, bits, unit_s, 0.0, corner.vref_v, delay, first, last)
+    delay = waveform.nrz_delay(times_s, volts, bits, unit_s, 0.0, corner.vref_v, DELAY_SEARCH_S)
+    shape = waveform.eye(times_s, volts, bits, unit_s, 0.0, corner.vref_v, delay, first, last)
     return {"height_mv": 1e3 * float(shape["height"]), "width_ui": float(shape["width"]),
             "centre_ui": float(shape["centre"]), "delay_s": float(delay)}
 

@@ -9,9 +9,9 @@ follow the rx_term law, and the slicer decides 60 ps after its clock.
 
 import numpy as np
 
-from benches.channel import pulse_from_response
 from channel.make_channel import Trace, shunt_admittance, skin_impedance
 from model.corner import CODES, Corner
+from model.waveform import pulse_from_response
 
 VDD = 1.8
 UI_PS = 500.0

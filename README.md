@@ -180,7 +180,7 @@ The commands set up what they need (a Python virtual environment in .venv).
 | blocks/ | one hand-written subcircuit a file, and rx_slice.sp, which wires the receive side |
 | channel/ | the package channel (coupled RLGC ladder) and its generator |
 | benches/ | ngspice decks, the lane, blocks and rtl command benches, and the measurement code |
-| model/ | the model: a corner's block figures, the eye by superposition and peak distortion, the budgets, the loop (phase margin, gains, signed-vote tracking) and the logic's plant |
+| model/ | the model: a corner's block figures, the eye by superposition and peak distortion, the budgets, the loop (phase margin, gains, signed-vote tracking), the logic's plant, and the waveform code (pulse through a transfer function, NRZ delay, inner eye) that the benches import from it; no model file imports a bench |
 | rtl/, tb/ | moirl_rx, the 16-wire logic, in SystemVerilog; its Icarus benches and the cocotb bench around the model |
 | layout/ | the second PI's layout script (pi.py) and its device cells (parts.py); the third PI is not drawn yet |
 | signoff/ | the configurations (moirl.toml for the slice, pi.toml for the drawn PI), the copied limits and the pending list |

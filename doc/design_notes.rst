@@ -1098,6 +1098,33 @@ The PI bench costs 18 CPU-minutes a corner
    a corner on the PI bench in the CI run of 3d05f94 (sampled from /proc
    every 2 s).
 
+A first drawing of the third PI
+   The second PI's layout script, pointed at blocks/pi.sp in a working copy
+   (2026-12-21, not kept), drew the third PI at 23 509 um2. The kit's
+   KLayout deck and Magic found 112 licon.2 errors: the tails of unit 0 are
+   two fingers of 3.135 um, and the contact row snapped each contact's
+   centre on its own, so neighbours alternated between 0.165 and 0.175 um
+   apart; snapping the first centre and stepping from it cleared them, and
+   LVS then matched against blocks/pi.sp without its wire estimates. On the
+   C-only extraction the PI alone from rest did not toggle at tt: the input
+   stage's outputs ia and iab ran side by side across the block, 42 fF on ia
+   with 22.5 fF between the two, and its 0.5 um inverters, sized for the
+   receiver's load, slewed 0.2 to 1.23 V. With each mixer's four clock
+   inverters in a row of their own at the mixer's inner end, ia carried
+   13 fF and 1.6 fF to iab, and the outputs ran at 47.2 to 52.6 % duty at tt,
+   against 49.59 % on the schematic in the same deck: the converter's n-side
+   nets carried 4 to 7 fF more than their p twins (zn 13.4 fF, zp 6.0 fF).
+   The limiters and the converter drawn as mirrored halves, a row each of
+   capacitors, resistors and transistors, brought their twins within 2 fF
+   and the duty to 48.58 to 49.44 % at 44 150 um2 (the 38 um coupling
+   resistors side by side), and to 46.6 to 51.1 % at 32 910 um2 once the
+   resistors had their own row, where the input stage's outputs differed by
+   7 fF (ia 12.0, iab 19.3 fF) through the router's track choices. The
+   extracted duty at every corner needs the four clock inputs routed as
+   equals from the input stage to both mixers, which the channel router does
+   not promise; the second PI's drawing stays in signoff/pi.toml until the
+   third one meets its duty row there.
+
 Lane
 ----
 

@@ -1119,11 +1119,18 @@ A first drawing of the third PI
    and the duty to 48.58 to 49.44 % at 44 150 um2 (the 38 um coupling
    resistors side by side), and to 46.6 to 51.1 % at 32 910 um2 once the
    resistors had their own row, where the input stage's outputs differed by
-   7 fF (ia 12.0, iab 19.3 fF) through the router's track choices. The
-   extracted duty at every corner needs the four clock inputs routed as
+   7 fF (ia 12.0, iab 19.3 fF) through the router's track choices. With the
+   input stage's true-clock inverters left of the centre line and its
+   complement inverters mirrored to the right, qa and qab came within
+   0.2 fF but ia and iab still differed by 6 fF, and all four outputs sat
+   1.3 to 2.2 % low (47.8 to 48.7 % at tt): the output drivers' n and p
+   widths were set for the lane's clock window on the schematic's wire
+   estimates, and the drawn output and driver nets load them differently.
+   The extracted duty at every corner needs the four clock inputs routed as
    equals from the input stage to both mixers, which the channel router does
-   not promise; the second PI's drawing stays in signoff/pi.toml until the
-   third one meets its duty row there.
+   not promise, and drivers set on the extraction, which moves the lane's
+   benches to the extraction with them; the second PI's drawing stays in
+   signoff/pi.toml until the third one meets its duty row there.
 
 Lane
 ----

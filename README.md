@@ -29,6 +29,8 @@ Every row of the specification, with the figure that judges it at tt_025C_1v80, 
 ff_n40C_1v89, all from one run: the CI run of commit 3d05f94 on 2026-12-21,
 `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (34.6 minutes on 8 cores, 190 CPU-minutes
 sampled from /proc; `make test` runs `signoff run` on signoff/moirl.toml and, beside it, signoff/pi.toml).
+The CI run of commit e8c7767 on 2026-12-21, with the same circuits and benches, printed the same PI and
+loop figures and passed in 31.8 minutes and 162 CPU-minutes.
 The lane and every bench run the PI's third version (blocks/pi.sp) on its schematic with estimated wire
 loads; it is not drawn yet, so the PI rows judge the schematic and not an extracted layout (pi_layout in
 signoff/pending). The model's figures come from block simulations made in the same run at the same corner,

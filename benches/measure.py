@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.waveform import MeasureError, eye, nrz_delay, resample  # noqa: F401  (the model owns them)
+from model.waveform import MeasureError, eye, nrz_delay  # noqa: F401  (the model owns them)
 
 
 # PRBS

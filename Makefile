@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest signoff lane bench rtl layout crossings pi-wires pi-extracted pi-mismatch plots pending gains clean
+.PHONY: all venv test pytest signoff lane bench rtl layout crossings pi-wires pi-extracted pi-mismatch skew plots pending gains clean
 
 all: test
 
@@ -72,9 +72,17 @@ pi-extracted: venv layout
 	signoff extract signoff/pi.toml pi
 	TMPDIR=/tmp $(PYTHON) -m benches.pi_extracted
 
-# the PI bench over 20 mismatch samples at tt, kept out of CI (about 14 CPU-minutes a sample)
+# the PI bench over 20 mismatch samples at tt, kept out of CI (about 19 CPU-minutes and 5 minutes
+# a sample, its four segments side by side)
 pi-mismatch: venv
 	signoff sim benches/pi_mismatch.toml pi --corner tt_025C_1v80 --samples 20 -j 2
+
+# the PI bench and the lane at the process's n and p skew (sf and fs, 25 C, 1.80 V), kept out of CI
+skew: venv
+	for corner in sf_025C_1v80 fs_025C_1v80; do \
+	  signoff sim benches/skew.toml pi --corner $$corner && \
+	  signoff sim benches/skew.toml lane --corner $$corner || exit 1; \
+	done
 
 # the loop's reset gains in rtl/regs.sv, from model/gains_inputs.json. That file is remade from
 # the blocks bench's run folders at the three corners by

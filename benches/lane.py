@@ -58,7 +58,7 @@ class LaneSetup:
     # from rest at that corner (planned_settle); this default is the longest seen, at ss
     settle: float = 42e-9
     compare_bits: int = 127
-    step_offsets: tuple = (-4, -2, 2, 4)
+    step_offsets: tuple = (-4, -2, -1, 0, 1, 2, 4)
     step_settle: float = 1.5e-9
     step_bits: int = 16
     start: float = 2e-9
@@ -603,9 +603,13 @@ def evaluate(setup, table, clocks=None):
 
     offsets = [row["offset"] for row in rows]
     counts = [row["votes"] for row in rows]
-    zero = measure.vote_zero(offsets, counts, [row["transitions"] for row in rows])
+    # With the crossings spread over about one step, the offsets on either side of the zero
+    # can both be unanimous; the zero is then only bracketed, and the bench says so.
+    zero = measure.vote_zero_bracket(offsets, counts, [row["transitions"] for row in rows])
     if zero is not None:
-        figures["vote_zero_steps"] = zero
+        figures["vote_zero_steps"] = zero["zero"]
+        figures["vote_zero_bracket_steps"] = zero["high"] - zero["low"]
+        figures["vote_zero_unanimous"] = int(zero["unanimous"])
     figures["vote_sign_ok"] = int(measure.vote_signs_ok(offsets, counts,
                                                         [row["transitions"] for row in rows]))
 

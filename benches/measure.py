@@ -176,12 +176,27 @@ def vote_zero(offsets, votes, transitions):
     it, where a loop would settle; the one nearest offset 0 is returned, or
     None when there is no such zero.
     """
+    found = vote_zero_bracket(offsets, votes, transitions)
+    return None if found is None else found["zero"]
+
+
+def vote_zero_bracket(offsets, votes, transitions):
+    """The zero of vote_zero with the two offsets that bracket it.
+
+    Returns a dict with zero, low and high (the offsets on either side), and
+    unanimous, which is True when every vote at low went one way and every vote
+    at high the other. Then the counts say only that the zero lies between low
+    and high, and the interpolated zero is a bound of half that spacing, not a
+    measurement. None when there is no zero.
+    """
     offsets, fraction, _ = _vote_table(offsets, votes, transitions)
-    zeros = []
+    found = []
     for k in range(offsets.size - 1):
         low, high = fraction[k], fraction[k + 1]
         if low > 0 > high:
-            zeros.append(offsets[k] + low / (low - high) * (offsets[k + 1] - offsets[k]))
+            zero = offsets[k] + low / (low - high) * (offsets[k + 1] - offsets[k])
+            found.append((zero, k, k + 1))
+
     # a run of exact zeros counts once, at its middle
     k = 0
     while k < offsets.size:
@@ -194,11 +209,14 @@ def vote_zero(offsets, votes, transitions):
         below = fraction[k - 1] > 0 if k > 0 else None
         above = fraction[end + 1] < 0 if end + 1 < offsets.size else None
         if (below, above) in ((True, True), (True, None), (None, True)):
-            zeros.append(0.5 * (offsets[k] + offsets[end]))
+            found.append((0.5 * (offsets[k] + offsets[end]), max(k - 1, 0),
+                          min(end + 1, offsets.size - 1)))
         k = end + 1
-    if not zeros:
+    if not found:
         return None
-    return float(min(zeros, key=abs))
+    zero, low, high = min(found, key=lambda item: abs(item[0]))
+    return {"zero": float(zero), "low": float(offsets[low]), "high": float(offsets[high]),
+            "unanimous": bool(fraction[low] == 1 and fraction[high] == -1)}
 
 
 def vote_signs_ok(offsets, votes, transitions, majority=0.5):

@@ -23,11 +23,12 @@ from model.corner import OUTPUTS, Corner
 # share of the loop latency runs from clk_db's edge that takes it to the capture at rxclk_250.
 NEWEST_SAMPLE = "d1q2"
 
-# Two block simulations at a time, each one ngspice on one thread: the PI table takes longer
-# than all the others one after another, and six benches of a sign-off run hold their
-# simulations in memory at once (about 1 GB for the clock path, 0.8 for the demux, 0.6 for the
-# PI table). SLICE_BENCH_WORKERS sets another count.
-WORKERS = int(os.environ.get("SLICE_BENCH_WORKERS", "2"))
+# Block simulations, each one ngspice on one thread. The PI table's four segments are the longest
+# jobs, so they start first and run side by side, and one more worker takes the clock path beside
+# them; the shorter jobs fill the workers as the segments end. Each run on the kit's models holds
+# about 0.6 GB (the clock path about 1 GB), about 3.5 GB for the bench at once, and a sign-off run
+# holds several benches at a time. SLICE_BENCH_WORKERS sets another count.
+WORKERS = int(os.environ.get("SLICE_BENCH_WORKERS", str(pi_table.SEGMENTS + 1)))
 
 
 def environment():
@@ -71,16 +72,18 @@ def measure_corner(header, cells, folder, vdd, name, temp):
         except clock_path.NotSettled as failure:
             return failure.figures, False
 
-    # longest first: the PI table, then the clock path and the demux timing
-    jobs = {
-        "table": lambda: pi_table.phase_table(header, cells, folder / "pi_table"),
+    # longest first: the PI table's segments, then the clock path and the demux timing
+    table_jobs = pi_table.jobs(header, cells, folder / "pi_table")
+    jobs = {f"table {name}": job for name, job in table_jobs.items() if name != "register"}
+    jobs.update({
         "clock": clock,
         "demux": lambda: demux_timing.demux_timing(header, cells, folder / "demux", vdd),
         "slicer": lambda: slicer_timing.slicer_timing(header, cells, folder / "slicer", vdd),
         "pulse": lambda: pulse.pulse_responses(header, cells, folder / "pulse", vdd, legs, up, dn),
         "replica": lambda: replica.replica_tables(header, cells, folder / "replica"),
+        "table register": table_jobs["register"],
         "rtl_ps": lambda: latency.rtl_latency_ps(folder / "latency"),
-    }
+    })
     # A failed simulation ends the bench, so the ones not yet started are skipped. The ones
     # running still finish, because their ngspice cannot be stopped from here.
     failed = threading.Event()
@@ -103,7 +106,8 @@ def measure_corner(header, cells, folder, vdd, name, temp):
         raise errors[0]
     done = {key: future.result() for key, future in running.items()}
 
-    (clock, settled), table, pulses = done["clock"], done["table"], done["pulse"]
+    table = pi_table.checked(pi_table.collect({name: done[f"table {name}"] for name in table_jobs}))
+    (clock, settled), pulses = done["clock"], done["pulse"]
     rising = {}
     for output in OUTPUTS:
         unwrapped = np.asarray(table["rising_ps"][output], dtype=float)
@@ -136,7 +140,7 @@ def measure_corner(header, cells, folder, vdd, name, temp):
 
 
 def pi_delay_ps(table):
-    """The PI's mean delay from code to settled phase, from the table's run."""
+    """The PI's delay in the loop (t_PI), from the table's runs."""
     try:
         value = float(table["t_pi_ps"])
     except (KeyError, TypeError, ValueError) as error:
@@ -157,6 +161,9 @@ def print_blocks(corner, extras):
     say("pi_table_step_min_ps", table["worst_step_min_ps"])
     say("pi_table_step_max_ps", table["worst_step_max_ps"])
     say("pi_delay_ps", corner.t_pi_ps)
+    say("pi_table_own_delay_ps", table["pi_delay_ps"])
+    say("pi_table_register_delay_ps", table["register_delay_ps"])
+    say("pi_table_overlap_ps", table["overlap_ps"])
     clock = extras["clock"]
     say("clock_settled", int(extras["clock_settled"]))
     if extras["clock_settled"]:

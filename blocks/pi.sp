@@ -114,12 +114,26 @@ xrn vdd outn vss sky130_fd_pr__res_high_po w=1 l=13.2 ; about 4.7 kohm
 cw_tail tail vss 5f $ wire estimate
 .ends pi_limit
 
+* Set-reset gate of the converter: y rises when a falls, a stage before b
+* falls, and falls when b rises while a is high. b arrives last, so it sits
+* next to y in the stack.
+.subckt pi_nand a b y vdd vss wn=1 wp=1
+xn1 y b mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 mid a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+cw_mid mid vss 1f $ wire estimate
+.ends pi_nand
+
 * CML to CMOS
 * Each side is AC-coupled into an inverter whose input rests at the trip
 * point of a shorted copy, so a clock of 50 % duty crosses the trip point at
-* the middle of its edges. The two sides are alike and the outputs are
-* cross-coupled, so each output's rising and falling edges average its own
-* chain with the other side's.
+* the middle of its edges. Both edges of every output are timed by a rising
+* crossing at a coupled input, out's rising edge by xn's and its falling edge
+* by xp's, through two identical chains. A chain's rising and falling edges
+* differ with the n and p skew of the process, and the first inverter, fed by
+* the slow coupled swing, differs most: an output timed by both polarities of
+* one chain ran at 48.5 % duty at sf and 50.7 % at fs (design deck).
 .subckt pi_cmos inp inn out outb vdd vss
 xrepn vtrip vtrip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; copy of the first inverter
 xrepp vtrip vtrip vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; copy of the first inverter
@@ -138,25 +152,42 @@ xrn vtrip xn vss sky130_fd_pr__res_high_po w=0.35 l=38.3 ; about 37 kohm
 cw_xp xp vss 3f $ wire estimate
 cw_xn xn vss 3f $ wire estimate
 
-* gain stages
+* chains, alike on both sides
 xg1p xp yp vdd vss pi_inverter wn=0.5 wp=1.5 ; p three times n, trip near mid-supply
 xg1n xn yn vdd vss pi_inverter wn=0.5 wp=1.5 ; p three times n, trip near mid-supply
-xg2p yp wp vdd vss pi_inverter wn=0.5 wp=1.4 ; light load on the first stage
-xg2n yn wn vdd vss pi_inverter wn=0.5 wp=1.4 ; light load on the first stage
-xg3p wp zp vdd vss pi_inverter wn=1 wp=2.7 ; drives the output driver
-xg3n wn zn vdd vss pi_inverter wn=1 wp=2.7 ; drives the output driver
+xg2p yp wp vdd vss pi_inverter wn=0.7 wp=2 ; light load on the first stage
+xg2n yn wn vdd vss pi_inverter wn=0.7 wp=2 ; light load on the first stage
+xg3p wp zp vdd vss pi_inverter wn=1.5 wp=4 ; drives the fourth stage and a set-reset gate
+xg3n wn zn vdd vss pi_inverter wn=1.5 wp=4 ; drives the fourth stage and a set-reset gate
+xg4p zp up vdd vss pi_inverter wn=1.1 wp=2.75 ; p to n 2.5 for the duty's spread over ss and ff
+xg4n zn un vdd vss pi_inverter wn=1.1 wp=2.75 ; p to n 2.5 for the duty's spread over ss and ff
 cw_yp yp vss 3f $ wire estimate
 cw_yn yn vss 3f $ wire estimate
 cw_wp wp vss 3f $ wire estimate
 cw_wn wn vss 3f $ wire estimate
 cw_zp zp vss 3f $ wire estimate
 cw_zn zn vss 3f $ wire estimate
+cw_up up vss 3f $ wire estimate
+cw_un un vss 3f $ wire estimate
+
+* Set and reset. xn's crossing sets out through zn falling, xp's resets it
+* through up rising, so the reset takes one stage more. The gates' n and p
+* widths put back that stage at tt and hold the duty within about 0.5 % over
+* the n and p skew, ss and ff (converter design deck).
+xset zn up m vdd vss pi_nand wn=3 wp=1.65 ; reset stack against the set pfet, duty at tt
+xsetb zp un mb vdd vss pi_nand wn=3 wp=1.65 ; reset stack against the set pfet, duty at tt
+cw_m m vss 3f $ wire estimate
+cw_mb mb vss 3f $ wire estimate
 
 * output drivers and their cross-coupled pair
-xdrv zn out vdd vss pi_inverter wn=4 wp=10.6 ; slicer, demux and divider clocks, 30 fF of wire; n and p for the duty at every corner
-xdrvb zp outb vdd vss pi_inverter wn=4 wp=10.6 ; slicer, demux and divider clocks, 30 fF of wire; n and p for the duty at every corner
-xk out outb vdd vss pi_inverter wn=1 wp=2.5 ; a quarter of the driver
-xkb outb out vdd vss pi_inverter wn=1 wp=2.5 ; a quarter of the driver
+xb1 m k vdd vss pi_inverter wn=1.3 wp=4.5 ; drives the output driver, weak n for the duty over ss and ff
+xb1b mb kb vdd vss pi_inverter wn=1.3 wp=4.5 ; drives the output driver, weak n for the duty over ss and ff
+cw_k k vss 3f $ wire estimate
+cw_kb kb vss 3f $ wire estimate
+xdrv k out vdd vss pi_inverter wn=3.1 wp=9.7 ; slicer, demux and divider clocks, 30 fF of wire
+xdrvb kb outb vdd vss pi_inverter wn=3.1 wp=9.7 ; slicer, demux and divider clocks, 30 fF of wire
+xk out outb vdd vss pi_inverter wn=1 wp=2.5 ; a third of the driver
+xkb outb out vdd vss pi_inverter wn=1 wp=2.5 ; a third of the driver
 .ends pi_cmos
 
 .subckt pi_mixer ia iab qa qab t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 si sq clk clkb nbias vdd vss
@@ -207,20 +238,17 @@ xrln vdd outn vss sky130_fd_pr__res_high_po w=1 l=2.68 ; about 1.25 kohm
 cw_outp outp vss 20f $ wire estimate
 cw_outn outn vss 20f $ wire estimate
 
-* Three limiting stages: with one, the converter's delay followed the mixer's
-* amplitude and slope by up to 20 ps across a quadrant, and with two the
-* converter's input still took about 280 ps to cross at ss, slow enough that
-* the coupling's charge after a step moved the outputs by 2 to 2.7 ps.
+* Two limiting stages. With one, the converter's delay followed the mixer's
+* amplitude and slope by up to 20 ps across a quadrant. A third evens the
+* steps a little more, but with the set-reset converter it left the PI's
+* delay at ss past the 1 ns settling reading (11 ps off on the steps down).
 xlim outp outn mp mn nbias vdd vss pi_limit
 xlim2 mp mn kp kn nbias vdd vss pi_limit
-xlim3 kp kn lp ln nbias vdd vss pi_limit
 cw_mp mp vss 5f $ wire estimate
 cw_mn mn vss 5f $ wire estimate
 cw_kp kp vss 5f $ wire estimate
 cw_kn kn vss 5f $ wire estimate
-cw_lp lp vss 5f $ wire estimate
-cw_ln ln vss 5f $ wire estimate
-xcmos lp ln clk clkb vdd vss pi_cmos
+xcmos kp kn clk clkb vdd vss pi_cmos
 .ends pi_mixer
 
 .subckt pi i ib q qb ibias dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dsi dsq

@@ -346,8 +346,18 @@ follow from
 
    PM = arctan(2ζF) − F·ωn·λ,  λ = (M + 0.5)·T + t_PI,  F² = 2ζ² + √(1 + 4ζ⁴),
 
-with Kp = 2ζωnT and Ki = (ωnT)², where t_PI is the PI's mean delay from a code
-change to its settled phase, measured by the PI bench at each corner. A part
+with Kp = 2ζωnT and Ki = (ωnT)², where t_PI is the PI's delay in the loop,
+measured at each corner by the PI, blocks and lane benches. It is defined as
+the time from the code register's clock edge until the outputs carry the new
+phase, averaged over the 64 steps up of the walk. The PI's own part runs from
+the code pins' change to the instant halfway between the last rising edge of
+the four outputs that still lies nearer the old code's held phase and the first
+that lies nearer the new one, so the wait for the output's next edge, which the
+signed-vote run counts by sampling every bit at its own instant, is left out.
+The register's part is the kit's sky130_fd_sc_hd__dfxtp_4 in transistors at the
+corner, from its clock's 50 % point to a code pin's behind 400 µm of code wire
+(69 fF and 357 Ω) and the pin's gate load, the mean of a rising and a falling
+pin. A part
 does not know its corner, so one gain set serves all of them: the reset values
 of GAINS, written into rtl/regs.sv by model/gains.py (``make gains``) from the
 three corners' tables of the blocks bench. The gains are chosen where the

@@ -1132,6 +1132,124 @@ A first drawing of the third PI
    benches to the extraction with them; the second PI's drawing stays in
    signoff/pi.toml until the third one meets its duty row there.
 
+The runs of the next notes were made outside CI on 2026-12-22, on two design
+decks and on the PI bench. The PI design deck is the PI fed by ideal
+quadrature clocks of 60 ps edges at fixed codes and read over 40 to 60 ns from
+rest. The converter deck drives the last two limiting stages from an ideal
+differential 1 GHz sine and loads the converter with the PI's next stages. The
+PI bench is the bench of signoff/moirl.toml as it is now, one run a corner.
+sf and fs are at 25 C and 1.80 V.
+
+The converter's duty followed the process skew
+   The converter of 3d05f94 ran at 49.54 % duty at tt, 48.47 % at sf and
+   50.66 % at fs, and at 44.95 % at ss -40 C 1.71 V (PI design deck, code
+   0). Each output's rising edge came from one polarity of a chain and its
+   falling edge from the other, so the chain's rise and fall imbalance went
+   straight into the duty, and the first inverter, whose input is the slow
+   coupled swing, carried most of it. Both edges of an output are now timed
+   by rising crossings at the two coupled inputs, through two identical
+   chains, and a set-reset gate joins them.
+
+A set-reset gate one stage after the first inverter
+   Joining the chains at the second stage left that stage, driven by the
+   first inverter's slow edge (90 ps at tt), in one path and not the other,
+   and the duty still moved by 0.9 % either way at sf and fs. A set and a
+   reset can never pass the same number of stages, so the stage that one of
+   them passes alone must be a fast one: the gate now joins the third and
+   fourth stages.
+
+An odd output driver after the set-reset gate
+   With one inverter between the gate and the output, the output's rising
+   and falling edges passed that inverter in opposite directions, and the
+   duty moved by 0.75 % at sf and fs. With the gate itself as the output
+   driver the sf and fs runs came within 0.1 % of tt, but the stage that
+   only the reset passes scaled with the corner's speed and moved the duty
+   by 1.4 % at ss and 1.5 % at ff (converter deck). The gate now drives a
+   small node and two inverters drive the output.
+
+The duty's spread is tied to its centre
+   Every set of widths that centred tt at 50 % left about 1 % between ss
+   and ff on the converter deck (a search of 140 runs of seven corners),
+   because a gate whose reset takes one stage more is centred only by a
+   delay that scales with the corner, and the set gate's second pfet, which
+   the opposite chain turns on, adds a part that does not scale. Taking
+   that pfet out brought the skew back to 0.6 % either way. In the slow
+   corner the converter is both slower and hotter, which move the duty the
+   same way here, while in the old converter they had cancelled by chance.
+   The committed widths give 50.26 % at tt, 50.66 % at ss and 49.26 % at ff
+   on the PI bench.
+
+A third limiting stage put the PI's delay past the 1 ns reading at ss
+   The set-reset converter has two stages more than the old one. With three
+   limiting stages the PI's own delay at ss rose from 694 to 820 ps (PI
+   bench), the steps down across the sign-flip codes read 11.2 ps off 1 ns
+   after the change, the duty spread from 49.04 % at ff to 50.84 % at ss,
+   and the power at tt rose from 8.50 to 9.15 mW. With two limiting stages
+   the delay at ss is 779 ps, settle_ps 2.39 ps, the duty 49.26 to 50.66 %
+   and the power 8.56 mW. The steps then fall more across each quadrant, as
+   they did before the third stage went in: from 18.5 ps to 7.5 ps at ss
+   (10.8 ps with three), which leaves pi_step_min 1.5 ps at ss on the
+   schematic.
+
+Faster set-reset converters were not found
+   The gate as the output driver with a strong pfet was 25 to 50 ps slower
+   than the old chain on the converter deck, because the third stage then
+   also drives the reset stack, and balancing the duty took the pfet back
+   down. A gate at the second stage was 53 ps slower at ss and moved 0.85 %
+   with the skew. Cutting the reset stack with the second stage's output
+   loaded that stage so that it took 154 ps. None reached the old chain's
+   speed, so the committed converter is about 60 ps slower at tt and 85 ps
+   at ss than the one it replaces.
+
+The walk read the PI while it moved
+   The walk of 2 ns a code read every code 1 ns after its change, while the
+   converter's coupling still carried the charge of the steps before, so the
+   same step read 9.70 ps in the walk and 7.87 ps in the settling pass at ss
+   (CI run of 79c6590). Every code is now held 6 ns and its phase read on
+   the first rising edge at or after 5 ns. On the PI bench with the
+   converter of 3d05f94 this alone brought settle_ps to 0.75 ps at tt and
+   1.88 ps at ss: on held codes a single step settles within 1 ns, and only
+   a walk that keeps moving builds up the charge.
+
+Four segments from rest
+   The held walk is 388 ns long, so it runs as four segments of 16 codes
+   side by side, each from rest in its own run folder. Each segment pays the
+   start again: at ss a code read from rest comes within 0.3 ps of its final
+   phase after 45 ns and within 0.05 ps after 55 ns, so the start is 56 ns.
+   A code where one segment ends and the next begins is read twice, after
+   the walk and after rest, and the two readings must agree within 1 ps
+   (0.19 to 0.63 ps on the PI bench). A run of the four costs about 14
+   CPU-minutes a corner against 8 for the old deck, but takes about a third
+   of its wall time.
+
+Reading at 4 ns was not settled at ss
+   With two limiting stages the converter's input is slower, so a step's
+   charge on the coupling turns into more time: at ss three of the twelve
+   long holds moved by up to 0.54 ps between 4 ns and their twelfth
+   nanosecond. The phase is now read at or after 5 ns and the duty on the
+   cycle that starts at or after 4 ns, whose falling edge still comes before
+   the next change.
+
+A hold of exactly 6 ns biased t_PI
+   With every change at the same point of the input clock, the PI's own
+   delay, found between two output edges, kept up to 17 ps of where those
+   edges happened to fall (stand-in PI of tests/test_pi_bench.py). A hold of
+   6 ns and a sixteenth of a period, with each segment started a
+   sixty-fourth of a period later, spreads the 64 changes over the period,
+   and the stand-in's delay comes within 8 ps.
+
+The code register
+   A sky130_fd_sc_hd__dfxtp_1 driving 400 um of code wire and a pin took
+   601 ps at tt and 773 ps at ss from its clock edge to the pin, mostly its
+   slow rising edge. The logic's flow sizes a register that drives a port
+   with this load, so the bench takes the library's strongest flop,
+   sky130_fd_sc_hd__dfxtp_4 (279 ps at ff).
+
+A 20 ps time step is no cheaper
+   One segment at ff with a maximum step of 20 ps in place of 10 ps took the
+   same CPU time (about 290 s), because the edges set the step, and moved
+   the phases by 3 ps rms. The bench keeps 10 ps.
+
 Lane
 ----
 

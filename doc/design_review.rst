@@ -9,7 +9,8 @@ stood, was then read as built (cases D1 to D17), and the plan's second version
 was read once more (cases P1 to P5). The landing that drew the second PI was
 read as built (cases E1 to E15), and the plan's third version, which replaces
 that PI with a CML interpolator without loops, was read before it was built
-(cases F1 to F5). "Not built yet" means the part that
+(cases F1 to F5). The landing that put that interpolator in the lane on its
+schematic was read as built (cases G1 to G5). "Not built yet" means the part that
 carries the fix, or the run that covers it, does not exist yet. It then stands
 in signoff/pending.
 
@@ -587,3 +588,70 @@ Review of the third plan
      - moderate
      - Budget 8.5 mW.
      - PI bench (power_mw) at tt.
+
+Review of the third PI
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The PI rows and the model's tables were read while the PI still
+       moved: the walk read each code 1 ns after a change and moved every
+       2 ns, and the converter's 4 ns coupling carried the walk's charge. At
+       ss the same step read 9.70 ps in the walk and 7.87 ps in the settling
+       pass of the same run.
+     - serious
+     - Every code is held 6 ns and its phase read on the first rising edge
+       at or after 5 ns, in the PI, blocks and lane benches alike. Codes read
+       after the walk and after rest must agree within 1 ps, and the long
+       holds of the settling pass, which steps down across every sign-flip
+       code with holds of 12 ns, must not move by over 0.5 ps after 5 ns, or
+       no table figure is printed.
+     - PI bench (overlap_ps, hold_drift_ps, pi_monotonic, pi_step_min,
+       pi_step_max, pi_duty, pi_settle); blocks and lane benches
+       (pi_table_overlap_ps); tests/test_pi_bench.py and
+       tests/test_pi_table.py.
+   * - G2
+     - t_PI averaged in the wait for the output's next edge (about 0.5 ns),
+       which the signed-vote run already counts, and left out the code
+       register and the code wires.
+     - moderate
+     - t_PI is the PI's own delay from a code change until the outputs carry
+       the new phase, without the wait, plus the code register's
+       clock-to-q and the code wire from a transistor run of the kit's
+       flop at the corner.
+     - PI bench (t_pi_ps, pi_delay_ps, register_delay_ps); the stand-in
+       tests of tests/test_pi_bench.py and tests/test_pi_register.py.
+   * - G3
+     - The lane's vote zero was interpolated from offsets of -4, -2, +2 and
+       +4 codes, so it read exactly 0.00 whenever the votes at plus and minus
+       2 were unanimous.
+     - moderate
+     - The edge code steps through -4, -2, -1, 0, +1, +2 and +4, and the lane
+       prints the two offsets that bracket the zero and whether both were
+       unanimous, in which case the figure is a bound of half a step.
+     - Lane bench (vote_zero_steps, vote_zero_bracket_steps,
+       vote_zero_unanimous); tests/test_measure.py and tests/test_lane.py.
+   * - G4
+     - CI took 46.3 minutes, the PI walk being the serial part of the PI,
+       blocks and lane benches and of the fault run on the blocks bench.
+     - moderate
+     - The walk runs as four segments from rest, side by side, each with
+       its own start.
+     - CI wall time in the closing CI run.
+   * - G5
+     - The PI's duty followed the process's n and p skew: 48.3 to 48.6 % at
+       sf, so the lane did not start there, and 50.9 % at fs.
+     - serious
+     - Both edges of every output are timed by rising crossings at the two
+       coupled inputs of the converter, through identical chains joined by a
+       set-reset gate.
+     - PI bench (pi_duty) at tt, ss and ff; make skew (PI bench and lane at
+       sf and fs, recorded in the design notes).

@@ -49,8 +49,9 @@ class Corner:
     clock_rising_ps: dict = field(default_factory=dict)
     clock_duty_pct: dict = field(default_factory=dict)
 
-    # PI: mean delay from the code register's clock edge to the settled phase, from the PI table's
-    # run. It adds to the loop's latency. NaN until measured, and the loop refuses it so.
+    # PI: its delay in the loop, from the code register's clock edge until the outputs carry the
+    # new phase (t_PI, from the PI table's runs). It adds to the loop's latency. NaN until
+    # measured, and the loop refuses it so.
     t_pi_ps: float = float("nan")
 
     # slicer: decision instant after the clock's 50 % point, resolution of 20 mV, offset budget

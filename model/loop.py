@@ -52,11 +52,12 @@ def latency_word_clocks(demux_ps, rtl_ps):
 
 
 def loop_delay(M, t_pi_ps):
-    """Delay in word clocks from a word's last decision to its code's settled phase.
+    """Delay in word clocks from a word's last decision until the PI's outputs carry its code.
 
-    The latency M ends at the code register. The PI's own delay t_PI from that register's edge to
-    the settled phase comes after it, so the loop sees M + t_PI / T, and the continuous-time
-    formula's lambda is (M + 0.5) T + t_PI.
+    The latency M ends at the code register. The PI's delay t_PI from that register's edge until
+    its outputs carry the new phase comes after it, so the loop sees M + t_PI / T, and the
+    continuous-time formula's lambda is (M + 0.5) T + t_PI. The wait for the next output edge is
+    not part of t_PI, because the signed-vote run samples every bit at its own instant.
     """
     if not (math.isfinite(M) and M >= 0):
         raise ValueError(f"latency of {M} word clocks")

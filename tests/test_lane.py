@@ -140,7 +140,7 @@ def pwl_level(line, at):
 def test_code_pins_follow_the_steps():
     setup = setup_for_tests()
     steps = setup.steps()
-    assert [step.code for step in steps] == [11, 13, 17, 19]
+    assert [step.code for step in steps] == [11, 13, 14, 15, 16, 17, 19]
     data, edge = lane.code_schedules(setup)
     data_lines = lane.code_sources("d", data, VDD, setup.code_edge)
     edge_lines = lane.code_sources("e", edge, VDD, setup.code_edge)
@@ -165,7 +165,8 @@ def test_schedule_of_one_run():
     for step in steps:
         assert step.begin - step.change == pytest.approx(setup.step_settle)
         assert step.stop - step.begin == pytest.approx(16 * UNIT)
-    assert setup.steps_stop == pytest.approx(setup.window_stop + 4 * (1.5e-9 + 16 * UNIT))
+    assert setup.steps_stop == pytest.approx(setup.window_stop
+                                             + len(setup.step_offsets) * (1.5e-9 + 16 * UNIT))
     assert setup.stop == pytest.approx(setup.steps_stop + lane.READ_TAIL)
     assert setup.start + (setup.bits - 1) * UNIT >= setup.stop
 
@@ -251,7 +252,7 @@ def test_votes_find_the_lane_zero(lane_run):
     assert figures["vote_zero_steps"] == pytest.approx(1.3, abs=0.35)
     assert figures["votes_code_minus_4"] > 0 > figures["votes_code_plus_4"]
     assert figures["votes_code_minus_4"] == figures["transitions_code_minus_4"]
-    assert "votes_code" not in figures
+    assert figures["votes_code"] > 0 > figures["votes_code_plus_2"]
     assert min(figures[f"transitions_code_{side}_2"] for side in ("minus", "plus")) > 5
 
 

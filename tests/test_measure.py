@@ -282,3 +282,33 @@ def test_vote_zero_refuses_bad_tables():
         measure.vote_zero([0], [1], [8])
     with pytest.raises(measure.MeasureError):
         measure.vote_signs_ok([0], [1], [8])
+
+
+def test_vote_zero_between_unanimous_steps_is_a_bound():
+    # every vote early at 0 and every vote late at +1: the zero lies somewhere in between
+    offsets, transitions = [-4, -2, -1, 0, 1, 2, 4], [8, 8, 8, 8, 8, 8, 8]
+    found = measure.vote_zero_bracket(offsets, [8, 8, 8, 8, -8, -8, -8], transitions)
+    assert found == {"zero": 0.5, "low": 0.0, "high": 1.0, "unanimous": True}
+    order = [6, 3, 0, 5, 1, 4, 2]
+    votes = [8, 8, 8, 8, -8, -8, -8]
+    assert measure.vote_zero_bracket([offsets[k] for k in order], [votes[k] for k in order],
+                                     [transitions[k] for k in order]) == found
+
+
+def test_vote_zero_from_a_split_step_is_a_measurement():
+    # 6 of 8 early at 0 (a count of 4) and all late at +1: the zero sits at 1/3
+    offsets, transitions = [-4, -2, -1, 0, 1, 2, 4], [8, 8, 8, 8, 8, 8, 8]
+    found = measure.vote_zero_bracket(offsets, [8, 8, 8, 4, -8, -8, -8], transitions)
+    assert found["zero"] == pytest.approx(1 / 3, abs=1e-9)
+    assert (found["low"], found["high"], found["unanimous"]) == (0.0, 1.0, False)
+    # the same split on the late side moves the zero the other way
+    found = measure.vote_zero_bracket(offsets, [8, 8, 8, 8, -4, -8, -8], transitions)
+    assert found["zero"] == pytest.approx(2 / 3, abs=1e-9)
+    assert found["unanimous"] is False
+
+
+def test_vote_zero_bracket_of_a_run_of_zeros():
+    found = measure.vote_zero_bracket([-2, -1, 0, 1, 2], [6, 0, 0, -6, -8], [8, 8, 8, 8, 8])
+    assert found["zero"] == pytest.approx(-0.5)
+    assert (found["low"], found["high"]) == (-2.0, 1.0)
+    assert measure.vote_zero_bracket([-2, -1, 0, 1, 2], [6, 5, 3, 2, 1], [8, 8, 8, 8, 8]) is None

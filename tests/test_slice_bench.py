@@ -1,5 +1,7 @@
 import dataclasses
 import re
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -51,13 +53,48 @@ def test_a_failed_block_drops_the_simulations_not_yet_started(tmp_path, monkeypa
     monkeypatch.setattr(slice_bench.term, "legs_for_corner", lambda *arguments: (8, 50.0))
     monkeypatch.setattr(slice_bench.term, "term_sweep", lambda *arguments: {"up_code": 32, "dn_code": 32})
     monkeypatch.setattr(slice_bench.clock_path, "clock_delays", broken)
-    for module, name in ((pi_table, "phase_table"), (slice_bench.demux_timing, "demux_timing"),
+    for module, name in ((slice_bench.demux_timing, "demux_timing"),
                          (slice_bench.slicer_timing, "slicer_timing"), (slice_bench.pulse, "pulse_responses"),
                          (slice_bench.replica, "replica_tables"), (slice_bench.latency, "rtl_latency_ps")):
         monkeypatch.setattr(module, name, later(name))
+    table = [f"segment_{index}" for index in range(pi_table.SEGMENTS)] + ["register"]
+    monkeypatch.setattr(pi_table, "jobs", lambda *arguments: {name: later(name) for name in table})
     with pytest.raises(pi_table.SimulationError, match="unknown subckt"):
         slice_bench.measure_corner(tmp_path / "header", tmp_path / "cells", tmp_path, 1.8, "tt", 25.0)
-    assert started == ["phase_table", "clock"]
+    assert started == table[:-1] + ["clock"]
+
+
+def test_the_table_segments_run_side_by_side_first(tmp_path, monkeypatch):
+    started, running, most = [], set(), [0]
+    lock = threading.Lock()
+
+    def job(name, result=None):
+        def run(*arguments):
+            with lock:
+                started.append(name)
+                running.add(name)
+                most[0] = max(most[0], len(running))
+            time.sleep(0.2)
+            with lock:
+                running.discard(name)
+            if result is None:
+                raise pi_table.SimulationError(f"{name} stops the bench")
+            return result
+        return run
+
+    monkeypatch.setattr(slice_bench.term, "legs_for_corner", lambda *arguments: (8, 50.0))
+    monkeypatch.setattr(slice_bench.term, "term_sweep", lambda *arguments: {"up_code": 32, "dn_code": 32})
+    monkeypatch.setattr(slice_bench.clock_path, "clock_delays", job("clock"))
+    for module, name in ((slice_bench.demux_timing, "demux_timing"),
+                         (slice_bench.slicer_timing, "slicer_timing"), (slice_bench.pulse, "pulse_responses"),
+                         (slice_bench.replica, "replica_tables"), (slice_bench.latency, "rtl_latency_ps")):
+        monkeypatch.setattr(module, name, job(name, {}))
+    table = [f"segment_{index}" for index in range(pi_table.SEGMENTS)] + ["register"]
+    monkeypatch.setattr(pi_table, "jobs", lambda *arguments: {name: job(name, {}) for name in table})
+    with pytest.raises(pi_table.SimulationError, match="clock stops"):
+        slice_bench.measure_corner(tmp_path / "header", tmp_path / "cells", tmp_path, 1.8, "tt", 25.0)
+    assert sorted(started[:pi_table.SEGMENTS + 1]) == sorted(table[:-1] + ["clock"])
+    assert most[0] == pi_table.SEGMENTS + 1
 
 
 SHARING = re.compile(r"\bfcntl\b|\bflock\b|corner_runs|lru_cache|functools\.cache\b"

@@ -72,8 +72,8 @@ pi-extracted: venv layout
 	signoff extract signoff/pi.toml pi
 	TMPDIR=/tmp $(PYTHON) -m benches.pi_extracted
 
-# the PI bench over 20 mismatch samples at tt, kept out of CI (about 19 CPU-minutes and 5 minutes
-# a sample, its four segments side by side)
+# the PI bench over 20 mismatch samples at tt, kept out of CI (about 15 CPU-minutes a sample, its
+# two segments side by side)
 pi-mismatch: venv
 	signoff sim benches/pi_mismatch.toml pi --corner tt_025C_1v80 --samples 20 -j 2
 

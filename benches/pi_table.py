@@ -23,26 +23,31 @@ FAULT = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep 
 # Schedule of a segment, in ns. The start holds the segment's first code while the receivers and
 # the PI come up from rest. At ss, the slowest corner, a code read from rest comes within 0.3 ps of
 # its final phase after 45 ns and within 0.05 ps after 55 ns, so the first code is read at about
-# 55 ns. Four segments of 16 codes end on the four sign-flip codes, where the PI bench appends its
-# settling pass, so the segments of a bench are equally long. More segments would each pay the
-# start again for little wall time, because the sign-off runs several benches side by side on
-# eight cores.
+# 55 ns. The walk runs as two segments of 32 codes, side by side. Each segment pays the start
+# again, and the sign-off runs eight benches at a time, each ngspice holding about 0.65 GB, so
+# more segments would add CPU time and memory for little wall time.
 START_NS = 56.0
-HOLD_NS = 6.0 + PERIOD_PS / 16 / 1000
+SEGMENTS = 2
+HOLD_NS = 6.0 + (3 * PERIOD_PS / 4 / (CODES // SEGMENTS) - PERIOD_PS / CODES) / 1000
 READ_NS = 5.0
 DUTY_NS = 4.0
 EARLY_NS = 1.0
 LONG_NS = 12.0
+# A jump of about 15 codes to the next sign-flip code leaves the coupling a charge that still
+# moved the next holds by 0.8 ps at ss after 12 ns, so the hold after a jump is longer.
+JUMP_NS = 36.0
 MARGIN_NS = 0.1
-SEGMENTS = 4
 PIN_EDGE_NS = 0.02
 
-# A code is held 6 ns and a sixteenth of the input period, and segment k starts k/64 of a period
-# late, so the 64 changes fall at 64 different offsets against the input clock, 15.6 ps apart.
-# The PI's own delay after a change is found between two output edges, and with every change at
-# the same offset (a hold of exactly 6 ns) its mean kept up to 17 ps of where the edges happen to
-# fall; a stand-in with a known delay gives it within 8 ps this way.
-STAGGER_PS = PERIOD_PS / CODES
+# The four outputs rise a quarter period apart, so a change waits up to 250 ps for the next edge.
+# The PI's own delay is found between two output edges, and with every change at the same point
+# of that 250 ps grid (a hold of exactly 6 ns) its mean kept up to 17 ps of where the edges happen
+# to fall. A code moves the outputs by 15.6 ps, so a hold of 6 ns and 7.8 ps moves each change
+# 23.4 ps along the grid, three thirty-seconds of it, and the 32 changes of a segment fall at 32
+# different points; the second segment starts half of a thirty-second later, so the 64 changes
+# cover the grid every 3.9 ps. A stand-in with a known delay gives it within a few ps this way.
+GRID_PS = PERIOD_PS / 4
+STAGGER_PS = GRID_PS / CODES
 
 # The data codes where an axis sign flips; the edge mixer at code + 16 flips at the same set
 BOUNDARIES = (0, 16, 32, 48)
@@ -275,17 +280,21 @@ def code_levels(code):
 
 @dataclass(frozen=True)
 class Segment:
-    """One run from rest: the first code through the start, then steps up to the last code,
-    and on the PI bench the settling pass across the last code when it is a sign-flip code."""
+    """One run from rest: the first code through the start, then steps up to the last code, and
+    on the PI bench the settling pass across each sign-flip code of passes."""
 
     index: int
     first: int
     steps: int
-    settle: bool = False
+    passes: tuple = ()
 
     @property
     def last(self):
         return (self.first + self.steps) % CODES
+
+    @property
+    def settle(self):
+        return bool(self.passes)
 
     @property
     def start_ns(self):
@@ -297,20 +306,26 @@ class Segment:
 
     @property
     def long_codes(self):
-        """The settling pass's long holds: one above the sign-flip code, the code, one below."""
-        if not self.settle:
-            return ()
-        return tuple((self.last + offset) % CODES for offset in (1, 0, -1))
+        """The settling pass's long holds: for each of its sign-flip codes, one code above it,
+        the code and one below."""
+        return tuple((code + offset) % CODES for code in self.passes for offset in (1, 0, -1))
 
     def changes(self):
         """(time in ns, code) of every code change."""
         found = [(self.start_ns + n * HOLD_NS, (self.first + n + 1) % CODES) for n in range(self.steps)]
-        found += [(self.walk_end_ns + n * LONG_NS, code) for n, code in enumerate(self.long_codes)]
+        time_ns = self.walk_end_ns
+        for n, code in enumerate(self.long_codes):
+            found.append((time_ns, code))
+            time_ns += self.hold_ns(n)
         return found
+
+    def hold_ns(self, n):
+        """How long the settling pass's n-th long hold lasts."""
+        return JUMP_NS if n > 0 and n % 3 == 0 else LONG_NS
 
     @property
     def stop_ns(self):
-        return self.walk_end_ns + len(self.long_codes) * LONG_NS + MARGIN_NS
+        return self.walk_end_ns + sum(self.hold_ns(n) for n in range(len(self.long_codes))) + MARGIN_NS
 
     @property
     def name(self):
@@ -318,13 +333,20 @@ class Segment:
 
 
 def plan(settle=False, count=SEGMENTS):
-    """The walk cut into count segments of equal length; with settle, the settling pass is added
-    to the segments that end on a sign-flip code, which must be all four of them."""
+    """The walk cut into count segments of equal length. With settle, each segment holds the
+    settling pass across the sign-flip code it ends on, and the sign-flip codes that no segment
+    ends on are shared out among the segments, so that every one is crossed once."""
     cuts = [CODES * k // count for k in range(count)] + [CODES]
-    found = [Segment(index, cuts[index], cuts[index + 1] - cuts[index],
-                     settle and cuts[index + 1] % CODES in BOUNDARIES) for index in range(count)]
-    if settle and sorted(segment.last for segment in found if segment.settle) != sorted(BOUNDARIES):
-        raise ValueError(f"{count} segments do not end on every sign-flip code {BOUNDARIES}")
+    ends = [cuts[index + 1] % CODES for index in range(count)]
+    spare = [code for code in BOUNDARIES if code not in ends]
+    found = []
+    for index in range(count):
+        passes = ()
+        if settle:
+            passes = tuple([ends[index]] if ends[index] in BOUNDARIES else []) + tuple(spare[index::count])
+        found.append(Segment(index, cuts[index], cuts[index + 1] - cuts[index], passes))
+    if settle and sorted(code for segment in found for code in segment.passes) != sorted(BOUNDARIES):
+        raise ValueError(f"{count} segments do not cross every sign-flip code {BOUNDARIES} once")
     return found
 
 
@@ -338,8 +360,9 @@ def control(segment, stop_ns=None):
         times += [time_ns * 1e-9, (time_ns + PIN_EDGE_NS) * 1e-9]
     lines = [".control",
              f"* segment {segment.index}: code {segment.first} from rest, up to code {segment.last}"
-             + (f", then codes {', '.join(map(str, segment.long_codes))} held {LONG_NS:g} ns each"
-                if segment.settle else ""),
+             + (f", then codes {', '.join(map(str, segment.long_codes))} held {LONG_NS:g} ns each, "
+                f"{JUMP_NS:g} ns after a jump"
+                if segment.passes else ""),
              "save " + " ".join(WAVES),
              "op",
              "let level = v(level)",
@@ -487,7 +510,7 @@ def read_segment(segment, trace):
 
     pin = PIN_EDGE_NS / 2 * 1e-9
     result = {"first": segment.first, "last": segment.last, "held": {}, "early": {}, "delay_ps": {},
-              "down": {}, "drift": {}, "ten": None, "vdd": trace.vdd}
+              "down": {}, "drift": {}, "ten": {}, "vdd": trace.vdd}
 
     # the first code, read where a hold before the first change would be read
     rest = (segment.start_ns - HOLD_NS) * 1e-9
@@ -510,17 +533,21 @@ def read_segment(segment, trace):
     result["charge"] = trace.charge(start, stop)
     result["span"] = stop - start
 
-    # settling pass: long holds above, at and below the sign-flip code
+    # settling pass: long holds above, at and below each sign-flip code. The hold above follows a
+    # step up or a jump, so only the two after it are steps down.
+    result["ten"] = {}
     for n, (time_ns, code) in enumerate(changes[segment.steps:]):
         change = time_ns * 1e-9 + pin
-        late = each(lambda name: trace.phase(name, trace.rise(name, change + (LONG_NS - 1) * 1e-9)))
-        result["drift"][code] = each(
-            lambda name: folded(trace.reading(name, change + READ_NS * 1e-9)[0] - late[name]))
-        if n > 0:
+        late = each(lambda name: trace.phase(name, trace.rise(name, change + (segment.hold_ns(n) - 1) * 1e-9)))
+        # a hold after a jump says nothing of the walk's single steps
+        if n == 0 or n % 3:
+            result["drift"][code] = each(
+                lambda name: folded(trace.reading(name, change + READ_NS * 1e-9)[0] - late[name]))
+        if n % 3:
             result["down"][code] = each(lambda name: folded(
                 trace.phase(name, trace.rise(name, change + EARLY_NS * 1e-9)) - late[name]))
-        if code == segment.last:
-            result["ten"] = each(lambda name: trace.ten_cycles(name, change + EARLY_NS * 1e-9))
+        if n % 3 == 1:
+            result["ten"][code] = each(lambda name: trace.ten_cycles(name, change + EARLY_NS * 1e-9))
     return result
 
 
@@ -698,8 +725,9 @@ def assemble(readings, register, settle=False):
     if settle:
         downs = {code: row for reading in readings for code, row in reading["down"].items()}
         drifts = [row for reading in readings for row in reading["drift"].values()]
-        tens = {reading["last"]: reading["ten"] for reading in readings if reading["ten"] is not None}
-        if len(downs) != 2 * len(BOUNDARIES) or len(drifts) != 3 * len(BOUNDARIES) \
+        tens = {code: row for reading in readings for code, row in reading["ten"].items()}
+        jumps = sum(len(segment.passes) - 1 for segment in plan(True))
+        if len(downs) != 2 * len(BOUNDARIES) or len(drifts) != 3 * len(BOUNDARIES) - jumps \
                 or len(tens) != len(TEN_CYCLE_CODES):
             raise SimulationError(f"the settling pass gives {len(downs)} steps down, {len(drifts)} "
                                   f"long holds and {len(tens)} ten-cycle duties")

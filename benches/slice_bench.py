@@ -23,12 +23,12 @@ from model.corner import OUTPUTS, Corner
 # share of the loop latency runs from clk_db's edge that takes it to the capture at rxclk_250.
 NEWEST_SAMPLE = "d1q2"
 
-# Block simulations, each one ngspice on one thread. The PI table's four segments are the longest
-# jobs, so they start first and run side by side, and one more worker takes the clock path beside
-# them; the shorter jobs fill the workers as the segments end. Each run on the kit's models holds
-# about 0.6 GB (the clock path about 1 GB), about 3.5 GB for the bench at once, and a sign-off run
-# holds several benches at a time. SLICE_BENCH_WORKERS sets another count.
-WORKERS = int(os.environ.get("SLICE_BENCH_WORKERS", str(pi_table.SEGMENTS + 1)))
+# Block simulations, each one ngspice on one thread, as many at a time as the PI table has
+# segments. The segments are the longest jobs, so they start first and run side by side, and the
+# shorter jobs follow. Each run on the kit's models holds about 0.65 GB (the clock path about
+# 1 GB), and a sign-off run holds eight benches at a time, so more workers ran the machine's
+# 24 GB out of memory. SLICE_BENCH_WORKERS sets another count.
+WORKERS = int(os.environ.get("SLICE_BENCH_WORKERS", str(pi_table.SEGMENTS)))
 
 
 def environment():

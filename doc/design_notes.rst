@@ -1211,16 +1211,19 @@ The walk read the PI while it moved
    1.88 ps at ss: on held codes a single step settles within 1 ns, and only
    a walk that keeps moving builds up the charge.
 
-Four segments from rest
-   The held walk is 388 ns long, so it runs as four segments of 16 codes
+Two segments from rest
+   The held walk is 386 ns long, so it runs as two segments of 32 codes
    side by side, each from rest in its own run folder. Each segment pays the
    start again: at ss a code read from rest comes within 0.3 ps of its final
    phase after 45 ns and within 0.05 ps after 55 ns, so the start is 56 ns.
-   A code where one segment ends and the next begins is read twice, after
-   the walk and after rest, and the two readings must agree within 1 ps
-   (0.19 to 0.63 ps on the PI bench). A run of the four costs about 14
-   CPU-minutes a corner against 8 for the old deck, but takes about a third
-   of its wall time.
+   The code where one segment ends and the next begins is read twice, after
+   the walk and after rest, and the two readings must agree within 1 ps. The
+   PI bench adds to each segment the settling pass across two sign-flip
+   codes. A first version cut the walk into four segments and ran every
+   block simulation of the blocks and lane benches five at a time; in a CI
+   run the sign-off's eight benches then held 35 ngspice runs of about
+   0.65 GB each, the machine's 24 GB ran out and the kernel killed runs. Two
+   segments, and two block simulations at a time, keep it to about 20.
 
 Reading at 4 ns was not settled at ss
    With two limiting stages the converter's input is slower, so a step's
@@ -1231,12 +1234,13 @@ Reading at 4 ns was not settled at ss
    the next change.
 
 A hold of exactly 6 ns biased t_PI
-   With every change at the same point of the input clock, the PI's own
-   delay, found between two output edges, kept up to 17 ps of where those
-   edges happened to fall (stand-in PI of tests/test_pi_bench.py). A hold of
-   6 ns and a sixteenth of a period, with each segment started a
-   sixty-fourth of a period later, spreads the 64 changes over the period,
-   and the stand-in's delay comes within 8 ps.
+   With every change at the same point against the outputs' edges, which
+   come 250 ps apart, the PI's own delay, found between two of those edges,
+   kept up to 17 ps of where they happened to fall (stand-in PI of
+   tests/test_pi_bench.py). A hold of 6 ns and 7.8 ps moves each change
+   23.4 ps along that grid, and with the second segment started 3.9 ps later
+   the 64 changes cover it every 3.9 ps; the stand-in's delay then comes
+   within 10 ps.
 
 The code register
    A sky130_fd_sc_hd__dfxtp_1 driving 400 um of code wire and a pin took
@@ -1249,6 +1253,33 @@ A 20 ps time step is no cheaper
    One segment at ff with a maximum step of 20 ps in place of 10 ps took the
    same CPU time (about 290 s), because the edges set the step, and moved
    the phases by 3 ps rms. The bench keeps 10 ps.
+
+The PI and the lane at sf and fs
+   With the converter of 3d05f94 the lane's clock path settled its PI
+   outputs at 48.3 to 48.6 % duty at sf, so the lane found no settled clock
+   and did not run, and at 50.9 % at fs. With the set-reset converter
+   (``make skew``, one run a bench and corner outside CI on 2026-12-22) the
+   PI bench's duty farthest from 50 % over the held codes is 49.47 to
+   49.51 % on the four outputs at sf and 50.34 to 50.38 % at fs (49.73 and
+   50.29 % over ten cycles), its steps run from
+   10.24 to 18.86 ps and from 10.15 to 19.12 ps, and settle_ps is 0.92 and
+   1.29 ps.
+   The lane carries 127 of 127 bits at both, at the logic's codes 5 and 3,
+   with clk_d and clk_db within 49.58 to 50.24 % and 49.99 to 50.57 % over
+   its compare window, an eye of 574 and 575 mV and 0.954 and 0.968 UI, and
+   its vote zero at +0.33 and +0.13 steps from the logic's code.
+
+The mismatch samples do not settle in 5 ns
+   Two mismatch samples at tt (``make pi-mismatch`` cut to two samples,
+   2026-12-22, outside CI) on the committed schematic printed no table
+   figure: their long holds still moved by up to 0.96 and 1.83 ps between
+   5 ns and the twelfth nanosecond, and a code read after rest and after the
+   walk differed by 1.38 and 2.77 ps. Their duty over ten cycles ran from
+   45.7 to 55.9 %. The converter's first inverters and their replica are
+   minimum devices, so mismatch takes each coupled input off its inverter's
+   trip point, onto a slower part of its edge, where the coupling's charge
+   turns into more time. They are to be sized for matching when the block
+   is drawn.
 
 Lane
 ----

@@ -643,7 +643,7 @@ Review of the third PI
      - CI took 46.3 minutes, the PI walk being the serial part of the PI,
        blocks and lane benches and of the fault run on the blocks bench.
      - moderate
-     - The walk runs as four segments from rest, side by side, each with
+     - The walk runs as two segments from rest, side by side, each with
        its own start.
      - CI wall time in the closing CI run.
    * - G5

@@ -117,7 +117,8 @@ def test_start_that_has_not_settled_withholds_the_table(tmp_path):
 
 def test_long_holds_that_still_move_withhold_the_table(tmp_path):
     result = measure(tmp_path, "100p", "2n")
-    assert result["unsettled_holds"] == 12
+    # every long hold after a single step; the holds after the jumps between passes are not judged
+    assert result["unsettled_holds"] == 12 - (len(pi_table.BOUNDARIES) - pi_table.SEGMENTS)
     assert 0.5 < result["hold_drift_ps"] < 2
     assert any("long holds" in reason for reason in result["withheld"])
     assert result["settle_ps"] > 5
@@ -135,25 +136,29 @@ def test_segments_make_every_step_up_once_and_read_each_boundary_twice():
             [segments[index - 1].last for index in range(len(segments))]
         lengths = {round(segment.stop_ns - segment.start_ns, 9) for segment in segments}
         assert len(lengths) == 1
-    assert sorted(segment.last for segment in pi_table.plan(True) if segment.settle) == [0, 16, 32, 48]
-    with pytest.raises(ValueError):
-        pi_table.plan(True, count=2)
+    assert sorted(code for segment in pi_table.plan(True) for code in segment.passes) == [0, 16, 32, 48]
+    for segment in pi_table.plan(True):
+        assert segment.passes[0] == segment.last
+    assert [segment.passes for segment in pi_table.plan(True, count=4)] == [(16,), (32,), (48,), (0,)]
 
 
 def test_settling_pass_holds_above_at_and_below_each_sign_flip_code():
     for segment in pi_table.plan(True):
         changes = segment.changes()
         tail = changes[segment.steps:]
-        assert [code for _, code in tail] == [(segment.last + 1) % 64, segment.last, (segment.last - 1) % 64]
+        assert [code for _, code in tail] == [(code + offset) % 64 for code in segment.passes
+                                              for offset in (1, 0, -1)]
         assert all(later - earlier >= 12 for (earlier, _), (later, _) in zip(tail, tail[1:]))
         assert segment.stop_ns - tail[-1][0] >= 12
         walk = changes[:segment.steps]
         assert all(later - earlier >= 6 for (earlier, _), (later, _) in zip(walk, walk[1:]))
 
 
-def test_changes_fall_at_every_offset_against_the_input_clock():
-    offsets = sorted(round((time * 1000) % 1000 / 15.625, 6) for segment in pi_table.plan()
-                     for time, _ in segment.changes())
+def test_changes_fall_at_every_offset_against_the_output_edges():
+    # the outputs rise 250 ps apart and move 15.625 ps a code, so a change to code c meets the
+    # edges of code c - 1 at (time - 15.625 (c - 1)) modulo 250 ps
+    offsets = sorted(round(((time * 1000 - 15.625 * (code - 1)) % 250) / 3.90625, 6)
+                     for segment in pi_table.plan() for time, code in segment.changes())
     assert offsets == list(range(64))
 
 
@@ -227,7 +232,7 @@ def test_command_fails_on_a_failed_segment(tmp_path, monkeypatch, capsys):
         monkeypatch.setenv(name, value)
 
     def run_segment(header, cells, folder, segment):
-        if segment.index == 2:
+        if segment.index == 1:
             raise SimulationError("ngspice exited with 1")
         return {}
 

@@ -215,14 +215,15 @@ def readings(tables=None, duties=None, rest=None, early=None, delays=None, downs
                      for code in codes if code != drop},
             "early": {code: {name: early[name][code] for name in OUTPUTS} for code in codes},
             "delay_ps": {code: delays[code] for code in codes},
-            "down": {}, "drift": {}, "ten": None,
+            "down": {}, "drift": {}, "ten": {},
         }
-        for code in segment.long_codes:
-            reading["drift"][code] = {name: drifts.get((code, name), 0.1) for name in OUTPUTS}
-        for code in segment.long_codes[1:]:
-            reading["down"][code] = {name: downs.get((code, name), -0.25) for name in OUTPUTS}
-        if segment.settle:
-            reading["ten"] = {name: tens.get((segment.last, name), 50.0) for name in OUTPUTS}
+        for n, code in enumerate(segment.long_codes):
+            if n == 0 or n % 3:
+                reading["drift"][code] = {name: drifts.get((code, name), 0.1) for name in OUTPUTS}
+            if n % 3:
+                reading["down"][code] = {name: downs.get((code, name), -0.25) for name in OUTPUTS}
+        for code in segment.passes:
+            reading["ten"][code] = {name: tens.get((code, name), 50.0) for name in OUTPUTS}
         found.append(reading)
     return found
 
@@ -298,14 +299,14 @@ def test_boundary_read_after_rest_must_agree_with_the_walk(shift, withheld):
 
 @pytest.mark.parametrize("order", [(0.4, -2.5), (-2.5, 0.4)])
 def test_overlap_is_the_largest_in_either_order(order):
-    rest = {(0, "clk_d"): order[0], (48, "clk_e"): order[1]}
+    rest = {(0, "clk_d"): order[0], (32, "clk_e"): order[1]}
     assert assemble(readings(rest=rest), REGISTER, settle=True)["overlap_ps"] == pytest.approx(2.5)
 
 
 def test_overlap_wraps_round_the_period():
     tables = {name: uniform(OFFSETS[name]) for name in OUTPUTS}
-    tables["clk_d"] = uniform(999.8 - 16 * LSB)
-    result = assemble(readings(tables, rest={(16, "clk_d"): -999.5}), REGISTER, settle=True)
+    tables["clk_d"] = uniform(999.8 - 32 * LSB)
+    result = assemble(readings(tables, rest={(32, "clk_d"): -999.5}), REGISTER, settle=True)
     assert result["overlap_ps"] == pytest.approx(0.5)
 
 
@@ -368,7 +369,7 @@ def test_code_read_twice_fails():
 
 def test_missing_part_of_the_settling_pass_fails():
     found = readings()
-    found[2]["ten"] = None
+    found[1]["ten"].popitem()
     with pytest.raises(SimulationError, match="settling pass"):
         assemble(found, REGISTER, settle=True)
     found = readings()

@@ -93,8 +93,8 @@ def test_the_table_segments_run_side_by_side_first(tmp_path, monkeypatch):
     monkeypatch.setattr(pi_table, "jobs", lambda *arguments: {name: job(name, {}) for name in table})
     with pytest.raises(pi_table.SimulationError, match="clock stops"):
         slice_bench.measure_corner(tmp_path / "header", tmp_path / "cells", tmp_path, 1.8, "tt", 25.0)
-    assert sorted(started[:pi_table.SEGMENTS + 1]) == sorted(table[:-1] + ["clock"])
-    assert most[0] == pi_table.SEGMENTS + 1
+    assert sorted(started[:pi_table.SEGMENTS]) == sorted(table[:-1])
+    assert most[0] == pi_table.SEGMENTS
 
 
 SHARING = re.compile(r"\bfcntl\b|\bflock\b|corner_runs|lru_cache|functools\.cache\b"

@@ -144,7 +144,11 @@ code held 3 ns and read at 2 ns) the largest step is 19.90 ps (at ss) and it is 
 corner with steps of 7.9 to 19.9 ps. Over 20 mismatch samples at tt on the schematic (`make
 pi-mismatch`, one run outside CI on 2026-12-21, with the 3 ns hold) the static duty spreads from 36.0
 to 62.2 % and one table in 20 is monotonic: the converter and its duty trim are not yet designed for
-mismatch. Over 20 mismatch samples at tt on the third PI's schematic (`make pi-mismatch`, one run outside CI on 2026-12-21 on the schematic of 3d05f94) every table is monotonic and the largest step is 20.18 to 27.46 ps, but one sample's smallest step is 4.76 ps and the duty at single codes spreads from 39.6 to 57.8 % (pi_mismatch in signoff/pending).
+mismatch. Over 20 mismatch samples at tt on the third PI's schematic of 3d05f94 (`make pi-mismatch`, one run outside CI
+on 2026-12-21, with that version's walk of 2 ns a code) every table is monotonic and the largest step is 20.18 to
+27.46 ps, but one sample's smallest step is 4.76 ps and the duty at single codes spreads from 39.6 to 57.8 %. On
+the committed schematic and bench two samples (2026-12-22) print no table figure, because their held codes still
+move by up to 0.96 and 1.83 ps after 5 ns (pi_mismatch in signoff/pending).
 
 pytest keeps two listed misses, marked as expected failures: below ωnT = 1/(5M) the delay-aware formula
 holds within 3° of the discrete-time loop for latencies from 1 to 8 word clocks and damping from 0.5 to
@@ -170,7 +174,8 @@ The commands set up what they need (a Python virtual environment in .venv).
 | `make crossings` | the lane's clock path from rest at the three corners and at ss -40 C 1.71 V and ff 125 C 1.71 V, with a table of settle time, duty and skew at the PI's outputs |
 | `make pi-wires` | the second PI's bench on its schematic with every wire estimate doubled, at the three corners |
 | `make pi-extracted` | the second PI's bench on its extraction at the three corners (about 58 CPU-minutes a corner) |
-| `make pi-mismatch` | the PI bench over 20 mismatch samples at tt on the third PI's schematic (about 9 CPU-minutes a sample) |
+| `make pi-mismatch` | the PI bench over 20 mismatch samples at tt on the third PI's schematic (about 17 CPU-minutes and 6 minutes a sample) |
+| `make skew` | the PI bench and the lane at sf and fs (25 C, 1.80 V), the process's n and p skew |
 | `make gains` | writes the loop's reset gains into rtl/regs.sv from model/gains_inputs.json, which `python -m model.gains inputs` makes from the blocks bench's runs at the three corners |
 
 `make bench BENCH=pi CORNER=ss_125C_1v71` runs any one bench at one corner.

@@ -180,7 +180,7 @@ are 32, and the CDRs are held until calibration ends.
      - bit 0 loopback (0), bit 1 cdr_freeze (0), bit 2 retrain, self-clearing
    * - 0x01
      - GAINS
-     - [9:0] kp (37), [25:16] ki (35), in cdr_filter's units; the reset values are
+     - [9:0] kp (42), [25:16] ki (29), in cdr_filter's units; the reset values are
        written by model/gains.py
    * - 0x02
      - CAL_TIMEOUT
@@ -244,6 +244,10 @@ swapped, and the two trip codes are averaged, which cancels the comparator's
 offset. A reference resistor outside the range drives the search to an end
 code and holds it there until the time-out sets cal_fail, and training then
 stops with train_done set.
+The termination codes are found in training and are not tracked after it,
+so CTRL retrain must be set after the die temperature has moved. Codes found
+at one end of the temperature range and held at the other fall outside 45 to
+55 Ω.
 
 The calibration range is the span of reference resistors that calibrate at
 either sign of the comparator's 3σ offset (24 mV), so a part with any offset

@@ -50,9 +50,9 @@ proves no error rate.
 | energy | lane.energy_pj_per_bit (schematic) | at most 40 pJ/bit | 19.06 | | | met |
 | model eye height against the lane | lane.eye_height_error_pct (model against schematic) | at most 20 % | 0.04 | 0.27 | 0.07 | met |
 | model eye width against the lane | lane.eye_width_error_pct (model against schematic) | at most 20 % | 0.52 | 0.36 | 0.19 | met |
-| PI monotonic | pi.monotonic (third PI, schematic) | 1 | 1 | 1 | 1 | met on the schematic, pending on the layout (pi_layout) |
-| PI smallest step | pi.step_min_ps (third PI, schematic) | at least 6 ps | 12.33 | 9.70 | 13.36 | met on the schematic, pending on the layout (pi_layout) |
-| PI largest step | pi.step_max_ps (third PI, schematic) | at most 30 ps | 17.93 | 18.06 | 18.71 | met on the schematic, pending on the layout (pi_layout) |
+| PI monotonic | pi.monotonic (third PI, schematic) | 1 | 1 | 1 | 1 | met on the schematic at tt, ss and ff; the schematic fails pi_step_min at ss -40 °C 1.71 V; pending on the layout (pi_layout) |
+| PI smallest step | pi.step_min_ps (third PI, schematic) | at least 6 ps | 12.33 | 9.70 | 13.36 | met on the schematic at tt, ss and ff; the schematic fails pi_step_min at ss -40 °C 1.71 V; pending on the layout (pi_layout) |
+| PI largest step | pi.step_max_ps (third PI, schematic) | at most 30 ps | 17.93 | 18.06 | 18.71 | met on the schematic at tt, ss and ff; the schematic fails pi_step_min at ss -40 °C 1.71 V; pending on the layout (pi_layout) |
 | slicer resolution, 20 mV | slicer.resolve_ps (schematic) | at most 350 ps at ss | | 313 | | met |
 | slicer offset, 20 samples | slicer.offset_mv (schematic) | reported (stretch) | 7.38 | | | sigma of 20 samples, stretch |
 | loop phase margin at the measured latency | blocks.phase_margin_deg (model, reset gains) | at least 50 deg | 53.3 | 52.9 | 51.4 | met |

@@ -269,15 +269,15 @@ each end, which must calibrate, and 1 % outside, which must fail.
    * - tt_025C_1v80
      - 75.20
      - 167.62
-     - blocks bench, CI run of 3d05f94
+     - blocks bench, CI run of 6648863
    * - ss_125C_1v71
      - 87.87
      - 197.77
-     - blocks bench, CI run of 3d05f94
+     - blocks bench, CI run of 6648863
    * - ff_n40C_1v89
      - 63.72
      - 141.98
-     - blocks bench, CI run of 3d05f94
+     - blocks bench, CI run of 6648863
 
 A wire locks when its checker sees 256 error-free words in a row and its
 detector casts at least 1024 early-plus-late votes over them, so a wire stuck
@@ -344,7 +344,7 @@ The latency M, in word clocks, runs from the slicer's decision to the PI code
 that it moves, and is kept as a real number: the demux's share in ps from its
 transistor simulation at the corner (the newest sample's clock edge to the
 rxclk_250 edge that captures it) plus the RTL's share in ps from the Icarus
-latency bench at its worst probe (27,994 ps). In the CI run of 3d05f94 M is 3.977 at tt,
+latency bench at its worst probe (27,994 ps). In the CI run of 6648863 M is 3.977 at tt,
 3.989 at ss and 3.969 at ff, inside the architecture's budget of 4. The gains
 follow from
 
@@ -385,7 +385,7 @@ Results
 Every row of the specification, with its figure at each corner, its source
 (model, schematic or extracted layout) and its status, is in the results table
 of the README. Every figure here comes from the same run: the CI run of commit
-3d05f94 on 2026-12-21 (``HOME=$(mktemp -d) CI=true bash .ci/run`` in a fresh
+6648863 on 2026-12-22 (``HOME=$(mktemp -d) CI=true bash .ci/run`` in a fresh
 clone). The lane and every bench run the third PI on its schematic. The
 transistor figures are from the schematic with estimated wire loads, and the
 model's figures come from block simulations made in that run at the same
@@ -410,9 +410,9 @@ with the third PI.
      - 21, 20
    * - PI code of the lane's wire
      - logic on the model
-     - 8
-     - 16
-     - 62
+     - 4
+     - 9
+     - 59
    * - calibration range of the reference at ±24 mV of comparator offset (ohm)
      - model on the replica's tables
      - 75.2 to 167.6
@@ -435,24 +435,24 @@ with the third PI.
      - 3.969
    * - PI delay t_PI (ps) and loop delay (word clocks)
      - schematic
-     - 1153, 4.121
-     - 1384, 4.162
-     - 989, 4.092
+     - 950, 4.096
+     - 1213, 4.140
+     - 781, 4.067
    * - edge mixer's largest step over the nominal
      - schematic
-     - 1.109
-     - 1.113
-     - 1.197
+     - 1.200
+     - 1.231
+     - 1.249
    * - effective damping and ωnT at the reset gains
      - model
-     - 1.67, 0.0356
-     - 1.67, 0.0356
-     - 1.73, 0.0370
+     - 1.69, 0.0364
+     - 1.71, 0.0369
+     - 1.72, 0.0371
    * - locked dither, worst of 8 seeds (UI)
      - model
-     - 0.026
      - 0.021
-     - 0.025
+     - 0.016
+     - 0.023
    * - peak-distortion eye, height (mV) and width (UI)
      - model
      - 574, 0.969
@@ -465,9 +465,9 @@ with the third PI.
      - 438
    * - timing budget margin (UI)
      - model
-     - 0.521
-     - 0.528
-     - 0.540
+     - 0.559
+     - 0.560
+     - 0.542
    * - slicer decision after its clock's 50 % point (ps)
      - schematic
      - 52.4
@@ -475,19 +475,19 @@ with the third PI.
      - 31.9
    * - clock path settled from rest at the PI's outputs, own run (ns)
      - schematic
-     - 20.4
-     - 27.8
-     - 15.5
+     - 21.0
+     - 26.4
+     - 20.6
    * - PI power (mW)
      - schematic
-     - 8.50
-     - 7.80
-     - 9.26
+     - 8.56
+     - 7.86
+     - 9.32
    * - lane: energy (pJ/bit)
      - schematic
-     - 19.06
-     - 17.56
-     - 20.98
+     - 19.12
+     - 17.62
+     - 21.03
 
 
 Drawn PI
@@ -525,7 +525,7 @@ Energy at tt
 ------------
 
 Energy per bit at tt_025C_1v80, from the lane's supplies over its 127-bit
-compare window, with 2 Gb/s on the wire (the lane of the CI run of 3d05f94,
+compare window, with 2 Gb/s on the wire (the lane of the CI run of 6648863,
 which `make lane` repeats). The clock wires' drivers, terminations and
 receivers, and the fifteen dummy PI inputs, are shared by 16 data wires and
 counted as one sixteenth.
@@ -540,11 +540,11 @@ counted as one sixteenth.
    * - termination, VREF, slicers, demuxes and divider
      - 9.03
    * - PI with its bias (third version)
-     - 4.20
+     - 4.26
    * - clock wires over 16
      - 1.88
    * - total, against at most 40
-     - 19.06
+     - 19.12
 
 
 Not built yet
@@ -555,11 +555,11 @@ budgets yet, and each stands in signoff/pending: the OpenROAD flow of
 moirl_rx and its slack and route rows, the third PI's settling within 2 ps
 1 ns after a code change, a
 layout of the third PI and with it the PI rows and the lane on an extracted
-netlist within the area budget, the third PI's duty and smallest step over
-mismatch (39.6 to 57.8 % and 4.76 ps over 20 samples at tt, make pi-mismatch
-outside CI), the bathtub at 1e-12 and the
-stretch row's figure, the word-clock divider, and the clock path at the
-crossing ss -40 C 1.71 V. Five planted faults are caught: the slicer's
+netlist within the area budget, the third PI over
+mismatch (two samples at tt on the committed schematic, make pi-mismatch
+outside CI, whose held codes did not settle within 5 ns), the bathtub at 1e-12 and the
+stretch row's figure, the word-clock divider, and the clock path and the
+PI's smallest step at the crossing ss -40 C 1.71 V. Five planted faults are caught: the slicer's
 swapped inputs (by slicer_resolve), a reversed vote sign in the logic (by
 the rtl bench), bit 5 of the termination weighted as two units (by
 term_reach_dn at ss, where the pull-down half cannot reach 100 ohm), a PI

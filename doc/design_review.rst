@@ -655,3 +655,9 @@ Review of the third PI
        set-reset gate.
      - PI bench (pi_duty) at tt, ss and ff; make skew (PI bench and lane at
        sf and fs, recorded in the design notes).
+   * - G6
+     - No bench walks the PI at ss -40 C 1.71 V, where its schematic fails
+       pi_step_min.
+     - serious
+     - Open. The drawn PI must meet the row there.
+     - pi_layout in signoff/pending.

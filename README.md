@@ -26,11 +26,10 @@ bench sources. The logic and the model are 16 wires wide.
 ## Results
 
 Every row of the specification, with the figure that judges it at tt_025C_1v80, ss_125C_1v71 and
-ff_n40C_1v89, all from one run: the CI run of commit 3d05f94 on 2026-12-21,
-`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (34.6 minutes on 8 cores, 190 CPU-minutes
-sampled from /proc; `make test` runs `signoff run` on signoff/moirl.toml and, beside it, signoff/pi.toml).
-The CI run of commit e8c7767 on 2026-12-21, with the same circuits and benches, printed the same PI and
-loop figures and passed in 31.8 minutes and 162 CPU-minutes.
+ff_n40C_1v89, all from one run: the CI run of commit 6648863 on 2026-12-22,
+`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (39.2 minutes on 8 cores, 231 CPU-minutes
+from /proc/stat; `make test` runs `signoff run` on signoff/moirl.toml and, beside it, signoff/pi.toml).
+The commits after it change only the README, the datasheet, the design review and signoff/pending.
 The lane and every bench run the PI's third version (blocks/pi.sp) on its schematic with estimated wire
 loads; it is not drawn yet, so the PI rows judge the schematic and not an extracted layout (pi_layout in
 signoff/pending). The model's figures come from block simulations made in the same run at the same corner,
@@ -43,21 +42,21 @@ proves no error rate.
 |---|---|---|---|---|---|---|
 | termination | blocks.term_ohm (schematic, logic's codes) | 45 to 55 ohm | 52.1 | 52.3 | 51.8 | met |
 | return loss, 50 MHz to 2 GHz | blocks.return_loss_db (schematic, logic's codes) | at least 15 dB | 20.2 | 19.7 | 20.8 | met |
-| eye height at the pad | lane.eye_height_mv (schematic) | at least 300 mV | 575 | 578 | 639 | met |
-| eye width at the pad | lane.eye_width_ui (schematic) | at least 0.65 UI | 0.964 | 0.974 | 0.975 | met |
+| eye height at the pad | lane.eye_height_mv (schematic) | at least 300 mV | 576 | 577 | 637 | met |
+| eye width at the pad | lane.eye_width_ui (schematic) | at least 0.65 UI | 0.964 | 0.975 | 0.975 | met |
 | PRBS7 at typical | lane.bits_correct (schematic) | 127 of 127 | 127 | | | met |
 | PRBS7 at every corner | lane.bits_correct (schematic) | 127 of 127 | 127 | 127 | 127 | met |
-| energy | lane.energy_pj_per_bit (schematic) | at most 40 pJ/bit | 19.06 | | | met |
-| model eye height against the lane | lane.eye_height_error_pct (model against schematic) | at most 20 % | 0.04 | 0.27 | 0.07 | met |
-| model eye width against the lane | lane.eye_width_error_pct (model against schematic) | at most 20 % | 0.52 | 0.36 | 0.19 | met |
+| energy | lane.energy_pj_per_bit (schematic) | at most 40 pJ/bit | 19.12 | | | met |
+| model eye height against the lane | lane.eye_height_error_pct (model against schematic) | at most 20 % | 0.14 | 0.21 | 0.30 | met |
+| model eye width against the lane | lane.eye_width_error_pct (model against schematic) | at most 20 % | 0.46 | 0.29 | 0.26 | met |
 | PI monotonic | pi.monotonic (third PI, schematic) | 1 | 1 | 1 | 1 | met on the schematic at tt, ss and ff; the schematic fails pi_step_min at ss -40 °C 1.71 V; pending on the layout (pi_layout) |
-| PI smallest step | pi.step_min_ps (third PI, schematic) | at least 6 ps | 12.33 | 9.70 | 13.36 | met on the schematic at tt, ss and ff; the schematic fails pi_step_min at ss -40 °C 1.71 V; pending on the layout (pi_layout) |
-| PI largest step | pi.step_max_ps (third PI, schematic) | at most 30 ps | 17.93 | 18.06 | 18.71 | met on the schematic at tt, ss and ff; the schematic fails pi_step_min at ss -40 °C 1.71 V; pending on the layout (pi_layout) |
+| PI smallest step | pi.step_min_ps (third PI, schematic) | at least 6 ps | 10.12 | 7.57 | 12.63 | met on the schematic at tt, ss and ff; the schematic fails pi_step_min at ss -40 °C 1.71 V; pending on the layout (pi_layout) |
+| PI largest step | pi.step_max_ps (third PI, schematic) | at most 30 ps | 18.77 | 19.25 | 19.52 | met on the schematic at tt, ss and ff; the schematic fails pi_step_min at ss -40 °C 1.71 V; pending on the layout (pi_layout) |
 | slicer resolution, 20 mV | slicer.resolve_ps (schematic) | at most 350 ps at ss | | 313 | | met |
 | slicer offset, 20 samples | slicer.offset_mv (schematic) | reported (stretch) | 7.38 | | | sigma of 20 samples, stretch |
-| loop phase margin at the measured latency | blocks.phase_margin_deg (model, reset gains) | at least 50 deg | 53.3 | 52.9 | 51.4 | met |
+| loop phase margin at the measured latency | blocks.phase_margin_deg (model, reset gains) | at least 50 deg | 52.6 | 51.5 | 51.7 | met |
 | training time | blocks.training_us (logic on the model) | at most 10 us | 6.28 | 6.28 | 6.28 | met |
-| tracking, 200 ppm ramp | blocks.tracking_error_ui (model, reset gains) | at most 0.15 UI | 0.072 | 0.081 | 0.072 | met |
+| tracking, 200 ppm ramp | blocks.tracking_error_ui (model, reset gains) | at most 0.15 UI | 0.080 | 0.097 | 0.076 | met |
 | timing margin at 1e-12 | blocks.timing_margin_ui (model estimate) | at least 0.3 UI (stretch) | | | | bathtub not built (stretch), pending |
 | logic bench failures | rtl.failures (logic on the model) | 0 | 0 | | | met |
 | logic bench cases | rtl.cases (logic on the model) | at least 6 | 10 | | | met |
@@ -70,38 +69,34 @@ The project adds its own rows, for cases found in the design reviews:
 | Row | Figure (source) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | demux bit map, 20 mV and 450 mV | demux.bits_wrong (schematic) | 0 of 160 | 0 | 0 | 0 | met |
-| lane's vote zero from the logic's code | lane.vote_zero_steps (schematic against the model's code) | -4 to 4 PI steps | +0.00 | +0.00 | +0.00 | met |
+| lane's vote zero from the logic's code | lane.vote_zero_steps (schematic against the model's code) | -4 to 4 PI steps | +0.58 | +0.88 | +0.50 | met |
 | lane's vote sign four codes either side | lane.vote_sign_ok (schematic) | 1 | 1 | 1 | 1 | met |
 | clock receiver duty cycle | clkpath.duty_pct (schematic) | 49 to 51 % | 50.14 | 50.14 | 49.70 | met |
 | clock receiver skew | clkpath.skew_ps (schematic) | at most 5 ps | 1.14 | 3.81 | 4.39 | met |
 | clock receiver start-up | clkpath.startup_ns (schematic) | at most 20 ns | 14.1 | 17.8 | 10.0 | met |
-| PI settled 1 ns after a code change | pi.settle_ps (third PI, schematic) | at most 2 ps | no figure | no figure | no figure | pending (pi_settle): long holds still move, so no figure |
-| PI duty at every code | pi.duty_pct (third PI, schematic) | 49 to 51 % | 49.10 | 49.21 | 49.20 | met |
+| PI settled 1 ns after a code change | pi.settle_ps (third PI, schematic) | at most 2 ps | 0.98 | 2.10 | 1.07 | missed at ss, pending (pi_settle) |
+| PI duty at every code | pi.duty_pct (third PI, schematic) | 49 to 51 % | 50.27 | 50.69 | 49.21 | met |
 | termination's pull-down half at code 63 | term_reach.dn_ohm (schematic) | at most 100 ohm | 70.1 | 86.9 | 57.6 | met |
 | termination's pull-up half at code 63 | term_reach.up_ohm (schematic) | at most 100 ohm | 77.2 | 88.8 | 66.4 | met |
 
-The PI bench also gives, at tt / ss / ff: the mean delay from a code change to the settled phase
-t_PI 1153 / 1384 / 989 ps, the duty over ten whole cycles
-49.49 / 49.50 / 49.26 % (output farthest from 50 %),
-and the PI's power 8.50 / 7.80 / 9.26 mW, against 8.5 mW at tt (8.502, pi_power in signoff/pending).
-The deck withholds settle_ps because 8 / 12 / 8 of its long holds' edges still moved by over 0.5 ps
-after 2 ns: while the walk moves the code every 2 ns, the converter's coupling carries a charge of the
-steps that leaks away over about 4 ns (pi_settle in signoff/pending).
-A converter without the coupling was tried as the third attempt and not kept: it kept no charge, but on
-the PI bench in a working copy (outside CI, 2026-12-21) it read 14.75 ps at ss, where the edge read 1 ns
-after a change left the mixer before the mixer had moved (design notes, A DC-coupled converter is too slow
-at ss). The row stays unmet after these three recorded attempts.
+The PI bench also gives, at tt / ss / ff: the PI's delay in the loop t_PI 950 / 1213 / 781 ps, of
+which 602 / 753 / 503 ps are the PI's own and the rest the code register and its wire, the duty over
+ten whole cycles 50.18 / 50.62 / 49.22 % (output farthest from 50 %), and the PI's power
+8.56 / 7.86 / 9.32 mW, against 8.5 mW at tt (pi_power in signoff/pending). The worst reading 1 ns
+after a code change at ss is a step down across a sign-flip code (2.10 ps, and 1.89 ps for the steps
+up), so pi_settle misses at ss by 0.10 ps; three attempts at the row are recorded in signoff/pending.
 
-The loop runs at the reset gains kp 44 and ki 30, which model/gains.py
-chose on the three corners' tables of blocks bench runs made outside CI on 2026-12-21, with the PI's
-output drivers at n 3 um and p 7.9 um before they went to n 4 um and p 10.6 um for the lane's clock window
-(the drivers move t_PI by under 1.5 ps and leave the steps within 0.1 ps). In this run the loop latency M
-is 3.977 / 3.989 / 3.969 word clocks and, with t_PI, the loop delay 4.121 / 4.162 / 4.092 word clocks.
-The codes that the logic found, termination up and down and the lane wire's PI code: 32, 31, 8 at tt;
-44, 46, 16 at ss; 21, 20, 62 at ff. The calibration range in ohms of the reference resistor at ±24 mV of
+The loop runs at the reset gains kp 42 and ki 29, which model/gains.py chose from blocks bench runs
+at the three corners made outside CI before the PI walk took its present hold (model/gains_inputs.json).
+In this run they give a phase margin of 52.6 / 51.5 / 51.7° and a tracking error of
+0.080 / 0.097 / 0.076 UI, at a damping of 1.69 / 1.71 / 1.72 and ωnT of 0.0364 / 0.0369 / 0.0371. The
+loop latency M is 3.977 / 3.989 / 3.969 word clocks and, with t_PI, the loop delay
+4.096 / 4.140 / 4.067 word clocks.
+The codes that the logic found, termination up and down and the lane wire's PI code: 32, 31, 4 at tt;
+44, 46, 9 at ss; 21, 20, 59 at ff. The calibration range in ohms of the reference resistor at ±24 mV of
 comparator offset (blocks bench, model.plant.calibration_range) is 75.2 to 167.6 at tt, 87.9 to 197.8 at
-ss and 63.7 to 142.0 at ff. In the lane's compare window clk_d and clk_db stay within 49.11 to 49.82 %
-at tt, 49.13 to 50.64 % at ss and 49.07 to 50.29 % at ff, against the lane's clock window of 49 to 51 %
+ss and 63.7 to 142.0 at ff. In the lane's compare window clk_d and clk_db stay within 49.85 to 50.42 %
+at tt, 49.60 to 50.86 % at ss and 49.07 to 50.44 % at ff, against the lane's clock window of 49 to 51 %
 (lane_clock_window in signoff/pending).
 
 ### The drawn PI
@@ -168,7 +163,7 @@ The commands set up what they need (a Python virtual environment in .venv).
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the lane bench at tt_025C_1v80 through `signoff sim`: its own block simulations that the model reads, the logic trained on the model, then the transistor lane at the codes it found, and prints its figures (19.4 CPU-minutes in the CI run of 3d05f94, its own block simulations included) |
+| `make lane` | runs the lane bench at tt_025C_1v80 through `signoff sim`: its own block simulations that the model reads, the logic trained on the model, then the transistor lane at the codes it found, and prints its figures (26 minutes of wall time at tt in the CI run of 6648863, beside the other benches, its own block simulations included) |
 | `make test` | the test command: the RTL build and the PI's layout, then pytest beside `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the second PI into build/layout/pi.gds with layout/pi.py (needs `$PYTHON_EXE`, a Python with the klayout module) |
 | `make crossings` | the lane's clock path from rest at the three corners and at ss -40 C 1.71 V and ff 125 C 1.71 V, with a table of settle time, duty and skew at the PI's outputs |

@@ -83,8 +83,17 @@ def corner_inputs(folder):
         loop.table_steps(table)
     except (KeyError, TypeError, ValueError) as error:
         raise GainsError(f"{path}: {error}") from error
-    return {"name": corner.name, "run": str(folder), "corner_sha256": digest(path),
+    return {"name": corner.name, "run": run_name(folder), "corner_sha256": digest(path),
             "latency_word_clocks": latency, "t_pi_ps": float(corner.t_pi_ps), "clk_e_ps": table}
+
+
+def run_name(folder):
+    """The run folder from its checkout's build folder on, so that the inputs name no folder
+    outside the checkout that made them."""
+    parts = Path(folder).absolute().parts
+    if "build" not in parts:
+        return Path(folder).name
+    return str(Path(*parts[parts.index("build"):]))
 
 
 def digest(path):

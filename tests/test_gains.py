@@ -89,6 +89,13 @@ def test_inputs_from_three_runs(tmp_path):
     assert gains.check_inputs(json.loads(json.dumps(inputs)), CORNERS) == inputs
 
 
+def test_inputs_name_the_run_from_its_build_folder(tmp_path):
+    folder = tmp_path / "checkout" / "build" / "signoff" / "blocks" / "tt_025C_1v80"
+    save_run(folder, "tt_025C_1v80")
+    assert gains.corner_inputs(folder)["run"] == "build/signoff/blocks/tt_025C_1v80"
+    assert gains.run_name(tmp_path / "elsewhere") == "elsewhere"
+
+
 def test_inputs_name_every_corner_once(tmp_path):
     folders = runs(tmp_path, {})
     with pytest.raises(gains.GainsError):

@@ -244,6 +244,7 @@ swapped, and the two trip codes are averaged, which cancels the comparator's
 offset. A reference resistor outside the range drives the search to an end
 code and holds it there until the time-out sets cal_fail, and training then
 stops with train_done set.
+
 The termination codes are found in training and are not tracked after it,
 so CTRL retrain must be set after the die temperature has moved. Codes found
 at one end of the temperature range and held at the other fall outside 45 to

@@ -29,7 +29,8 @@ Every row of the specification, with the figure that judges it at tt_025C_1v80, 
 ff_n40C_1v89, all from one run: the CI run of commit 6648863 on 2026-12-22,
 `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (39.2 minutes on 8 cores, 231 CPU-minutes
 from /proc/stat; `make test` runs `signoff run` on signoff/moirl.toml and, beside it, signoff/pi.toml).
-The commits after it change only the README, the datasheet, the design review and signoff/pending.
+The CI run of commit 22c895b on 2026-12-22, which changes only the documents and the run folders' names
+that model/gains_inputs.json records, printed every bench figure the same (48.7 minutes, 291 CPU-minutes).
 The lane and every bench run the PI's third version (blocks/pi.sp) on its schematic with estimated wire
 loads; it is not drawn yet, so the PI rows judge the schematic and not an extracted layout (pi_layout in
 signoff/pending). The model's figures come from block simulations made in the same run at the same corner,

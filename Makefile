@@ -56,11 +56,15 @@ pending:
 lane: venv
 	signoff sim signoff/moirl.toml lane --corner $(CORNER)
 
-# the lane's clock path from rest at the three corners and at the crossings of the ranges
+# each block's shortest bench at the crossings of the specification's ranges and with the
+# passives against the transistors (benches/crossings.toml), then the lane's clock path from rest
+# at the three corners and the crossings; kept out of CI (about 100 CPU-minutes)
 crossings: venv
 	mkdir -p build
-	$(PYTHON) -m benches.clock_path --crossings --folder build/crossings > build/crossings.txt; \
-	status=$$?; cat build/crossings.txt; exit $$status
+	signoff sim benches/crossings.toml blocks pi slicer demux clkpath term_reach -j 4 \
+	  --out build/crossings_blocks; status=$$?; \
+	$(PYTHON) -m benches.clock_path --crossings --folder build/crossings > build/crossings.txt \
+	  || status=1; cat build/crossings.txt; exit $$status
 
 # the PI on the schematic with every wire estimate doubled, at the three corners
 pi-wires: venv
@@ -85,8 +89,8 @@ skew: venv
 	done
 
 # the loop's reset gains in rtl/regs.sv, from model/gains_inputs.json. That file is remade from
-# the blocks bench's run folders at the three corners by
-# $(PYTHON) -m model.gains inputs RUN_TT RUN_SS RUN_FF
+# the blocks bench's run folders at the three corners and the crossings that model/gains.py
+# names by $(PYTHON) -m model.gains inputs RUN ...
 gains: venv
 	$(PYTHON) -m model.gains write
 

@@ -28,8 +28,8 @@ xk2 d1 c1 vdd vss clk_rx_inv wn=0.5 wp=1.335
 * predrivers, each trimmed by its own output's loop
 xtc c1 c2 ctlb vdd vss clk_rx_trim wn=1 wp=2.67 wtn=2 wtp=5
 xtd d1 d2 ctl vdd vss clk_rx_trim wn=1 wp=2.67 wtn=2 wtp=5
-xk3 c2 d2 vdd vss clk_rx_inv wn=0.42 wp=1.12
-xk4 d2 c2 vdd vss clk_rx_inv wn=0.42 wp=1.12
+xk3 c2 d2 vdd vss clk_rx_inv wn=1.25 wp=3.34 ; keeps d2 the inverse of c2 at ss -40 C, where the two trims part
+xk4 d2 c2 vdd vss clk_rx_inv wn=1.25 wp=3.34 ; keeps d2 the inverse of c2 at ss -40 C, where the two trims part
 
 * output drivers for about 250 fF each
 * The keepers on out and outb line up the two paths' mean delay. The loops
@@ -37,8 +37,8 @@ xk4 d2 c2 vdd vss clk_rx_inv wn=0.42 wp=1.12
 * cannot do because the drivers' rise and fall delays differ by corner.
 xdo d2 out vdd vss clk_rx_inv wn=6 wp=16.8
 xdb c2 outb vdd vss clk_rx_inv wn=6 wp=16.8
-xk5 out outb vdd vss clk_rx_inv wn=1.5 wp=4.2
-xk6 outb out vdd vss clk_rx_inv wn=1.5 wp=4.2
+xk5 out outb vdd vss clk_rx_inv wn=1 wp=2.8 ; a sixth of the driver: at 1.5 um both duties sat low at ss -40 C
+xk6 outb out vdd vss clk_rx_inv wn=1 wp=2.8 ; a sixth of the driver: at 1.5 um both duties sat low at ss -40 C
 
 * mid-supply reference and loop bias
 * Every cap of the reference, the averages and the loop nodes is split

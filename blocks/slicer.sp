@@ -6,8 +6,8 @@
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; fast integration at ss
 
 * input pair
-xinp midp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; area for offset, short for speed
-xinn midn inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; area for offset, short for speed
+xinp midp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt for overdrive at ss -40 C 1.71 V, area for offset
+xinn midn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt for overdrive at ss -40 C 1.71 V, area for offset
 
 * cross-coupled latch
 xlnp outp_sa outn_sa midp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regeneration gm
@@ -16,10 +16,12 @@ xlpp outp_sa outn_sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 xlpn outn_sa outp_sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, it only restores the losing side
 
 * reset to vdd while clk is low
-xrop outp_sa clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; light load on the latch
-xron outn_sa clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; light load on the latch
-xrmp midp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; clears the pair drains
-xrmn midn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; clears the pair drains
+* At 0.6 um the reset left the two latch nodes about 200 mV apart at ss -40 C
+* 1.71 V, and the slicer repeated its last decision against a 20 mV input.
+xrop outp_sa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; resets the latch fully in 460 ps at ss -40 C
+xron outn_sa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; resets the latch fully in 460 ps at ss -40 C
+xrmp midp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; clears the pair drains in 460 ps at ss -40 C
+xrmn midn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; clears the pair drains in 460 ps at ss -40 C
 
 * set and reset drive
 xsetp setp outp_sa vdd vss slicer_inverter wn=0.5 wp=1 ; light load on the latch node

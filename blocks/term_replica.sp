@@ -17,24 +17,24 @@ xvref vref vdd vss vref_div
 
 * node select
 xselinv sel selb vdd vss term_replica_inv ; minimum, static
-xselpin pin pick selb sel vdd vss term_replica_tgate
-xselnode node pick sel selb vdd vss term_replica_tgate
+xselpin pin pick selb sel vdd vss term_replica_switch
+xselnode node pick sel selb vdd vss term_replica_switch
 
 * The reference passes through a copy of the node select, one switch on and
 * one off, so both comparator inputs see the same switches and wire. With
 * vref straight into the swap, the slicer's kickback settled more slowly on
 * the selected node and moved the trip at tt by 16 to 20 mV in both
 * orientations, which swapping cannot cancel.
-xrefon vref refpick vdd vss vdd vss term_replica_tgate
-xrefoff vref refpick vss vdd vdd vss term_replica_tgate
+xrefon vref refpick vdd vss vdd vss term_replica_switch
+xrefoff vref refpick vss vdd vdd vss term_replica_switch
 
 * input swap
 * With swap low, out is high when the selected node is above vref.
 xswapinv swap swapb vdd vss term_replica_inv ; minimum, static
-xpickp pick inp swapb swap vdd vss term_replica_tgate
-xrefn refpick inn swapb swap vdd vss term_replica_tgate
-xpickn pick inn swap swapb vdd vss term_replica_tgate
-xrefp refpick inp swap swapb vdd vss term_replica_tgate
+xpickp pick inp swapb swap vdd vss term_replica_switch
+xrefn refpick inn swapb swap vdd vss term_replica_switch
+xpickn pick inn swap swapb vdd vss term_replica_switch
+xrefp refpick inp swap swapb vdd vss term_replica_switch
 
 * clock buffer and comparator
 xclk1 clk clkb vdd vss term_replica_inv fingers=2 wp=2 ; light load on the word clock
@@ -209,6 +209,16 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
 .ends term_replica_nand
+
+* Signal switches of the node select, the reference and the swap. They pass
+* levels near mid-supply, where standard-Vt devices were both nearly off at
+* ss -40 C 1.71 V: the comparator inputs kept the slicer's kickback and sat
+* up to 60 mV off their node. The lvt pfet is long and wide, because at
+* 0.35 um it left 3 mV on the node at ff 125 C 1.71 V.
+.subckt term_replica_switch a b on off vdd vss
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; conducts at mid-supply cold
+xp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.42 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; conducts at mid-supply cold, leaks little hot
+.ends term_replica_switch
 
 * Every load of these switches is a gate, so they carry no DC current and
 * their size only sets a settling time of a few tens of ps. The default

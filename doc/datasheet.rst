@@ -14,6 +14,13 @@ every 4 ns.
 
 The supply is 1.8 V ±5 % from -40 to 125 °C. The sign-off corners are
 tt_025C_1v80, ss_125C_1v71 (high R and C) and ff_n40C_1v89 (low R and C).
+Each block's shortest bench also runs, outside CI (``make crossings``), at
+ss -40 C 1.71 V, ff 125 C 1.71 V, ss 125 C 1.71 V with low R and C and
+ff -40 C 1.89 V with high R and C. The blocks meet the sign-off's rows at
+these points, with the reset gains chosen over them, except the PI. At
+ss -40 C 1.71 V it does not settle within its bench from rest, so neither
+the blocks bench nor the lane has run there, and at ff -40 C 1.89 V with
+high R and C one of its long holds moves 0.007 ps more than its bench allows.
 
 Blocks
 ------
@@ -180,7 +187,7 @@ are 32, and the CDRs are held until calibration ends.
      - bit 0 loopback (0), bit 1 cdr_freeze (0), bit 2 retrain, self-clearing
    * - 0x01
      - GAINS
-     - [9:0] kp (42), [25:16] ki (29), in cdr_filter's units; the reset values are
+     - [9:0] kp (39), [25:16] ki (28), in cdr_filter's units; the reset values are
        written by model/gains.py
    * - 0x02
      - CAL_TIMEOUT
@@ -559,8 +566,9 @@ layout of the third PI and with it the PI rows and the lane on an extracted
 netlist within the area budget, the third PI over
 mismatch (two samples at tt on the committed schematic, make pi-mismatch
 outside CI, whose held codes did not settle within 5 ns), the bathtub at 1e-12 and the
-stretch row's figure, the word-clock divider, and the clock path and the
-PI's smallest step at the crossing ss -40 C 1.71 V. Five planted faults are caught: the slicer's
+stretch row's figure, the word-clock divider, the clock path's start-up at
+the PI's outputs, and the PI's settling at the crossing ss -40 C 1.71 V and
+with high passives at ff -40 C 1.89 V. Five planted faults are caught: the slicer's
 swapped inputs (by slicer_resolve), a reversed vote sign in the logic (by
 the rtl bench), bit 5 of the termination weighted as two units (by
 term_reach_dn at ss, where the pull-down half cannot reach 100 ohm), a PI

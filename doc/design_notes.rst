@@ -230,6 +230,22 @@ vref under kickback
    before each decision, so the model takes the value the comparator sees in
    the transient.
 
+Switches off at mid-supply at ss -40 C
+   At ss -40 C 1.71 V (a crossing of the specification's ranges, outside the
+   sign-off corners) both halves of the select, reference and swap switches
+   were nearly off at the 0.85 to 0.95 V that they pass. The comparator
+   inputs kept the slicer's kickback and sat up to 60 mV above their node
+   (0.943 V against 0.879 V at code 33), and the blocks bench stopped there.
+   The slicer's larger reset devices (below) made it worse, but the old
+   slicer also left 20 mV. These switches now have lvt devices of their own
+   (term_replica_switch), and the enable switches keep theirs. With the lvt
+   pfet at its shortest length (2/0.35 um) the node at ff 125 C 1.71 V sat
+   3 mV off, over the bench's 1.5 mV, and at 0.5 um ss -40 C failed again.
+   At 4/0.42 um the largest node error is 0.34 mV at ss -40 C and 1.32 mV at
+   ff 125 C, and 0.11, 0.31 and 0.13 mV at tt, ss and ff (0.51, 0.70 and
+   0.24 mV before), with the same flip codes (the replica alone at each
+   corner, outside CI).
+
 Block simulations for the model
 -------------------------------
 
@@ -245,6 +261,20 @@ Gains written by the benches per corner
    rtl/regs.sv and the training writes nothing. On those same first-PI tables
    it chose kp 24, ki 30, with 55.1, 50.1 and 55.6 degrees and 0.139, 0.141
    and 0.141 UI of tracking error.
+
+Gains at the passives crossing
+   At ss 125 C 1.71 V with low resistors and capacitors the PI's steepest
+   edge-mixer step is 20.58 ps, 1.32 nominal steps against 1.23 at the
+   steepest sign-off corner, because the buffers' RC poles round the clocks
+   less. The reset gains of that time (kp 42, ki 29) left 49.4 deg there
+   (blocks bench, make crossings). A part does not know its corner, so
+   model/gains.py now takes the design inputs at the sign-off corners and at
+   the crossings where the PI gives a settled table (ss -40 C 1.71 V is left
+   out, see the PI's notes), and holds 51 deg at the steepest table with the
+   longest delay. From the blocks bench's runs of 2026-12-23 it chose kp 39
+   and ki 28: 51.5 deg at that crossing and 53.4 to 54.2 deg at the sign-off
+   corners in the model, for about 0.12 UI of tracking error at the design
+   point.
 
 PI delay missing from the latency
    The margin and the tracking run stopped at the code register. The loop
@@ -399,6 +429,16 @@ The PI did not start at ss -40 C
    an edge on any output in 44 ns. The finished second PI has not been run
    there yet.
 
+The cold-crossing keepers are back
+   The keepers of 1.25/3.34 um across c2 and d2 and of 1/2.8 um on the
+   outputs had been taken out again because the second PI's duty loops did
+   not settle behind them at ss. The third PI has no loop. With these keepers
+   the clkpath deck holds 4.5 ps of skew at ss -40 C 1.71 V (12.9 ps before),
+   3.1 and 2.5 ps with the passives against the transistors (5.3 and 5.6 ps
+   before) and 0.6 to 2.9 ps at the three corners, with duty within 49.8 to
+   50.2 % and start-up within 16.8 ns everywhere. The receiver's delay grew
+   by about 40 ps.
+
 Slicer, demultiplexers and divider
 ----------------------------------
 
@@ -426,6 +466,17 @@ A wrong decision gave no figure
    edge, and a slicer that decided the wrong way printed nothing, which reads
    as a broken run rather than a failed row. An edge whose outputs do not both
    reach the right side within the cycle now counts as a whole clock period.
+
+The slicer repeated its last decision at ss -40 C
+   At ss -40 C 1.71 V the 0.6 um reset devices left the two latch nodes
+   about 200 mV apart at the end of the 460 ps reset, and the slicer repeated
+   its last decision against a 20 mV input of the other sign. The slicer deck
+   read a wrong decision (1000 ps) and the demux deck lost 10 of 160 bits.
+   Reset devices of 1.5 um clear the latch there (440 ps to resolve 20 mV),
+   and an lvt input pair brings that to 265 ps, and to 244 ps at ss 125 C
+   (313 ps before). The offset over 20 samples went from 7.38 to 5.65 mV
+   sigma at tt on the slicer deck. The PI bench's copy of the slicer's clock
+   devices follows the new reset devices.
 
 Phase interpolator
 ------------------
@@ -1280,6 +1331,23 @@ The mismatch samples do not settle in 5 ns
    trip point, onto a slower part of its edge, where the coupling's charge
    turns into more time. They are to be sized for matching when the block
    is drawn.
+
+The PI does not settle at ss -40 C within its bench
+   At ss -40 C 1.71 V the PI bench (``make crossings``, one run outside CI
+   on 2026-12-23) found 6 of its 10 long holds still moving by up to 1.88 ps
+   between 5 ns and their last nanosecond, and 48.86 % duty over ten cycles,
+   so it prints no table. The lane's clock path from rest there still had
+   clk_d at 48.2 % at 44 ns, so neither the blocks bench nor the lane can run
+   at that crossing. The converter's trip reference is the slow node: the
+   shorted replica inverter sits near weak inversion there and recovers from
+   the power-up kick of the coupled inputs over about 60 ns. On the PI alone,
+   fed by inverters from ideal sources, the duty reached 49.02 % at 50 ns and
+   49.47 % at 75 ns, and with the trip reference held by a source it reached
+   49.31 % at 40 ns. At ff -40 C 1.89 V with high resistors and capacitors
+   one long hold moved by 0.507 ps against the bench's 0.5 ps, so that run
+   prints no table either (49.32 % duty). A stronger replica, sized for
+   matching as the mismatch samples also ask, is the next step; both stand
+   in signoff/pending.
 
 Lane
 ----

@@ -10,7 +10,8 @@ was read once more (cases P1 to P5). The landing that drew the second PI was
 read as built (cases E1 to E15), and the plan's third version, which replaces
 that PI with a CML interpolator without loops, was read before it was built
 (cases F1 to F5). The landing that put that interpolator in the lane on its
-schematic was read as built (cases G1 to G5). "Not built yet" means the part that
+schematic was read as built (cases G1 to G6), and each block's shortest
+bench was then run at the crossings of the ranges (cases H1 to H5). "Not built yet" means the part that
 carries the fix, or the run that covers it, does not exist yet. It then stands
 in signoff/pending.
 
@@ -261,10 +262,10 @@ Review of the first lane
        fails otherwise.
      - lane bench at every corner (settle figures); tests/test_lane.py and
        tests/test_measure.py. make crossings runs the lane's clock path from
-       rest at ss -40 C 1.71 V and ff 125 C 1.71 V: the mended receiver
-       starts at both, but neither the first PI nor an unfinished copy of the
-       second gave an output edge at the cold crossing. The finished second
-       PI has not been run there (clk_rx_cold_ss in signoff/pending).
+       rest at ss -40 C 1.71 V and ff 125 C 1.71 V: the receiver starts at
+       both and the third PI's outputs settle at ff 125 C, but at the cold
+       crossing clk_d still sits at 48.2 % at 44 ns (crossing_ss_cold_pi in
+       signoff/pending).
    * - D6
      - The termination, return loss, eye and PRBS rows were met at codes from
        a resistance sweep, not from the logic, and the sweep calibrated the DC
@@ -656,8 +657,69 @@ Review of the third PI
      - PI bench (pi_duty) at tt, ss and ff; make skew (PI bench and lane at
        sf and fs, recorded in the design notes).
    * - G6
-     - No bench walks the PI at ss -40 C 1.71 V, where its schematic fails
-       pi_step_min.
+     - No bench walked the PI at ss -40 C 1.71 V.
      - serious
-     - Open. The drawn PI must meet the row there.
-     - pi_layout in signoff/pending.
+     - benches/crossings.toml walks it there. It does not settle within the
+       PI bench's run (H4), and the drawn PI must meet its rows there.
+     - make crossings; crossing_ss_cold_pi and pi_layout in
+       signoff/pending.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at the crossings of
+the specification's ranges (ss -40 C 1.71 V and ff 125 C 1.71 V) and with
+the passives against the transistors (ss 125 C 1.71 V with low resistors
+and capacitors, ff -40 C 1.89 V with high ones), on the schematics of
+ea0fcd5 and then on the mended blocks. The sign-off corners are unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At ss -40 C 1.71 V the slicer's 0.6 um reset devices left the latch
+       nodes about 200 mV apart, so it repeated its last decision against a
+       20 mV input, and the demux deck lost 10 of 160 bits.
+     - serious
+     - Reset devices of 1.5 um and an lvt input pair: 265 ps to resolve
+       20 mV there, 244 ps at ss 125 C.
+     - make crossings (slicer and demux decks); slicer_resolve and
+       demux_bits in CI.
+   * - H2
+     - At ss -40 C 1.71 V the termination replica's select and swap switches
+       were off at mid-supply, the comparator inputs sat up to 60 mV off
+       their node, and the blocks bench stopped.
+     - serious
+     - lvt signal switches of their own, 4/0.42 um pfets so that they leak
+       little at ff 125 C.
+     - make crossings (blocks bench); the blocks bench in CI.
+   * - H3
+     - The clock receiver's skew was 12.9 ps at ss -40 C 1.71 V and 5.3 and
+       5.6 ps with the passives against the transistors, against 5 ps.
+     - moderate
+     - The keepers across c2 and d2 and on the outputs that mend the cold
+       crossing, taken out with the second PI, are back.
+     - make crossings (clkpath deck); clock_skew in CI.
+   * - H4
+     - At ss -40 C 1.71 V the PI's outputs still moved after 56 ns from
+       rest, so neither the PI bench, the blocks bench nor the lane runs
+       there; at ff -40 C 1.89 V with high passives one long hold moved
+       0.507 ps against 0.5 ps.
+     - serious
+     - Open. The converter's trip reference recovers from the power-up kick
+       over about 60 ns at the cold crossing.
+     - crossing_ss_cold_pi and crossing_ff_rc_high_pi in signoff/pending.
+   * - H5
+     - At ss 125 C with low passives the PI's steepest step is 1.32 nominal
+       steps against 1.25 at the sign-off corners, and the reset gains left
+       49.4 deg of phase margin.
+     - serious
+     - model/gains.py designs the one gain set over the sign-off corners and
+       the crossings where the PI settles.
+     - make crossings (phase_margin); tests/test_gains.py.

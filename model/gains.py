@@ -15,6 +15,15 @@ from model.corner import Corner, CornerError
 INPUTS = Path("model/gains_inputs.json")
 REGS = Path("rtl/regs.sv")
 LIMITS = Path("signoff/moirl.limits.toml")
+CROSSINGS = Path("benches/crossings.toml")
+PENDING = Path("signoff/pending")
+
+# A part does not know where in the specification's ranges it runs, so the gains hold their
+# margin at the sign-off corners and at the crossings of the ranges (benches/crossings.toml): at ss
+# with low resistors and capacitors the PI's steepest step is 1.32 nominal steps, against 1.25 at
+# the sign-off corners. A crossing where the PI gives no settled table cannot be an input; it is
+# left out here by name with the pending row that lists it.
+UNSETTLED = {"ss_n40C_1v71": "crossing_ss_cold_pi"}
 NAMES = ("KpReset", "KiReset")
 
 # The gains hold a degree more than the row at the design point, so that a table that moves by a
@@ -30,7 +39,8 @@ class GainsError(RuntimeError):
 
 
 def spec_corners(limits=LIMITS):
-    """Names of the corners that the specification's rows are judged at."""
+    """Names of the corners of a configuration: by default those that the specification's rows
+    are judged at."""
     try:
         corners = tomllib.loads(Path(limits).read_text())["corner"]
         names = [corner["name"] for corner in corners]
@@ -38,6 +48,14 @@ def spec_corners(limits=LIMITS):
         raise GainsError(f"cannot read the corners of {limits}: {error}") from error
     if not names or len(set(names)) != len(names):
         raise GainsError(f"{limits} names the corners {names}")
+    return names
+
+
+def design_points(limits=LIMITS, crossings=CROSSINGS):
+    """The sign-off corners and the crossings, but for those left out in UNSETTLED."""
+    names = spec_corners(limits) + [name for name in spec_corners(crossings) if name not in UNSETTLED]
+    if len(set(names)) != len(names):
+        raise GainsError(f"{limits} and {crossings} share a corner name: {names}")
     return names
 
 
@@ -101,20 +119,22 @@ def digest(path):
 
 
 def inputs_from_runs(folders, corners=None):
-    corners = spec_corners() if corners is None else list(corners)
+    corners = design_points() if corners is None else list(corners)
     found = [corner_inputs(folder) for folder in folders]
     names = [entry["name"] for entry in found]
     if sorted(names) != sorted(corners):
         raise GainsError(f"the runs are at {names}, not once at each of {corners}")
     found.sort(key=lambda entry: corners.index(entry["name"]))
     return {"about": "Design inputs of the reset gains, written by `python -m model.gains inputs` "
-                     "from the blocks bench's run at each corner.",
+                     "from the blocks bench's run at each sign-off corner and crossing.",
+            "left_out": {name: f"no settled PI table there (signoff/pending, {row})"
+                         for name, row in UNSETTLED.items()},
             "corners": found}
 
 
 def check_inputs(inputs, corners=None):
     """The inputs, or GainsError when a corner is missing, repeated or garbled."""
-    corners = spec_corners() if corners is None else list(corners)
+    corners = design_points() if corners is None else list(corners)
     try:
         entries = inputs["corners"]
         names = [entry["name"] for entry in entries]
@@ -143,8 +163,8 @@ def load_inputs(path=INPUTS, corners=None):
 def design(inputs, **options):
     """Reset gains for the design inputs.
 
-    The loop gain is highest at the steepest local step of the corners' clk_e tables, so the
-    margin is held there. We take the longest loop delay of the corners with it, because a part
+    The loop gain is highest at the steepest local step of the design points' clk_e tables, so the
+    margin is held there. We take the longest loop delay of the points with it, because a part
     does not know its corner and the steepest table need not come with the longest delay. The
     damping is the one with the smallest tracking error on that table (loop.best_gains).
     """

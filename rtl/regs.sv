@@ -62,11 +62,13 @@ module regs #(
 
     // Reset values. The time-outs keep training within its 7 us budget.
     // Reset gains, written by model/gains.py (make gains) from model/gains_inputs.json, which holds
-    // the blocks bench's runs at tt_025C_1v80 (corner.json 0f712d46b13a), ss_125C_1v71 (corner.json
-    // 64ad948bcb3a) and ff_n40C_1v89 (corner.json d8183fa64092). They hold 51 deg at ff_n40C_1v89's
-    // clk_e step of 1.249 nominal steps with the longest loop delay, 4.144 word clocks.
-    localparam logic  [9:0] KpReset          = 10'd42;
-    localparam logic  [9:0] KiReset          = 10'd29;
+    // the blocks bench's runs at tt_025C_1v80 (corner.json 6a9221e821b7), ss_125C_1v71 (corner.json
+    // f0a868a8254b), ff_n40C_1v89 (corner.json c0fffae32e15), ff_125C_1v71 (corner.json
+    // 1bacc375e6b6), ss_125C_1v71_rc_low (corner.json 5d6ce6c19c27) and ff_n40C_1v89_rc_high
+    // (corner.json c08ed389d263). They hold 51 deg at ss_125C_1v71_rc_low's clk_e step of 1.317
+    // nominal steps with the longest loop delay, 4.148 word clocks.
+    localparam logic  [9:0] KpReset          = 10'd39;
+    localparam logic  [9:0] KiReset          = 10'd28;
     localparam logic [15:0] CalTimeoutReset  = 16'd240;
     localparam logic [15:0] AcqWordsReset    = 16'd360;
     localparam logic [15:0] LockTimeoutReset = 16'd300;

@@ -133,6 +133,19 @@ def test_spec_corners_are_the_three_corners():
     assert gains.spec_corners() == list(CORNERS)
 
 
+def test_design_points_are_the_corners_and_the_settled_crossings():
+    crossings = gains.spec_corners(gains.CROSSINGS)
+    assert set(gains.UNSETTLED) <= set(crossings)
+    assert gains.design_points() == list(CORNERS) + [name for name in crossings
+                                                     if name not in gains.UNSETTLED]
+
+
+def test_every_point_left_out_stands_in_pending():
+    keys = {line.split()[0] for line in gains.PENDING.read_text().splitlines() if line.strip()}
+    for row in gains.UNSETTLED.values():
+        assert row in keys
+
+
 # The gain set
 
 @pytest.mark.parametrize("steep, slow", [("ss_125C_1v71", "ff_n40C_1v89"),
@@ -214,9 +227,11 @@ def test_check_command_on_a_copy(tmp_path, monkeypatch):
     (tmp_path / "rtl").mkdir()
     (tmp_path / "model").mkdir()
     (tmp_path / "signoff").mkdir()
+    (tmp_path / "benches").mkdir()
     shutil.copy(gains.LIMITS, tmp_path / gains.LIMITS)
+    shutil.copy(gains.CROSSINGS, tmp_path / gains.CROSSINGS)
     (tmp_path / gains.REGS).write_text(REGS_TEXT)
-    folders = runs(tmp_path / "runs", {})
+    folders = [save_run(tmp_path / "runs" / name, name) for name in gains.design_points()]
     monkeypatch.chdir(tmp_path)
     assert gains.main(["check"]) == 1
     assert gains.main(["inputs", *map(str, folders)]) == 0

@@ -50,9 +50,9 @@ proves no error rate.
 | energy | lane.energy_pj_per_bit (schematic) | at most 40 pJ/bit | 19.12 | | | met |
 | model eye height against the lane | lane.eye_height_error_pct (model against schematic) | at most 20 % | 0.14 | 0.21 | 0.30 | met |
 | model eye width against the lane | lane.eye_width_error_pct (model against schematic) | at most 20 % | 0.46 | 0.29 | 0.26 | met |
-| PI monotonic | pi.monotonic (third PI, schematic) | 1 | 1 | 1 | 1 | met on the schematic at tt, ss and ff; the schematic fails pi_step_min at ss -40 °C 1.71 V; pending on the layout (pi_layout) |
-| PI smallest step | pi.step_min_ps (third PI, schematic) | at least 6 ps | 10.12 | 7.57 | 12.63 | met on the schematic at tt, ss and ff; the schematic fails pi_step_min at ss -40 °C 1.71 V; pending on the layout (pi_layout) |
-| PI largest step | pi.step_max_ps (third PI, schematic) | at most 30 ps | 18.77 | 19.25 | 19.52 | met on the schematic at tt, ss and ff; the schematic fails pi_step_min at ss -40 °C 1.71 V; pending on the layout (pi_layout) |
+| PI monotonic | pi.monotonic (third PI, schematic) | 1 | 1 | 1 | 1 | met on the schematic at tt, ss and ff; the schematic does not settle at ss -40 °C 1.71 V (crossing_ss_cold_pi); pending on the layout (pi_layout) |
+| PI smallest step | pi.step_min_ps (third PI, schematic) | at least 6 ps | 10.12 | 7.57 | 12.63 | met on the schematic at tt, ss and ff; the schematic does not settle at ss -40 °C 1.71 V (crossing_ss_cold_pi); pending on the layout (pi_layout) |
+| PI largest step | pi.step_max_ps (third PI, schematic) | at most 30 ps | 18.77 | 19.25 | 19.52 | met on the schematic at tt, ss and ff; the schematic does not settle at ss -40 °C 1.71 V (crossing_ss_cold_pi); pending on the layout (pi_layout) |
 | slicer resolution, 20 mV | slicer.resolve_ps (schematic) | at most 350 ps at ss | | 313 | | met |
 | slicer offset, 20 samples | slicer.offset_mv (schematic) | reported (stretch) | 7.38 | | | sigma of 20 samples, stretch |
 | loop phase margin at the measured latency | blocks.phase_margin_deg (model, reset gains) | at least 50 deg | 52.6 | 51.5 | 51.7 | met |
@@ -87,9 +87,9 @@ ten whole cycles 50.18 / 50.62 / 49.22 % (output farthest from 50 %), and the PI
 after a code change at ss is a step down across a sign-flip code (2.10 ps, and 1.89 ps for the steps
 up), so pi_settle misses at ss by 0.10 ps; three attempts at the row are recorded in signoff/pending.
 
-The loop runs at the reset gains kp 42 and ki 29, which model/gains.py chose from blocks bench runs
-at the three corners made outside CI before the PI walk took its present hold (model/gains_inputs.json).
-In this run they give a phase margin of 52.6 / 51.5 / 51.7° and a tracking error of
+The loop now runs at the reset gains kp 39 and ki 28, which model/gains.py chose from blocks bench runs
+at the three corners and at the crossings where the PI settles, made outside CI on 2026-12-23
+(model/gains_inputs.json). The run of 6648863 was at the former gains, kp 42 and ki 29, which gave a phase margin of 52.6 / 51.5 / 51.7° and a tracking error of
 0.080 / 0.097 / 0.076 UI, at a damping of 1.69 / 1.71 / 1.72 and ωnT of 0.0364 / 0.0369 / 0.0371. The
 loop latency M is 3.977 / 3.989 / 3.969 word clocks and, with t_PI, the loop delay
 4.096 / 4.140 / 4.067 word clocks.
@@ -167,7 +167,7 @@ The commands set up what they need (a Python virtual environment in .venv).
 | `make lane` | runs the lane bench at tt_025C_1v80 through `signoff sim`: its own block simulations that the model reads, the logic trained on the model, then the transistor lane at the codes it found, and prints its figures (26 minutes of wall time at tt in the CI run of 6648863, beside the other benches, its own block simulations included) |
 | `make test` | the test command: the RTL build and the PI's layout, then pytest beside `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the second PI into build/layout/pi.gds with layout/pi.py (needs `$PYTHON_EXE`, a Python with the klayout module) |
-| `make crossings` | the lane's clock path from rest at the three corners and at ss -40 C 1.71 V and ff 125 C 1.71 V, with a table of settle time, duty and skew at the PI's outputs |
+| `make crossings` | each block's shortest bench, held to the sign-off's rows, at ss -40 C 1.71 V, ff 125 C 1.71 V and with the passives against the transistors (benches/crossings.toml), then the lane's clock path from rest at the three corners and the two crossings, with a table of settle time, duty and skew at the PI's outputs |
 | `make pi-wires` | the second PI's bench on its schematic with every wire estimate doubled, at the three corners |
 | `make pi-extracted` | the second PI's bench on its extraction at the three corners (about 58 CPU-minutes a corner) |
 | `make pi-mismatch` | the PI bench over 20 mismatch samples at tt on the third PI's schematic (about 17 CPU-minutes and 6 minutes a sample) |

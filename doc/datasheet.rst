@@ -64,7 +64,7 @@ Blocks
        their drain currents to 1.25 kohm loads or to vdd, so the input load
        does not depend on the code. The unit tails are single gates of
        L = 0.5 um, weighted symmetrically from 6.27 um at the ends to 2.95 um
-       in the middle. Three CML limiting stages and an AC-coupled converter,
+       in the middle. Two CML limiting stages and an AC-coupled converter,
        biased at a replica inverter's trip point and cross-coupled at its
        outputs, make the CMOS clocks. ibias takes 100 uA from the bench. This
        third version (blocks/pi.sp) runs in the lane on its schematic.
@@ -76,7 +76,7 @@ Blocks
        and trims each output's falling edge to 50 % duty with a slow loop.
    * - slicer
      - inp inn clk out outb vdd vss
-     - StrongARM latch with NMOS inputs and a held output stage. out is high
+     - StrongARM latch with an lvt NMOS input pair and a held output stage. out is high
        when inp was above inn at the rising clock edge.
    * - demux4
      - d clk fin q0 q1 q2 q3 fout vdd vss
@@ -275,17 +275,17 @@ each end, which must calibrate, and 1 % outside, which must fail.
      - 166.07
      - ``python -m benches.rtl_bench``, case calibration_range
    * - tt_025C_1v80
-     - 75.20
-     - 167.62
-     - blocks bench, CI run of 6648863
+     - 75.16
+     - 167.55
+     - blocks bench, CI run of 8a22647
    * - ss_125C_1v71
-     - 87.87
-     - 197.77
-     - blocks bench, CI run of 6648863
+     - 87.82
+     - 197.67
+     - blocks bench, CI run of 8a22647
    * - ff_n40C_1v89
-     - 63.72
-     - 141.98
-     - blocks bench, CI run of 6648863
+     - 63.69
+     - 141.92
+     - blocks bench, CI run of 8a22647
 
 A wire locks when its checker sees 256 error-free words in a row and its
 detector casts at least 1024 early-plus-late votes over them, so a wire stuck
@@ -352,7 +352,7 @@ The latency M, in word clocks, runs from the slicer's decision to the PI code
 that it moves, and is kept as a real number: the demux's share in ps from its
 transistor simulation at the corner (the newest sample's clock edge to the
 rxclk_250 edge that captures it) plus the RTL's share in ps from the Icarus
-latency bench at its worst probe (27,994 ps). In the CI run of 6648863 M is 3.977 at tt,
+latency bench at its worst probe (27,994 ps). In the CI run of 8a22647 M is 3.977 at tt,
 3.989 at ss and 3.969 at ff, inside the architecture's budget of 4. The gains
 follow from
 
@@ -372,9 +372,10 @@ corner, from its clock's 50 % point to a code pin's behind 400 µm of code wire
 pin. A part
 does not know its corner, so one gain set serves all of them: the reset values
 of GAINS, written into rtl/regs.sv by model/gains.py (``make gains``) from the
-three corners' tables of the blocks bench. The gains are chosen where the
-loop gain is highest, at the steepest local step of the three corners' edge
-tables together with the longest loop delay of the three, with the damping
+blocks bench's tables at the three corners and at the crossings of the ranges
+where the PI settles (ss 125 C with low R and C has the steepest step). The
+gains are chosen where the loop gain is highest, at the steepest local step
+of those edge tables together with the longest loop delay of them, with the damping
 that tracks a 200 ppm ramp best while the margin holds 50°. The blocks bench
 then computes the phase margin and the tracking error at every corner with
 those gains and that corner's own tables, and the logic trains on every
@@ -393,7 +394,7 @@ Results
 Every row of the specification, with its figure at each corner, its source
 (model, schematic or extracted layout) and its status, is in the results table
 of the README. Every figure here comes from the same run: the CI run of commit
-6648863 on 2026-12-22 (``HOME=$(mktemp -d) CI=true bash .ci/run`` in a fresh
+8a22647 on 2026-12-23 (``HOME=$(mktemp -d) CI=true bash .ci/run`` in a fresh
 clone). The lane and every bench run the third PI on its schematic. The
 transistor figures are from the schematic with estimated wire loads, and the
 model's figures come from block simulations made in that run at the same
@@ -418,14 +419,14 @@ with the third PI.
      - 21, 20
    * - PI code of the lane's wire
      - logic on the model
-     - 4
-     - 9
-     - 59
+     - 3
+     - 8
+     - 57
    * - calibration range of the reference at ±24 mV of comparator offset (ohm)
      - model on the replica's tables
-     - 75.2 to 167.6
-     - 87.9 to 197.8
-     - 63.7 to 142.0
+     - 75.2 to 167.5
+     - 87.8 to 197.7
+     - 63.7 to 141.9
    * - replica trip step, pull-down and pull-up (% of R)
      - schematic
      - 1.57, 1.36
@@ -433,9 +434,9 @@ with the third PI.
      - 1.80, 1.54
    * - demux latency (ps)
      - schematic
-     - 3820
-     - 3916
-     - 3757
+     - 3823
+     - 3921
+     - 3759
    * - loop latency M (word clocks)
      - schematic and logic
      - 3.977
@@ -443,24 +444,24 @@ with the third PI.
      - 3.969
    * - PI delay t_PI (ps) and loop delay (word clocks)
      - schematic
-     - 950, 4.096
-     - 1213, 4.140
-     - 781, 4.067
+     - 961, 4.097
+     - 1237, 4.144
+     - 742, 4.062
    * - edge mixer's largest step over the nominal
      - schematic
-     - 1.200
-     - 1.231
-     - 1.249
+     - 1.202
+     - 1.228
+     - 1.217
    * - effective damping and ωnT at the reset gains
      - model
-     - 1.69, 0.0364
-     - 1.71, 0.0369
-     - 1.72, 0.0371
+     - 1.59, 0.0358
+     - 1.61, 0.0362
+     - 1.61, 0.0360
    * - locked dither, worst of 8 seeds (UI)
      - model
-     - 0.021
-     - 0.016
-     - 0.023
+     - 0.022
+     - 0.015
+     - 0.037
    * - peak-distortion eye, height (mV) and width (UI)
      - model
      - 574, 0.969
@@ -473,29 +474,29 @@ with the third PI.
      - 438
    * - timing budget margin (UI)
      - model
-     - 0.559
-     - 0.560
-     - 0.542
+     - 0.558
+     - 0.568
+     - 0.530
    * - slicer decision after its clock's 50 % point (ps)
      - schematic
-     - 52.4
-     - 78.9
-     - 31.9
+     - 41.0
+     - 61.3
+     - 25.3
    * - clock path settled from rest at the PI's outputs, own run (ns)
      - schematic
-     - 21.0
-     - 26.4
-     - 20.6
+     - 18.0
+     - 29.0
+     - 17.6
    * - PI power (mW)
      - schematic
-     - 8.56
-     - 7.86
-     - 9.32
+     - 8.61
+     - 7.91
+     - 9.38
    * - lane: energy (pJ/bit)
      - schematic
-     - 19.12
-     - 17.62
-     - 21.03
+     - 19.19
+     - 17.72
+     - 21.09
 
 
 Drawn PI
@@ -533,7 +534,7 @@ Energy at tt
 ------------
 
 Energy per bit at tt_025C_1v80, from the lane's supplies over its 127-bit
-compare window, with 2 Gb/s on the wire (the lane of the CI run of 6648863,
+compare window, with 2 Gb/s on the wire (the lane of the CI run of 8a22647,
 which `make lane` repeats). The clock wires' drivers, terminations and
 receivers, and the fifteen dummy PI inputs, are shared by 16 data wires and
 counted as one sixteenth.
@@ -546,13 +547,13 @@ counted as one sixteenth.
    * - data driver and predriver
      - 3.94
    * - termination, VREF, slicers, demuxes and divider
-     - 9.03
+     - 9.05
    * - PI with its bias (third version)
-     - 4.26
+     - 4.31
    * - clock wires over 16
-     - 1.88
+     - 1.89
    * - total, against at most 40
-     - 19.12
+     - 19.19
 
 
 Not built yet

@@ -476,7 +476,9 @@ The slicer repeated its last decision at ss -40 C
    and an lvt input pair brings that to 265 ps, and to 244 ps at ss 125 C
    (313 ps before). The offset over 20 samples went from 7.38 to 5.65 mV
    sigma at tt on the slicer deck. The PI bench's copy of the slicer's clock
-   devices follows the new reset devices.
+   devices follows the new reset devices. The added clock load raised the
+   PI's power at tt from 8.56 to 8.61 mW and its reading 1 ns after a code
+   change at ss from 2.10 to 2.27 ps (CI runs of 6648863 and 8a22647).
 
 Phase interpolator
 ------------------

@@ -26,11 +26,9 @@ bench sources. The logic and the model are 16 wires wide.
 ## Results
 
 Every row of the specification, with the figure that judges it at tt_025C_1v80, ss_125C_1v71 and
-ff_n40C_1v89, all from one run: the CI run of commit 6648863 on 2026-12-22,
-`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (39.2 minutes on 8 cores, 231 CPU-minutes
+ff_n40C_1v89, all from one run: the CI run of commit 8a22647 on 2026-12-23,
+`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (39.3 minutes on 8 cores, 230 CPU-minutes
 from /proc/stat; `make test` runs `signoff run` on signoff/moirl.toml and, beside it, signoff/pi.toml).
-The CI run of commit 22c895b on 2026-12-22, which changes only the documents and the run folders' names
-that model/gains_inputs.json records, printed every bench figure the same (48.7 minutes, 291 CPU-minutes).
 The lane and every bench run the PI's third version (blocks/pi.sp) on its schematic with estimated wire
 loads; it is not drawn yet, so the PI rows judge the schematic and not an extracted layout (pi_layout in
 signoff/pending). The model's figures come from block simulations made in the same run at the same corner,
@@ -43,21 +41,21 @@ proves no error rate.
 |---|---|---|---|---|---|---|
 | termination | blocks.term_ohm (schematic, logic's codes) | 45 to 55 ohm | 52.1 | 52.3 | 51.8 | met |
 | return loss, 50 MHz to 2 GHz | blocks.return_loss_db (schematic, logic's codes) | at least 15 dB | 20.2 | 19.7 | 20.8 | met |
-| eye height at the pad | lane.eye_height_mv (schematic) | at least 300 mV | 576 | 577 | 637 | met |
-| eye width at the pad | lane.eye_width_ui (schematic) | at least 0.65 UI | 0.964 | 0.975 | 0.975 | met |
+| eye height at the pad | lane.eye_height_mv (schematic) | at least 300 mV | 577 | 577 | 636 | met |
+| eye width at the pad | lane.eye_width_ui (schematic) | at least 0.65 UI | 0.964 | 0.975 | 0.977 | met |
 | PRBS7 at typical | lane.bits_correct (schematic) | 127 of 127 | 127 | | | met |
 | PRBS7 at every corner | lane.bits_correct (schematic) | 127 of 127 | 127 | 127 | 127 | met |
-| energy | lane.energy_pj_per_bit (schematic) | at most 40 pJ/bit | 19.12 | | | met |
-| model eye height against the lane | lane.eye_height_error_pct (model against schematic) | at most 20 % | 0.14 | 0.21 | 0.30 | met |
-| model eye width against the lane | lane.eye_width_error_pct (model against schematic) | at most 20 % | 0.46 | 0.29 | 0.26 | met |
+| energy | lane.energy_pj_per_bit (schematic) | at most 40 pJ/bit | 19.19 | | | met |
+| model eye height against the lane | lane.eye_height_error_pct (model against schematic) | at most 20 % | 0.38 | 0.12 | 0.47 | met |
+| model eye width against the lane | lane.eye_width_error_pct (model against schematic) | at most 20 % | 0.46 | 0.32 | 0.45 | met |
 | PI monotonic | pi.monotonic (third PI, schematic) | 1 | 1 | 1 | 1 | met on the schematic at tt, ss and ff; the schematic does not settle at ss -40 °C 1.71 V (crossing_ss_cold_pi); pending on the layout (pi_layout) |
-| PI smallest step | pi.step_min_ps (third PI, schematic) | at least 6 ps | 10.12 | 7.57 | 12.63 | met on the schematic at tt, ss and ff; the schematic does not settle at ss -40 °C 1.71 V (crossing_ss_cold_pi); pending on the layout (pi_layout) |
-| PI largest step | pi.step_max_ps (third PI, schematic) | at most 30 ps | 18.77 | 19.25 | 19.52 | met on the schematic at tt, ss and ff; the schematic does not settle at ss -40 °C 1.71 V (crossing_ss_cold_pi); pending on the layout (pi_layout) |
-| slicer resolution, 20 mV | slicer.resolve_ps (schematic) | at most 350 ps at ss | | 313 | | met |
-| slicer offset, 20 samples | slicer.offset_mv (schematic) | reported (stretch) | 7.38 | | | sigma of 20 samples, stretch |
-| loop phase margin at the measured latency | blocks.phase_margin_deg (model, reset gains) | at least 50 deg | 52.6 | 51.5 | 51.7 | met |
+| PI smallest step | pi.step_min_ps (third PI, schematic) | at least 6 ps | 10.51 | 7.56 | 12.93 | met on the schematic at tt, ss and ff; the schematic does not settle at ss -40 °C 1.71 V (crossing_ss_cold_pi); pending on the layout (pi_layout) |
+| PI largest step | pi.step_max_ps (third PI, schematic) | at most 30 ps | 18.78 | 19.18 | 19.02 | met on the schematic at tt, ss and ff; the schematic does not settle at ss -40 °C 1.71 V (crossing_ss_cold_pi); pending on the layout (pi_layout) |
+| slicer resolution, 20 mV | slicer.resolve_ps (schematic) | at most 350 ps at ss | | 244 | | met |
+| slicer offset, 20 samples | slicer.offset_mv (schematic) | reported (stretch) | 5.65 | | | sigma of 20 samples, stretch |
+| loop phase margin at the measured latency | blocks.phase_margin_deg (model, reset gains) | at least 50 deg | 54.2 | 53.4 | 54.1 | met |
 | training time | blocks.training_us (logic on the model) | at most 10 us | 6.28 | 6.28 | 6.28 | met |
-| tracking, 200 ppm ramp | blocks.tracking_error_ui (model, reset gains) | at most 0.15 UI | 0.080 | 0.097 | 0.076 | met |
+| tracking, 200 ppm ramp | blocks.tracking_error_ui (model, reset gains) | at most 0.15 UI | 0.094 | 0.102 | 0.096 | met |
 | timing margin at 1e-12 | blocks.timing_margin_ui (model estimate) | at least 0.3 UI (stretch) | | | | bathtub not built (stretch), pending |
 | logic bench failures | rtl.failures (logic on the model) | 0 | 0 | | | met |
 | logic bench cases | rtl.cases (logic on the model) | at least 6 | 10 | | | met |
@@ -70,35 +68,65 @@ The project adds its own rows, for cases found in the design reviews:
 | Row | Figure (source) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | demux bit map, 20 mV and 450 mV | demux.bits_wrong (schematic) | 0 of 160 | 0 | 0 | 0 | met |
-| lane's vote zero from the logic's code | lane.vote_zero_steps (schematic against the model's code) | -4 to 4 PI steps | +0.58 | +0.88 | +0.50 | met |
+| lane's vote zero from the logic's code | lane.vote_zero_steps (schematic against the model's code) | -4 to 4 PI steps | +0.20 | +0.38 | -0.44 | met |
 | lane's vote sign four codes either side | lane.vote_sign_ok (schematic) | 1 | 1 | 1 | 1 | met |
-| clock receiver duty cycle | clkpath.duty_pct (schematic) | 49 to 51 % | 50.14 | 50.14 | 49.70 | met |
-| clock receiver skew | clkpath.skew_ps (schematic) | at most 5 ps | 1.14 | 3.81 | 4.39 | met |
-| clock receiver start-up | clkpath.startup_ns (schematic) | at most 20 ns | 14.1 | 17.8 | 10.0 | met |
-| PI settled 1 ns after a code change | pi.settle_ps (third PI, schematic) | at most 2 ps | 0.98 | 2.10 | 1.07 | missed at ss, pending (pi_settle) |
-| PI duty at every code | pi.duty_pct (third PI, schematic) | 49 to 51 % | 50.27 | 50.69 | 49.21 | met |
+| clock receiver duty cycle | clkpath.duty_pct (schematic) | 49 to 51 % | 50.18 | 50.18 | 49.89 | met |
+| clock receiver skew | clkpath.skew_ps (schematic) | at most 5 ps | 2.46 | 2.94 | 0.59 | met |
+| clock receiver start-up | clkpath.startup_ns (schematic) | at most 20 ns | 11.2 | 16.8 | 10.6 | met |
+| PI settled 1 ns after a code change | pi.settle_ps (third PI, schematic) | at most 2 ps | 1.14 | 2.27 | 1.02 | missed at ss, pending (pi_settle) |
+| PI duty at every code | pi.duty_pct (third PI, schematic) | 49 to 51 % | 49.77 | 50.63 | 49.35 | met |
 | termination's pull-down half at code 63 | term_reach.dn_ohm (schematic) | at most 100 ohm | 70.1 | 86.9 | 57.6 | met |
 | termination's pull-up half at code 63 | term_reach.up_ohm (schematic) | at most 100 ohm | 77.2 | 88.8 | 66.4 | met |
 
-The PI bench also gives, at tt / ss / ff: the PI's delay in the loop t_PI 950 / 1213 / 781 ps, of
-which 602 / 753 / 503 ps are the PI's own and the rest the code register and its wire, the duty over
-ten whole cycles 50.18 / 50.62 / 49.22 % (output farthest from 50 %), and the PI's power
-8.56 / 7.86 / 9.32 mW, against 8.5 mW at tt (pi_power in signoff/pending). The worst reading 1 ns
-after a code change at ss is a step down across a sign-flip code (2.10 ps, and 1.89 ps for the steps
-up), so pi_settle misses at ss by 0.10 ps; three attempts at the row are recorded in signoff/pending.
+The PI bench also gives, at tt / ss / ff: the PI's delay in the loop t_PI 961 / 1237 / 742 ps, of
+which 613 / 777 / 463 ps are the PI's own and the rest the code register and its wire, the duty over
+ten whole cycles 50.13 / 50.57 / 49.37 % (output farthest from 50 %), and the PI's power
+8.61 / 7.91 / 9.38 mW, against 8.5 mW at tt (pi_power in signoff/pending). The worst reading 1 ns
+after a code change at ss is a step down across a sign-flip code (2.27 ps, and 1.60 ps for the steps
+up), so pi_settle misses at ss by 0.27 ps; three attempts at the row are recorded in signoff/pending.
 
-The loop now runs at the reset gains kp 39 and ki 28, which model/gains.py chose from blocks bench runs
+The loop runs at the reset gains kp 39 and ki 28, which model/gains.py chose from blocks bench runs
 at the three corners and at the crossings where the PI settles, made outside CI on 2026-12-23
-(model/gains_inputs.json). The run of 6648863 was at the former gains, kp 42 and ki 29, which gave a phase margin of 52.6 / 51.5 / 51.7° and a tracking error of
-0.080 / 0.097 / 0.076 UI, at a damping of 1.69 / 1.71 / 1.72 and ωnT of 0.0364 / 0.0369 / 0.0371. The
-loop latency M is 3.977 / 3.989 / 3.969 word clocks and, with t_PI, the loop delay
-4.096 / 4.140 / 4.067 word clocks.
-The codes that the logic found, termination up and down and the lane wire's PI code: 32, 31, 4 at tt;
-44, 46, 9 at ss; 21, 20, 59 at ff. The calibration range in ohms of the reference resistor at ±24 mV of
-comparator offset (blocks bench, model.plant.calibration_range) is 75.2 to 167.6 at tt, 87.9 to 197.8 at
-ss and 63.7 to 142.0 at ff. In the lane's compare window clk_d and clk_db stay within 49.85 to 50.42 %
-at tt, 49.60 to 50.86 % at ss and 49.07 to 50.44 % at ff, against the lane's clock window of 49 to 51 %
+(model/gains_inputs.json). In this run they give a phase margin of 54.2 / 53.4 / 54.1° and a tracking
+error of 0.094 / 0.102 / 0.096 UI, at a damping of 1.59 / 1.61 / 1.61 and ωnT of 0.0358 / 0.0362 / 0.0360.
+The loop latency M is 3.977 / 3.989 / 3.969 word clocks and, with t_PI, the loop delay
+4.097 / 4.144 / 4.062 word clocks.
+The codes that the logic found, termination up and down and the lane wire's PI code: 32, 31, 3 at tt;
+44, 46, 8 at ss; 21, 20, 57 at ff. The calibration range in ohms of the reference resistor at ±24 mV of
+comparator offset (blocks bench, model.plant.calibration_range) is 75.2 to 167.5 at tt, 87.8 to 197.7 at
+ss and 63.7 to 141.9 at ff. In the lane's compare window clk_d and clk_db stay within 49.73 to 50.51 %
+at tt, 49.34 to 50.95 % at ss and 49.16 to 50.26 % at ff, against the lane's clock window of 49 to 51 %
 (lane_clock_window in signoff/pending).
+
+### Crossed corners
+
+Each block's shortest bench also runs, outside CI, at the crossings of the specification's ranges and
+with the passives against the transistors (`make crossings`, benches/crossings.toml, one run of each
+bench on 2026-12-23 on the schematics of 8a22647; the blocks bench at the reset gains kp 39 and ki 28).
+The sign-off corners are unchanged. Where a bench gives no figure the cell says why.
+
+| Row | ss -40 °C 1.71 V | ff 125 °C 1.71 V | ss 125 °C 1.71 V, low R and C | ff -40 °C 1.89 V, high R and C |
+|---|---|---|---|---|
+| slicer resolution, 20 mV (at most 350 ps) | 265 | 174 | 244 | 139 |
+| demux bits wrong (0) | 0 | 0 | 0 | 0 |
+| clock receiver duty (49 to 51 %) | 50.10 | 50.14 | 49.81 | 50.24 |
+| clock receiver skew (at most 5 ps) | 4.50 | 2.24 | 3.11 | 2.49 |
+| clock receiver start-up (at most 20 ns) | 16.3 | 8.1 | 12.8 | 14.6 |
+| termination half at code 63, down / up (at most 100 ohm) | 75.0 / 92.8 | 68.5 / 71.4 | 73.8 / 76.9 | 73.2 / 78.2 |
+| termination (45 to 55 ohm) | stopped: no PI table | 52.7 | 53.4 | 51.3 |
+| return loss (at least 15 dB) | stopped: no PI table | 20.2 | 18.9 | 21.4 |
+| PI steps (6 to 30 ps) | no table | 9.09 to 18.74 | 6.74 to 20.58 | no table (one hold 0.507 ps) |
+| PI duty (49 to 51 %) | 48.86 over ten cycles | 50.25 | 50.36 | 49.32 over ten cycles |
+| PI settle (at most 2 ps) | no table | 1.43 | 1.78 | no table |
+| phase margin (at least 50 deg) | stopped: no PI table | 54.6 | 51.4 | 55.9 |
+| tracking error (at most 0.15 UI) | stopped: no PI table | 0.104 | 0.109 | 0.083 |
+
+Before the mends, on ea0fcd5, the slicer repeated its last decision at ss -40 °C (10 of 160 demux bits
+wrong), the termination replica's switches were off at mid-supply there, the clock receiver's skew was
+12.9, 5.3 and 5.6 ps at the cold crossing and the two passive crossings, and the phase margin at ss with
+low R and C was 49.4°. The PI's misses stand in signoff/pending (crossing_ss_cold_pi and
+crossing_ff_rc_high_pi). The lane's clock path from rest settles at the PI's outputs in 15.9 ns at
+ff 125 °C 1.71 V, but at ss -40 °C 1.71 V clk_d is still at 48.2 % at 44 ns, so the lane has not run there.
 
 ### The drawn PI
 
@@ -164,7 +192,7 @@ The commands set up what they need (a Python virtual environment in .venv).
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the lane bench at tt_025C_1v80 through `signoff sim`: its own block simulations that the model reads, the logic trained on the model, then the transistor lane at the codes it found, and prints its figures (26 minutes of wall time at tt in the CI run of 6648863, beside the other benches, its own block simulations included) |
+| `make lane` | runs the lane bench at tt_025C_1v80 through `signoff sim`: its own block simulations that the model reads, the logic trained on the model, then the transistor lane at the codes it found, and prints its figures (26 minutes of wall time at tt in the CI run of 8a22647, beside the other benches, its own block simulations included) |
 | `make test` | the test command: the RTL build and the PI's layout, then pytest beside `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the second PI into build/layout/pi.gds with layout/pi.py (needs `$PYTHON_EXE`, a Python with the klayout module) |
 | `make crossings` | each block's shortest bench, held to the sign-off's rows, at ss -40 C 1.71 V, ff 125 C 1.71 V and with the passives against the transistors (benches/crossings.toml), then the lane's clock path from rest at the three corners and the two crossings, with a table of settle time, duty and skew at the PI's outputs |

@@ -717,7 +717,7 @@ ea0fcd5 and then on the mended blocks. The sign-off corners are unchanged.
      - crossing_ss_cold_pi and crossing_ff_rc_high_pi in signoff/pending.
    * - H5
      - At ss 125 C with low passives the PI's steepest step is 1.32 nominal
-       steps against 1.25 at the sign-off corners, and the reset gains left
+       steps against 1.23 at the sign-off corners, and the reset gains left
        49.4 deg of phase margin.
      - serious
      - model/gains.py designs the one gain set over the sign-off corners and

@@ -20,7 +20,7 @@ PENDING = Path("signoff/pending")
 
 # A part does not know where in the specification's ranges it runs, so the gains hold their
 # margin at the sign-off corners and at the crossings of the ranges (benches/crossings.toml): at ss
-# with low resistors and capacitors the PI's steepest step is 1.32 nominal steps, against 1.25 at
+# with low resistors and capacitors the PI's steepest step is 1.32 nominal steps, against 1.23 at
 # the sign-off corners. A crossing where the PI gives no settled table cannot be an input; it is
 # left out here by name with the pending row that lists it.
 UNSETTLED = {"ss_n40C_1v71": "crossing_ss_cold_pi"}
